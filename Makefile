@@ -1,0 +1,54 @@
+# Lithe-Wake build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/lithe_wake.toml
+CORNER ?= tt
+BENCH ?= frame
+
+.PHONY: all setup tools cosim frame sim unit logic signoff test clean
+
+all: cosim
+
+# tools and Python packages
+setup: tools
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+tools:
+	@for tool in ngspice iverilog vvp $(SIGNOFF); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -f /usr/local/lib/ngspice/ivlng.so || { echo "missing ngspice ivlng.so"; exit 1; }
+
+# correlator for ngspice d_cosim
+cosim: build/cosim/correlator.vvp
+
+build/cosim/correlator.vvp: rtl/correlator.sv rtl/correlator_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s correlator_cosim -o $@ $^
+
+# main job: one frame at one corner
+frame: setup cosim
+	$(SIGNOFF) sim $(CONFIG) frame --corner $(CORNER)
+
+sim: cosim
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# own tests
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	@mkdir -p build/tests
+	iverilog -g2012 -o build/tests/correlator_tb.vvp rtl/correlator.sv tests/correlator_tb.sv
+	vvp -n build/tests/correlator_tb.vvp | tee build/tests/correlator_tb.log
+	@tests/tally build/tests/correlator_tb.log tests/known_misses
+
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG)
+
+test: setup cosim
+	tests/run
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+Lithe-Wake frame 0xF5 at -40 dBm
+.include $ROOT/spice/frontend.spice
+.include $ROOT/spice/correlator_cosim.spice
+.include $ROOT/benches/rfsource.inc
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+
+* clock through a source impedance, falling edges decide
+vclock clock_source 0 pulse(0 {vdd} 0 2n 2n 60.5n 125n)
+rclock clock_source clk 1k
+
+* frame 0xF5: settle, start bit, 1111 0101
+venv env 0 pwl(0 0 1u 0 1.005u 1 6u 1 6.005u 0 7u 0 7.005u 1 8u 1 8.005u 0 9u 0 9.005u 1 10u 1 10.005u 0)
+xsource env rf_in rfsource pdbm=-40
+
+* receiver and correlator set to 0xF5
+xfe rf_in iref clk rx vdd 0 frontend
+vreset rst_n 0 pwl(0 0 0.3u 0 0.302u {vdd})
+vclear clear 0 0
+xcorrelator clk rst_n rx clear vdd vdd vdd vdd 0 vdd 0 vdd wake alive vdd 0 correlator_cosim
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(wake) v(alive) v(rx)
+tran 50p 10.6u 0 100p
+wrdata frame.txt v(wake) v(alive) v(rx)
+.endc
+.end

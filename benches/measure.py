@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""Figures from the waveforms that the receiver benches write."""
+
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata table (wr_singlescale, wr_vecnames) and return its columns by name."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    table = {}
+    for name in columns:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name}")
+        table[name] = data[:, header.index(name)]
+    return table
+
+
+def value_at(time, values, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise MeasureError(f"{instant:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    return float(np.interp(instant, time, values))
+
+
+def wake_flag(time, wake, vdd, low_until, high_at):
+    """1 when wake stays below vdd/2 up to low_until and is above vdd/2 at high_at."""
+    early = wake[time <= low_until]
+    if len(early) == 0:
+        raise MeasureError("no samples before the low window ends")
+    stayed_low = float(np.max(early)) < vdd / 2
+    high_late = value_at(time, wake, high_at) > vdd / 2
+    return int(stayed_low and high_late)
+
+
+def any_high(time, wake, vdd, until):
+    """1 when wake rises above vdd/2 at any time up to until."""
+    if until > time[-1]:
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before {until:g} s")
+    return int(float(np.max(wake[time <= until])) > vdd / 2)
+
+
+def check_alive(time, alive, vdd, at):
+    """Fail unless the co-simulated logic reports that it runs."""
+    if value_at(time, alive, at) < vdd / 2:
+        raise MeasureError(f"the correlator co-simulation is not running at {at:g} s")
+
+
+def first_rise(time, signal, level, after):
+    """Time of the first upward crossing of level after the given instant."""
+    keep = time >= after
+    t, v = time[keep], signal[keep]
+    above = v > level
+    if len(v) == 0:
+        raise MeasureError(f"no samples after {after:g} s")
+    if above[0]:
+        raise MeasureError(f"the signal is already above {level:g} at {after:g} s")
+    index = np.argmax(above)
+    if not above[index]:
+        raise MeasureError(f"no crossing of {level:g} after {after:g} s")
+    t0, t1, v0, v1 = t[index - 1], t[index], v[index - 1], v[index]
+    if t1 == t0:
+        return float(t0)
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def mean_over(time, values, start, stop):
+    """Time average over a window, for unevenly spaced samples."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s does not fit the run")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    samples = np.interp(grid, time, values)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def threshold_mv(time, difference, rx, vdd, rest_at, ramp_start):
+    """Detector difference at the first 1 decision, less its value at rest, in mV."""
+    rise = first_rise(time, rx, vdd / 2, ramp_start)
+    return 1e3 * (value_at(time, difference, rise) - value_at(time, difference, rest_at))
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise MeasureError("usage: measure.py frame|wrong|detector|offset|current")
+    bench = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
+    if vdd is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    path = os.path.join(folder, f"{bench}.txt")
+
+    # frame and wrong address
+    if bench == "frame":
+        table = read_table(path, ["time", "v(wake)", "v(alive)"])
+        check_alive(table["time"], table["v(alive)"], vdd, 10.5e-6)
+        print(f"wake = {wake_flag(table['time'], table['v(wake)'], vdd, 9.5e-6, 10.5e-6)}")
+    elif bench == "wrong":
+        table = read_table(path, ["time", "v(wake)", "v(alive)"])
+        check_alive(table["time"], table["v(alive)"], vdd, 10.5e-6)
+        print(f"wake = {any_high(table['time'], table['v(wake)'], vdd, 10.5e-6)}")
+
+    # detector step
+    elif bench == "detector":
+        table = read_table(path, ["time", "v(xfe.rep)", "v(xfe.sig)"])
+        difference = table["v(xfe.rep)"] - table["v(xfe.sig)"]
+        before = value_at(table["time"], difference, 0.95e-6)
+        after = value_at(table["time"], difference, 1.98e-6)
+        print(f"vdiff_mv = {1e3 * (after - before):.4f}")
+
+    # slicing threshold
+    elif bench == "offset":
+        table = read_table(path, ["time", "v(rep)", "v(sig)", "v(rx)"])
+        difference = table["v(rep)"] - table["v(sig)"]
+        value = threshold_mv(table["time"], difference, table["v(rx)"], vdd, 1.9e-6, 2e-6)
+        print(f"threshold_mv = {value:.4f}")
+
+    # supply current while listening
+    elif bench == "current":
+        table = read_table(path, ["time", "i(vdd)"])
+        supply = -table["i(vdd)"]
+        print(f"idd_ma = {1e3 * mean_over(table['time'], supply, 1e-6, 3e-6):.5f}")
+    else:
+        raise MeasureError(f"unknown bench {bench}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,44 @@
+Lithe-Wake slicing threshold at the detector output
+.include $ROOT/benches/rfsource.inc
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+
+* clock through a source impedance
+vclock clock_source 0 pulse(0 {vdd} 0 2n 2n 60.5n 125n)
+rclock clock_source clk 1k
+
+* chain wired as in the front end, no carrier
+venv env 0 0
+xsource env rf_in rfsource pdbm=-40
+xbias iref ib_lna ib_buf ib_det ib_bb ib_th vdd 0 bias
+xlna rf_in lna_out ib_lna vdd 0 lna
+xbuf lna_out buf_out ib_buf vdd 0 buffer
+xdet buf_out sig rep ib_det vdd 0 detector
+xbb rep sig bb_p bb_n ib_bb ib_th vdd 0 baseband
+xcmp bb_p bb_n clk rx vdd 0 comparator
+xw_bb_p bb_p 0 cparasitic c=10f
+xw_bb_n bb_n 0 cparasitic c=10f
+
+* slow pull on the signal hold node through 1 Mohm, from 2 us
+* The far end follows rep so that no current flows at rest, whatever the corner or sample.
+bpull pull 0 v=v(rep)-0.06e6*max(time-2u, 0)
+rpull sig pull 1meg
+
+* stop once rx has risen during the ramp
+barmed armed 0 v=(time > 2u) ? v(rx) : 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(rep) v(sig) v(rx) v(bb_p) v(xbb.tail) v(armed)
+stop when v(armed) > 0.9
+tran 1n 16u 0 5n
+let vds_mv = 1e3*(v(bb_p) - v(xbb.tail))
+meas tran pair_vds_mv find vds_mv at=1.9u
+wrdata offset.txt v(rep) v(sig) v(rx)
+.endc
+.end

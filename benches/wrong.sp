@@ -1,0 +1,33 @@
+Lithe-Wake frame 0xE0 at -20 dBm against address 0xF0
+.include $ROOT/spice/frontend.spice
+.include $ROOT/spice/correlator_cosim.spice
+.include $ROOT/benches/rfsource.inc
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+
+* clock through a source impedance, falling edges decide
+vclock clock_source 0 pulse(0 {vdd} 0 2n 2n 60.5n 125n)
+rclock clock_source clk 1k
+
+* frame 0xE0: settle, start bit, 1110 0000
+venv env 0 pwl(0 0 1u 0 1.005u 1 5u 1 5.005u 0)
+xsource env rf_in rfsource pdbm=-20
+
+* receiver and correlator set to 0xF0
+xfe rf_in iref clk rx vdd 0 frontend
+vreset rst_n 0 pwl(0 0 0.3u 0 0.302u {vdd})
+vclear clear 0 0
+xcorrelator clk rst_n rx clear vdd vdd vdd vdd 0 0 0 0 wake alive vdd 0 correlator_cosim
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(wake) v(alive) v(rx)
+tran 50p 10.6u 0 100p
+wrdata wrong.txt v(wake) v(alive) v(rx)
+.endc
+.end

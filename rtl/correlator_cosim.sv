@@ -1,0 +1,37 @@
+// Correlator for d_cosim
+
+`timescale 1ns / 1ps
+
+// Pack every input into one vector and every output into another, because Verilator's
+// vlnggen reorders separate ports.
+module correlator_cosim (
+    input  wire [11:0] pins,
+    output wire [1:0]  outs
+);
+
+    wire clk = pins[11];
+    wire rst_n = pins[10];
+    wire wake;
+    reg  alive;
+
+    correlator #(
+        .ADDRESS_BITS(8)
+    ) core (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .rx     (pins[9]),
+        .clear  (pins[8]),
+        .address(pins[7:0]),
+        .wake   (wake)
+    );
+
+    // Report that the co-simulation runs: a d_cosim that failed to load leaves alive at 0.
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            alive <= 1'b0;
+        else
+            alive <= 1'b1;
+
+    assign outs = {wake, alive};
+
+endmodule

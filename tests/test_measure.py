@@ -1,0 +1,176 @@
+"""Known answers for the bench measurements."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+VDD = 1.2
+
+
+def step(time, at, low=0.0, high=VDD):
+    return np.where(time >= at, high, low)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+# wake windows
+def test_wake_in_window_is_one():
+    time = np.linspace(0, 11e-6, 1101)
+    assert measure.wake_flag(time, step(time, 9.8e-6), VDD, 9.5e-6, 10.5e-6) == 1
+
+
+def test_early_wake_is_zero():
+    time = np.linspace(0, 11e-6, 1101)
+    assert measure.wake_flag(time, step(time, 9.2e-6), VDD, 9.5e-6, 10.5e-6) == 0
+
+
+def test_late_or_missing_wake_is_zero():
+    time = np.linspace(0, 11e-6, 1101)
+    assert measure.wake_flag(time, step(time, 10.6e-6), VDD, 9.5e-6, 10.5e-6) == 0
+    assert measure.wake_flag(time, np.zeros_like(time), VDD, 9.5e-6, 10.5e-6) == 0
+
+
+def test_glitch_before_window_is_zero():
+    time = np.linspace(0, 11e-6, 1101)
+    wake = step(time, 9.8e-6) + np.where((time > 3e-6) & (time < 3.1e-6), VDD, 0.0)
+    assert measure.wake_flag(time, wake, VDD, 9.5e-6, 10.5e-6) == 0
+
+
+def test_any_high():
+    time = np.linspace(0, 11e-6, 1101)
+    assert measure.any_high(time, np.zeros_like(time), VDD, 10.5e-6) == 0
+    assert measure.any_high(time, step(time, 10e-6), VDD, 10.5e-6) == 1
+    assert measure.any_high(time, step(time, 10.8e-6), VDD, 10.5e-6) == 0
+
+
+def test_short_run_fails():
+    time = np.linspace(0, 9e-6, 901)
+    with pytest.raises(measure.MeasureError):
+        measure.any_high(time, np.zeros_like(time), VDD, 10.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_flag(time, np.zeros_like(time), VDD, 9.5e-6, 10.5e-6)
+
+
+# threshold
+def test_threshold_known_answer():
+    time = np.linspace(0, 10e-6, 10001)
+    difference = np.where(time < 2e-6, 0.5e-3, 0.5e-3 + (time - 2e-6) * 1e3)  # 1 mV/us ramp
+    rx = step(time, 8.0e-6)
+    assert measure.threshold_mv(time, difference, rx, VDD, 1.9e-6, 2e-6) == pytest.approx(6.0, abs=0.01)
+
+
+def test_threshold_sign_follows_the_difference():
+    time = np.linspace(0, 10e-6, 10001)
+    difference = np.where(time < 2e-6, 0.0, -(time - 2e-6) * 1e3)
+    rx = step(time, 5.0e-6)
+    assert measure.threshold_mv(time, difference, rx, VDD, 1.9e-6, 2e-6) == pytest.approx(-3.0, abs=0.01)
+
+
+def test_threshold_needs_rx_low_at_ramp_start():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.threshold_mv(time, time * 0, np.full_like(time, VDD), VDD, 1.9e-6, 2e-6)
+
+
+def test_threshold_needs_a_decision():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.threshold_mv(time, time * 0, np.zeros_like(time), VDD, 1.9e-6, 2e-6)
+
+
+# mean current
+def test_mean_over_uneven_steps():
+    time = np.array([0.0, 1e-6, 1.1e-6, 2e-6, 2.9e-6, 3e-6, 4e-6])
+    current = np.array([0.0, 1e-3, 1e-3, 3e-3, 3e-3, 1e-3, 0.0])
+    # linear pieces: 1.0-1.1 at 1 mA, 1.1-2.0 ramps 1 to 3, 2.0-2.9 at 3, 2.9-3.0 ramps 3 to 1
+    expected = (0.1 * 1 + 0.9 * 2 + 0.9 * 3 + 0.1 * 2) / 2.0 * 1e-3
+    assert measure.mean_over(time, current, 1e-6, 3e-6) == pytest.approx(expected, rel=1e-9)
+
+
+def test_mean_window_outside_run_fails():
+    time = np.linspace(0, 2e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(time, time, 1e-6, 3e-6)
+
+
+# table reading and the command
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "none.txt"), ["time"])
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "frame.txt"
+    path.write_text("time v(wake)\n0 0\n1e-6 zero\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path), ["time", "v(wake)"])
+    path.write_text("time v(wake)\n0 0\n1e-6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path), ["time", "v(wake)"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "frame.txt"
+    path.write_text("time v(rx)\n0 0\n1e-6 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path), ["time", "v(wake)"])
+
+
+def run_command(tmp_path, bench):
+    script = os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
+    return subprocess.run([sys.executable, script, bench], env=environment, capture_output=True, text=True)
+
+
+def test_command_prints_frame_figure(tmp_path):
+    time = np.linspace(0, 10.6e-6, 1061)
+    write_table(tmp_path / "frame.txt", {"time": time, "v(wake)": step(time, 9.9e-6), "v(alive)": step(time, 0.4e-6)})
+    result = run_command(tmp_path, "frame")
+    assert result.returncode == 0
+    assert result.stdout.strip() == "wake = 1"
+
+
+def test_command_fails_when_logic_is_dead(tmp_path):
+    time = np.linspace(0, 10.6e-6, 1061)
+    zeros = np.zeros_like(time)
+    write_table(tmp_path / "wrong.txt", {"time": time, "v(wake)": zeros, "v(alive)": zeros})
+    result = run_command(tmp_path, "wrong")
+    assert result.returncode != 0
+    assert "not running" in result.stderr
+
+
+def test_command_prints_current_with_sign(tmp_path):
+    time = np.linspace(0, 3.5e-6, 351)
+    write_table(tmp_path / "current.txt", {"time": time, "i(vdd)": np.full_like(time, -0.8e-3)})
+    result = run_command(tmp_path, "current")
+    assert result.returncode == 0
+    assert result.stdout.strip() == "idd_ma = 0.80000"
+
+
+def test_command_detector_figure(tmp_path):
+    time = np.linspace(0, 3e-6, 3001)
+    sig = np.where(time > 1.2e-6, 0.90, 0.95)
+    write_table(tmp_path / "detector.txt", {"time": time, "v(xfe.rep)": np.full_like(time, 0.95), "v(xfe.sig)": sig})
+    result = run_command(tmp_path, "detector")
+    assert result.returncode == 0
+    assert result.stdout.strip() == "vdiff_mv = 50.0000"
+
+
+def test_command_fails_without_data(tmp_path):
+    result = run_command(tmp_path, "frame")
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+
