@@ -8,7 +8,10 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 
 * clock through a source impedance, falling edges decide
-vclock clock_source 0 pulse(0 {vdd} 0 2n 2n 60.5n 125n)
+* Delay the clock by 82 ns to put a falling edge just after the baseband outputs cross at the
+* start bit (1.005 to 1.010 us over the four corners). The first 1 is then sampled as early as
+* it can be, and bit 4's vote comes as soon after the carrier stops as the correlator allows.
+vclock clock_source 0 pulse(0 {vdd} 82n 2n 2n 60.5n 125n)
 rclock clock_source clk 1k
 
 * frame 0xE0: settle, start bit, 1110 0000

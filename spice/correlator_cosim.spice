@@ -12,12 +12,14 @@ ainputs [%vd(clk vss) %vd(rst_n vss) %vd(rx vss) %vd(clear vss)
 .model slicer adc_bridge (in_low=0.6 in_high=0.6 rise_delay=5p fall_delay=5p)
 
 * Run the compiled RTL
-* Every bridge and the d_cosim output take 5 ps instead of the 1 ns default, to keep
-* the added delay far below the comparator's 20 ns decision time.
+* The bridges take 5 ps instead of the 1 ns default, to keep the added delay far below
+* the comparator's 20 ns decision time. The d_cosim output keeps 1 ns, because d_cosim
+* cuts the analog step to a third of that delay past an output change. At 5 ps the cut
+* failed when wake rose, and the logic ran ahead of ngspice (a time reversal error).
 * ngspice lowercases d_cosim strings, so the compiled file is named relative to the run
 * folder (build/signoff/CONFIG/spec/BENCH/CORNER) rather than by an absolute path.
 acore [d_clk d_rst_n d_rx d_clear d_a7 d_a6 d_a5 d_a4 d_a3 d_a2 d_a1 d_a0] [d_wake d_alive] rtl
-.model rtl d_cosim (simulation="ivlng" sim_args=["../../../../../cosim/correlator.vvp"] delay=5p)
+.model rtl d_cosim (simulation="ivlng" sim_args=["../../../../../cosim/correlator.vvp"] delay=1n)
 
 * Drive wake
 aoutput [d_wake d_alive] [%vd(wake vss) %vd(alive vss)] driver
