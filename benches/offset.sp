@@ -26,6 +26,10 @@ xw_bb_n bb_n 0 cparasitic c=10f
 bpull pull 0 v=v(rep)-0.06e6*max(time-2u, 0)
 rpull sig pull 1meg
 
+* The comparator's decisions during a slow ramp stopped some mismatch samples with 'timestep
+* too small'; a tighter charge tolerance keeps every sample running (see the design notes).
+.option chgtol=1e-16
+
 * stop once rx has risen during the ramp
 barmed armed 0 v=(time > 2u) ? v(rx) : 0
 
@@ -34,10 +38,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(rep) v(sig) v(rx) v(bb_p) v(xbb.tail) v(armed)
+save v(rep) v(sig) v(rx) v(bb_p) v(xbb.o1p) v(xbb.tail) v(armed)
 stop when v(armed) > 0.9
 tran 1n 16u 0 5n
-let vds_mv = 1e3*(v(bb_p) - v(xbb.tail))
+* Vds of the first-stage pair on the threshold side
+let vds_mv = 1e3*(v(xbb.o1p) - v(xbb.tail))
 meas tran pair_vds_mv find vds_mv at=1.9u
 wrdata offset.txt v(rep) v(sig) v(rx)
 .endc

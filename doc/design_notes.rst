@@ -45,6 +45,45 @@ Buffer gate bias differs from the plan
 Baseband
 --------
 
+Comparator kickback reached the detector
+  Seen: at each falling clock edge the StrongARM's tail fell by about 1 V and pulled both baseband
+  outputs from 1.2 V to 0.5 V through the input pair's gate capacitance; the kick passed on
+  through the baseband pair to the detector hold nodes, which moved by up to 15 mV (offset bench,
+  schematic, tt, 105 C, 1.32 V, no mismatch). Cause: a 49 kohm output driving a 24 um2 gate.
+  Fix: a second baseband stage (50 um2 pair, 84 kohm loads) with 0.22 pF of MIM on each output,
+  and a 6 um2 comparator pair; the first stage and the detector now see only the second stage's
+  gates.
+
+Comparator offset of about 7 mV sigma
+  Seen: a block deck of the comparator alone, with 12 mismatch seeds at tt and 27 C, gave a trip
+  point sigma of 6 to 9 mV; with mismatch on the latch NMOS alone it was 6 mV, on the input pair
+  alone 1.3 mV. At the first cut's baseband gain of about 3.5 this put 2.5 to 3.5 mV of sigma
+  on the threshold (120-run threshold row, schematic). Fix: the second baseband stage gives
+  about 18 of gain ahead of the comparator, so its offset counts some 0.4 mV at the detector
+  output. Larger latch devices (4 um by 2 um) were tried in the block deck and did not lower the
+  sigma, so they were not kept.
+
+Threshold rises with temperature
+  Seen: with 6 of 14 threshold fingers the mean threshold was 5.3 mV at -40 C and 7.0 mV at
+  105 C, and mean plus three sigma reached 10.5 mV at 105 C and 1.32 V (120-run threshold row,
+  schematic, before the fix below). Cause: the threshold current is constant, while the pair's
+  gm falls by about 16 % from -40 to 105 C, since its PTAT tail rises 1.36 times against 1.62
+  times for absolute temperature. Fix: 11 of 28 fingers, 8 % less threshold. The next 120-run
+  row gave mean minus and plus three sigma of 2.74 to 7.54 mV at -40 C and 1.08 V, and 2.97 to
+  10.31 mV at 105 C and 1.32 V, so the row still misses its 10 mV limit by 0.31 mV there. A
+  threshold current that falls with temperature would flatten the mean; that is left for the
+  bias block's next revision.
+
+Threshold sigma at 105 C not met (open)
+  Seen: sigma 1.22 mV at 105 C and 1.32 V against 0.80 mV at -40 C. The 30 samples at 105 C and
+  1.32 V were run again with mismatch kept in one cell at a time (``mm_ok=0`` on every other
+  device, schematic): detector 0.57 mV, baseband 0.43 mV, comparator 0.64 mV, bias 0.15 mV.
+  The comparator's share is its roughly 7 mV offset over a two-stage gain that falls at 105 C;
+  larger latch devices did not lower that offset in the block deck, so its cause inside the
+  StrongARM is not yet understood. Three attempts are recorded above (first cut, second stage
+  with the comparator fix, threshold centring); the row stays on the pending list with its best
+  figure.
+
 Pair drain-source voltage short at slow
   Seen: with a 0.5 um channel the pair's Vds on the threshold side fell below 4 UT plus 50 mV at
   105 C and 1.08 V. Cause: the pair's Vgs at 200 um2 and 0.5 um was too small to lift the tail.
@@ -73,10 +112,18 @@ Hysteresis of about 1 mV
 Pulses on rx at each decision
   Seen: with a differential input near zero, rx showed a 1 ns pulse at each falling clock edge.
   Cause: both StrongARM outputs dip together before the latch regenerates, and the buffers passed
-  both dips, setting both NAND inputs low. Fix: the first buffer inverter has a long weak NMOS, so
-  it trips near 0.4 V, below the common dip. Inputs of 10 mV now decide in about 1.5 ns with no
-  pulse; a pulse remains at inputs near 50 uV, where the decision itself is random. The
-  correlator samples rx 62.5 ns after the falling edge.
+  both dips, setting both NAND inputs low. First fix: the first buffer inverter was given a long
+  weak NMOS, meant to trip near 0.4 V, below the common dip.
+
+Pulses on rx came back with a real source
+  Seen: driven through 49 kohm, as the baseband drives it, the comparator still put a 0.5 ns pulse
+  on rx at every decision with 5 mV of input, at -40, 27 and 105 C (block deck, schematic). At
+  105 C the pulses made the threshold bench stop at the first decision, so the threshold row read
+  near 0 mV there. Cause: the first fix was the wrong way round. A weak NMOS against a strong PMOS
+  trips high, near 0.7 V, so both buffers passed the common dip to about 0.65 V. Fix: strong NMOS
+  (4 um by 0.5 um in the block deck, 2 um by 0.13 um kept) and weak long PMOS (0.5 um by 1 um),
+  which trips near 0.4 V; the block deck then shows one clean edge per crossing and no pulse at
+  the three temperatures.
 
 Correlator
 ----------
@@ -97,6 +144,12 @@ Missing compiled correlator
   wrapper has an ``alive`` output, set after reset; ``measure.py`` fails a run in which ``alive``
   is low, and each bench has a run-time bound in minutes.
 
+Time reversal in the co-simulation
+  Seen: the first frame run at tt stopped at 9.75 us, as wake rose, with 'time reversal' from the
+  Icarus shim. Cause: with no output delay, d_cosim reported wake's change at an instant ngspice
+  had already passed. Fix: the wrapper's d_cosim instance has an output delay of 1 ns, far below
+  the 125 ns clock period; the next whole sign-off run went through the frame at every corner.
+
 Frames repeated 1 us apart
   Seen in the correlator test bench: when reset is released after a start bit, a train of frames
   1 us apart can lock onto a wrong start. Not fixed; the case stands on the pending list.
@@ -113,5 +166,12 @@ Runs that stopped early
   Seen: 7 of the first 120 offset runs stopped with 'timestep too small' at the buffer output at
   -40 C and 1.08 V, and some wrote a table in which the time repeated a value. Fix: the
   measurement accepts equal times (it still fails a table whose time runs backwards), and the
-  bench was shortened with ``stop when``. Whether the stops are gone is shown by the threshold row's
-  next whole run.
+  bench was shortened with ``stop when``.
+
+Runs that still stopped early
+  Seen: the next whole run still lost 6 of the 120 threshold runs to 'timestep too small', always
+  at a falling clock edge, with the node named ranging over iref, bb_p, clk and ib_bb. Options
+  tried on the failing runs: gmin=1e-15 and rshunt=1e12 (still failing), method=trap (114 of 120
+  ran), reltol=1e-3 (8 of 10 failing ran), chgtol=1e-16 with gear (120 of 120 ran, about twice
+  the run time). Fix: the offset bench sets chgtol=1e-16 for itself; the other benches keep the
+  project's options.

@@ -23,7 +23,7 @@ First review
    * - 2
      - A gain-of-ten baseband stage with degeneration needs a 0.5 V load drop, which leaves the pair in triode at 105 C and the comparator inputs near threshold at slow_cold.
      - serious
-     - Weak-inversion pair with a 0.2 V load drop and a gain near 5.7, and a StrongARM with low offset.
+     - Weak-inversion first stage with a load drop near 0.12 V and a gain near 3.5, then a second stage with a gain near 5 ahead of the StrongARM, so the comparator's offset counts about 18 times less.
      - ``offset`` bench prints the pair Vds on the threshold side (``pair_vds_mv``).
    * - 3
      - At constant bias the lna, the detector law and a PTAT threshold each lose sensitivity when hot, about 7.6 dB in all against a 6 dB spread limit.
@@ -33,7 +33,7 @@ First review
    * - 4
      - The first threshold budget left the mean plus three sigma at 9.9 mV at 105 C, so a 30-sample estimate fails the threshold limits on many draws. The detector sources were not counted.
      - serious
-     - Threshold sigma of 0.8 mV or less and drift within 0.5 mV, with the detector sources in the budget.
+     - Threshold sigma of 0.8 mV or less and drift within 0.5 mV, with the detector sources in the budget. The first cut met neither (sigma 0.8 to 1.2 mV, mean 5.3 to 7.0 mV); the threshold was centred between the limits instead, as the design notes record.
      - ``offset`` bench, 30 samples at four supply and temperature points.
    * - 5
      - The baseband gate loads each hold node with about 0.5 pF, so a 1 uA source releases too slowly and a zero after a -20 dBm one reads as 1.

@@ -1,27 +1,42 @@
-* Baseband stage
+* Baseband stage: a matched gain stage that carries the slicing threshold, then a limiting
+* stage that hides the comparator's offset and kickback from the detector
 .subckt baseband inp inn outp outn ib ith vdd vss
 
-* amplify the envelope
-* The drains are crossed so that outp rises with inp - inn. At 200 um2 a 2 um channel gives
+* first stage: amplify the envelope
+* The drains are crossed so that o1p rises with inp - inn. At 200 um2 a 2 um channel gives
 * about 40 mV more Vgs at slow than 0.5 um, and that Vgs is the whole Vds headroom of the pair.
-xpairp outn inp tail vss sg13_lv_nmos w=100u l=2u ng=10 ; 200 um2 for 0.3 mV pair sigma, 0.3 pF gate
-xpairn outp inn tail vss sg13_lv_nmos w=100u l=2u ng=10 ; same as xpairp
+xpairp o1n inp tail vss sg13_lv_nmos w=100u l=2u ng=10 ; 200 um2 for 0.3 mV pair sigma, 0.3 pF gate
+xpairn o1p inn tail vss sg13_lv_nmos w=100u l=2u ng=10 ; same as xpairp
 
-* load the drains
-xloadp vdd outp vss rppd w=1u l=18u b=9 ; 49 kohm, leaves 10 mV over 4 UT + 50 mV of pair Vds at slow
-xloadn vdd outn vss rppd w=1u l=18u b=9 ; same as xloadp
+* first stage loads
+xloadp vdd o1p vss rppd w=1u l=18u b=9 ; 49 kohm, leaves 10 mV over 4 UT + 50 mV of pair Vds at slow
+xloadn vdd o1n vss rppd w=1u l=18u b=9 ; same as xloadp
 
-* mirror the PTAT tail
+* mirror the PTAT tail into both stages
 xtaild ib ib vss vss sg13_lv_nmos w=4u l=16u ng=4 ; 64 um2 for 0.4 % copy sigma, ib pin 0.66 V at slow
 xtail tail ib vss vss sg13_lv_nmos w=4u l=16u ng=4 ; 1:1, 5 uA at 27 C
+xtail2 tail2 ib vss vss sg13_lv_nmos w=4u l=16u ng=4 ; 1:1, 5 uA for the second stage
 
-* sink the threshold current from outp
-xthd ith ith vss vss sg13_lv_nmos w=7u l=20u ng=14 ; 14 fingers, 140 um2 for 0.8 % copy sigma at 1 uA
-xth outp ith vss vss sg13_lv_nmos w=3u l=20u ng=6 ; 6 of 14 fingers, 0.43 uA, 6 mV over the pair's gm
+* sink the threshold current from o1p
+xthd ith ith vss vss sg13_lv_nmos w=14u l=20u ng=28 ; 28 fingers, 280 um2 for 0.6 % copy sigma at 1 uA
+xth o1p ith vss vss sg13_lv_nmos w=5.5u l=20u ng=11 ; 11 of 28 fingers, 0.39 uA: 5.4 mV at -40 C rising to 6.4 mV at 105 C
+
+* second stage: limiting gain of about 5, so the comparator's offset counts about 18 times less
+* at the detector output; the drains are crossed as in the first stage
+xpair2p outn o1p tail2 vss sg13_lv_nmos w=25u l=2u ng=5 ; 50 um2, 0.55 mV sigma, 0.15 mV at the detector
+xpair2n outp o1n tail2 vss sg13_lv_nmos w=25u l=2u ng=5 ; same as xpair2p
+xload2p vdd outp vss rppd w=1u l=24u b=12 ; 84 kohm, 200 mV below vdd keeps the comparator pair on at slow
+xload2n vdd outn vss rppd w=1u l=24u b=12 ; same as xload2p
+
+* hold the comparator inputs against its kickback; 80 kohm with 0.3 pF is a 25 ns pole
+xholdp outp vss cap_cmim w=12u l=12u ; 0.22 pF, about four times the comparator's input gate
+xholdn outn vss cap_cmim w=12u l=12u ; same as xholdp
 
 * add wiring estimates
 xwireinp inp vss cparasitic c=5f
 xwireinn inn vss cparasitic c=5f
+xwireo1p o1p vss cparasitic c=5f
+xwireo1n o1n vss cparasitic c=5f
 xwireoutp outp vss cparasitic c=5f
 xwireoutn outn vss cparasitic c=5f
 .ends baseband

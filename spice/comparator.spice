@@ -12,8 +12,8 @@ xckp3 ev ck2 vdd vdd sg13_lv_pmos w=4u l=0.13u ; twice the NMOS, edges near 0.1 
 
 * StrongARM core
 xtail tail ev vss vss sg13_lv_nmos w=2u l=0.13u ; switch, sized so the pair sets the current
-xinp di1 inp tail vss sg13_lv_nmos w=12u l=2u ng=4 ; 24 um2 for about 1 mV offset sigma
-xinn di2 inn tail vss sg13_lv_nmos w=12u l=2u ng=4 ; same as xinp
+xinp di1 inp tail vss sg13_lv_nmos w=6u l=1u ng=2 ; small gate for little kickback; the baseband's gain of about 18 hides its offset
+xinn di2 inn tail vss sg13_lv_nmos w=6u l=1u ng=2 ; same as xinp
 xlatn1 on op di1 vss sg13_lv_nmos w=2u l=0.5u ; latch NMOS, 0.5 um channel for matching
 xlatn2 op on di2 vss sg13_lv_nmos w=2u l=0.5u ; same as xlatn1
 xlatp1 on op vdd vdd sg13_lv_pmos w=2u l=0.5u ; latch PMOS, same channel as the NMOS
@@ -27,12 +27,12 @@ xrst4 di2 ev vdd vdd sg13_lv_pmos w=1u l=0.13u ; same as xrst3
 
 * buffer op and on, so that the latch's stored state does not load them unequally
 * (a NAND input's gate charge depends on its partner's state, which gave 1 mV of hysteresis)
-xbon1 onb on vss vss sg13_lv_nmos w=0.5u l=1u ; weak and long: trips near 0.4 V, below the common dip of op and on
-xbop1 onb on vdd vdd sg13_lv_pmos w=2u l=0.13u ; strong pull-up, so a decision has begun before ond falls
+xbon1 onb on vss vss sg13_lv_nmos w=2u l=0.13u ; strong pull-down: onb stays low until on falls near the NMOS threshold
+xbop1 onb on vdd vdd sg13_lv_pmos w=0.5u l=1u ; weak and long: trips near 0.4 V, below the common dip of op and on
 xbon2 ond onb vss vss sg13_lv_nmos w=0.5u l=0.13u ; restores the polarity of on
 xbop2 ond onb vdd vdd sg13_lv_pmos w=1u l=0.13u ; twice the NMOS
-xbpn1 opb op vss vss sg13_lv_nmos w=0.5u l=1u ; same as xbon1, on op
-xbpp1 opb op vdd vdd sg13_lv_pmos w=2u l=0.13u ; same as xbop1
+xbpn1 opb op vss vss sg13_lv_nmos w=2u l=0.13u ; same as xbon1, on op
+xbpp1 opb op vdd vdd sg13_lv_pmos w=0.5u l=1u ; same as xbop1
 xbpn2 opd opb vss vss sg13_lv_nmos w=0.5u l=0.13u ; same as xbon2
 xbpp2 opd opb vdd vdd sg13_lv_pmos w=1u l=0.13u ; same as xbop2
 
