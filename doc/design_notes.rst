@@ -120,10 +120,10 @@ Pulses on rx came back with a real source
   on rx at every decision with 5 mV of input, at -40, 27 and 105 C (block deck, schematic). At
   105 C the pulses made the threshold bench stop at the first decision, so the threshold row read
   near 0 mV there. Cause: the first fix was the wrong way round. A weak NMOS against a strong PMOS
-  trips high, near 0.7 V, so both buffers passed the common dip to about 0.65 V. Fix: strong NMOS
-  (4 um by 0.5 um in the block deck, 2 um by 0.13 um kept) and weak long PMOS (0.5 um by 1 um),
-  which trips near 0.4 V; the block deck then shows one clean edge per crossing and no pulse at
-  the three temperatures.
+  trips high, so both buffers passed the common dip to about 0.65 V. Fix: the sizes swapped, a
+  strong NMOS (2 um by 0.13 um) and a weak long PMOS (0.5 um by 1 um), so the inverter trips low;
+  the block deck (1.32 V, 49 kohm source, no mismatch) then shows one clean edge per crossing and
+  no pulse at -40, 27 and 105 C. The trip voltage itself was not measured.
 
 Correlator
 ----------

@@ -19,7 +19,7 @@ xtail2 tail2 ib vss vss sg13_lv_nmos w=4u l=16u ng=4 ; 1:1, 5 uA for the second 
 
 * sink the threshold current from o1p
 xthd ith ith vss vss sg13_lv_nmos w=14u l=20u ng=28 ; 28 fingers, 280 um2 for 0.6 % copy sigma at 1 uA
-xth o1p ith vss vss sg13_lv_nmos w=5.5u l=20u ng=11 ; 11 of 28 fingers, 0.39 uA: 5.4 mV at -40 C rising to 6.4 mV at 105 C
+xth o1p ith vss vss sg13_lv_nmos w=5.5u l=20u ng=11 ; 11 of 28 fingers, 0.39 uA: mean threshold 5.1 mV at -40 C, 6.6 mV at 105 C
 
 * second stage: limiting gain of about 5, so the comparator's offset counts about 18 times less
 * at the detector output; the drains are crossed as in the first stage
@@ -28,7 +28,7 @@ xpair2n outp o1n tail2 vss sg13_lv_nmos w=25u l=2u ng=5 ; same as xpair2p
 xload2p vdd outp vss rppd w=1u l=24u b=12 ; 84 kohm, 200 mV below vdd keeps the comparator pair on at slow
 xload2n vdd outn vss rppd w=1u l=24u b=12 ; same as xload2p
 
-* hold the comparator inputs against its kickback; 80 kohm with 0.3 pF is a 25 ns pole
+* hold the comparator inputs against its kickback; 84 kohm with 0.27 pF is a 23 ns pole
 xholdp outp vss cap_cmim w=12u l=12u ; 0.22 pF, about four times the comparator's input gate
 xholdn outn vss cap_cmim w=12u l=12u ; same as xholdp
 

@@ -28,7 +28,7 @@ xrst4 di2 ev vdd vdd sg13_lv_pmos w=1u l=0.13u ; same as xrst3
 * buffer op and on, so that the latch's stored state does not load them unequally
 * (a NAND input's gate charge depends on its partner's state, which gave 1 mV of hysteresis)
 xbon1 onb on vss vss sg13_lv_nmos w=2u l=0.13u ; strong pull-down: onb stays low until on falls near the NMOS threshold
-xbop1 onb on vdd vdd sg13_lv_pmos w=0.5u l=1u ; weak and long: trips near 0.4 V, below the common dip of op and on
+xbop1 onb on vdd vdd sg13_lv_pmos w=0.5u l=1u ; weak and long: the inverter trips low, below the common dip of op and on
 xbon2 ond onb vss vss sg13_lv_nmos w=0.5u l=0.13u ; restores the polarity of on
 xbop2 ond onb vdd vdd sg13_lv_pmos w=1u l=0.13u ; twice the NMOS
 xbpn1 opb op vss vss sg13_lv_nmos w=2u l=0.13u ; same as xbon1, on op

@@ -78,7 +78,8 @@ typical process, at each supply and temperature point (same run, schematic):
 The threshold row is therefore not met and stands in `signoff/pending`; the design notes
 give its breakdown by block. The planted lna fault (load resistor at a tenth of its length) is
 caught by the gain row in the same run. That run ended SIGNOFF FAIL because the threshold row
-was not yet in the pending list; it has been entered since, for the CI run to judge.
+was not yet in the pending list. With the row listed, `.ci/run` on a clean clone (commit
+4c835e8, 22.7 minutes on this 8-core machine) gave the same figures and ended SIGNOFF OPEN.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their
 best figure and the reason. The design failures met so far are in `doc/design_notes.rst`,
