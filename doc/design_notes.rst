@@ -96,8 +96,8 @@ Tail copy off by the drain voltage
   short mirror. Fix: 16 um channels in the tail mirror.
 
 Threshold off its 6 mV target
-  Seen: the first threshold copy missed the 6 mV target. Fix: the threshold sink is 6 of 14 equal
-  fingers of its diode, 0.43 uA; the threshold row measures the result through the whole chain.
+  Seen: the first threshold copy missed the 6 mV target. Fix: the threshold sink became 6 of 14 equal
+  fingers of its diode, 0.43 uA, and later 11 of 28 (see "Threshold rises with temperature").
 
 Comparator
 ----------

@@ -33,7 +33,7 @@ First review
    * - 4
      - The first threshold budget left the mean plus three sigma at 9.9 mV at 105 C, so a 30-sample estimate fails the threshold limits on many draws. The detector sources were not counted.
      - serious
-     - Threshold sigma of 0.8 mV or less and drift within 0.5 mV, with the detector sources in the budget. The first cut met neither (sigma 0.8 to 1.2 mV, mean 5.3 to 7.0 mV); the threshold was centred between the limits instead, as the design notes record.
+     - Threshold sigma of 0.8 mV or less and drift within 0.5 mV, with the detector sources in the budget. The first cut meets neither: sigma 0.8 to 1.2 mV and mean 5.1 to 6.6 mV over the four points, in the threshold row of the 2026-12-22 ``signoff run`` (schematic). The threshold was centred between the limits instead, as the design notes record.
      - ``offset`` bench, 30 samples at four supply and temperature points.
    * - 5
      - The baseband gate loads each hold node with about 0.5 pF, so a 1 uA source releases too slowly and a zero after a -20 dBm one reads as 1.

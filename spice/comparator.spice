@@ -14,7 +14,7 @@ xckp3 ev ck2 vdd vdd sg13_lv_pmos w=4u l=0.13u ; twice the NMOS, edges near 0.1 
 xtail tail ev vss vss sg13_lv_nmos w=2u l=0.13u ; switch, sized so the pair sets the current
 xinp di1 inp tail vss sg13_lv_nmos w=6u l=1u ng=2 ; small gate for little kickback; the baseband's gain of about 18 hides its offset
 xinn di2 inn tail vss sg13_lv_nmos w=6u l=1u ng=2 ; same as xinp
-xlatn1 on op di1 vss sg13_lv_nmos w=2u l=0.5u ; latch NMOS, 0.5 um channel for matching
+xlatn1 on op di1 vss sg13_lv_nmos w=2u l=0.5u ; latch NMOS; its mismatch sets most of the comparator's offset (design notes)
 xlatn2 op on di2 vss sg13_lv_nmos w=2u l=0.5u ; same as xlatn1
 xlatp1 on op vdd vdd sg13_lv_pmos w=2u l=0.5u ; latch PMOS, same channel as the NMOS
 xlatp2 op on vdd vdd sg13_lv_pmos w=2u l=0.5u ; same as xlatp1

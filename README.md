@@ -8,7 +8,7 @@ asserts `wake` when the address matches its own.
 A matched replica peak detector sets it apart from the usual envelope-detector receiver. The
 replica takes its gate from the buffer output through an rppd and cap_cmim lowpass, so the
 signal and replica detectors share one DC level over supply and temperature, and the
-comparator slices their difference against a fixed 6 mV threshold.
+comparator slices their difference against a fixed threshold near 6 mV.
 
 ```
 rf_in -[L-match]-> lna -> buffer -> detector =sig,rep=> baseband => comparator -rx-> correlator -> wake
