@@ -70,22 +70,27 @@ def check_alive(time, alive, vdd, at):
         raise MeasureError(f"the correlator co-simulation is not running at {at:g} s")
 
 
-def first_rise(time, signal, level, after):
-    """Time of the first upward crossing of level after the given instant."""
+def first_crossing(time, signal, level, after, rising=True):
+    """Time of the first crossing of level after the given instant, upward or downward."""
     keep = time >= after
     t, v = time[keep], signal[keep]
-    above = v > level
     if len(v) == 0:
         raise MeasureError(f"no samples after {after:g} s")
-    if above[0]:
-        raise MeasureError(f"the signal is already above {level:g} at {after:g} s")
-    index = np.argmax(above)
-    if not above[index]:
+    beyond = v > level if rising else v < level
+    if beyond[0]:
+        side = "above" if rising else "below"
+        raise MeasureError(f"the signal is already {side} {level:g} at {after:g} s")
+    index = np.argmax(beyond)
+    if not beyond[index]:
         raise MeasureError(f"no crossing of {level:g} after {after:g} s")
     t0, t1, v0, v1 = t[index - 1], t[index], v[index - 1], v[index]
     if t1 == t0:
         return float(t0)
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def first_rise(time, signal, level, after):
+    return first_crossing(time, signal, level, after, rising=True)
 
 
 def mean_over(time, values, start, stop):
@@ -97,10 +102,59 @@ def mean_over(time, values, start, stop):
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
+def ripple_pp(time, values, start, stop, period):
+    """Largest peak-to-peak swing within any one period of the window."""
+    if start < time[0] or stop > time[-1] or stop - start < period:
+        raise MeasureError(f"window {start:g} to {stop:g} s does not fit the run")
+    worst = 0.0
+    edges = np.arange(start, stop - period / 2, period)
+    for begin in edges:
+        end = min(begin + period, stop)
+        inside = (time >= begin) & (time <= end)
+        grid = np.concatenate(([begin], time[inside], [end]))
+        samples = np.interp(grid, time, values)
+        worst = max(worst, float(np.max(samples) - np.min(samples)))
+    return worst
+
+
 def threshold_mv(time, difference, rx, vdd, rest_at, ramp_start):
     """Detector difference at the first 1 decision, less its value at rest, in mV."""
     rise = first_rise(time, rx, vdd / 2, ramp_start)
     return 1e3 * (value_at(time, difference, rise) - value_at(time, difference, rest_at))
+
+
+CARRIER = 868e6
+THRESHOLD = 6e-3
+
+
+def detector_difference(path):
+    table = read_table(path, ["time", "v(xfe.rep)", "v(xfe.sig)"])
+    return table["time"], table["v(xfe.rep)"] - table["v(xfe.sig)"]
+
+
+def burst_step(time, difference):
+    """rep - sig over the last 0.4 us of the 1 to 2 us burst, less its level before the burst."""
+    rest = mean_over(time, difference, 0.6e-6, 1.0e-6)
+    return mean_over(time, difference, 1.6e-6, 2.0e-6) - rest, rest
+
+
+def detector_figures(path, offtone_path):
+    time, difference = detector_difference(path)
+    step, rest = burst_step(time, difference)
+    if step <= 0:
+        raise MeasureError(f"the detector output fell by {-1e3 * step:.3f} mV during the burst")
+    release = first_crossing(time, difference, rest + THRESHOLD, 3.5e-6, rising=False) - 3.5e-6
+    offtone_time, offtone_difference = detector_difference(offtone_path)
+    offtone_step, _ = burst_step(offtone_time, offtone_difference)
+    if offtone_step <= 0:
+        raise MeasureError("the detector output fell during the off-tone burst")
+    return {
+        "vdiff_mv": 1e3 * step,
+        "ripple_mv": 1e3 * ripple_pp(time, difference, 1.6e-6, 2.0e-6, 1 / CARRIER),
+        "release_ns": 1e9 * release,
+        "vdiff_offtone_mv": 1e3 * offtone_step,
+        "tone_error_db": abs(20 * np.log10(step / offtone_step)),
+    }
 
 
 def main(argv):
@@ -123,13 +177,11 @@ def main(argv):
         check_alive(table["time"], table["v(alive)"], vdd, 10.5e-6)
         print(f"wake = {any_high(table['time'], table['v(wake)'], vdd, 10.5e-6)}")
 
-    # detector step
+    # detector output, ripple, release and a second carrier frequency
     elif bench == "detector":
-        table = read_table(path, ["time", "v(xfe.rep)", "v(xfe.sig)"])
-        difference = table["v(xfe.rep)"] - table["v(xfe.sig)"]
-        before = value_at(table["time"], difference, 0.95e-6)
-        after = value_at(table["time"], difference, 1.98e-6)
-        print(f"vdiff_mv = {1e3 * (after - before):.4f}")
+        figures = detector_figures(path, os.path.join(folder, "detector_offtone.txt"))
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}")
 
     # slicing threshold
     elif bench == "offset":

@@ -1,9 +1,9 @@
 * 50 ohm source and off-chip L-match
-.subckt rfsource env rf pdbm=-40 acmag=0
+.subckt rfsource env rf pdbm=-40 acmag=0 freq=868e6
 .param emf={sqrt(8*50*1e-3*pow(10, pdbm/10))}
 
 * source EMF, gated by the envelope
-bemf emf 0 v={emf}*v(env)*sin(2*pi*868e6*time)
+bemf emf 0 v={emf}*v(env)*sin(2*pi*{freq}*time)
 vsmall emf emf_ac dc 0 ac {acmag}
 rsource emf_ac n1 50
 

@@ -1,18 +1,30 @@
 * Lithe-Wake signal and replica peak detectors
 .subckt detector in sig rep ib vdd vss
 
-* source mirror
-xp_diode ib ib vdd vdd sg13_lv_pmos w=10u l=4u ng=1       ; 40 um2, matches the two sources below
-xp_src_sig sig ib vdd vdd sg13_lv_pmos w=10u l=4u ng=1    ; 2 uA, 40 um2 for 0.17 mV of threshold sigma
-xp_src_rep rep ib vdd vdd sg13_lv_pmos w=10u l=4u ng=1
+* source mirror, each source split in two for the s r r s row
+xp_diode ib ib vdd vdd sg13_lv_pmos w=10u l=4u ng=1            ; 40 um2, one unit for each of the four halves below
+xp_src_sig_a hold_sig ib vdd vdd sg13_lv_pmos w=5u l=4u ng=1   ; 1 uA each half, 2 uA a side for the release
+xp_src_rep_a hold_rep ib vdd vdd sg13_lv_pmos w=5u l=4u ng=1
+xp_src_rep_b hold_rep ib vdd vdd sg13_lv_pmos w=5u l=4u ng=1
+xp_src_sig_b hold_sig ib vdd vdd sg13_lv_pmos w=5u l=4u ng=1
 
-* followers, n-well tied to source
-xp_sig vss in sig sig sg13_lv_pmos w=50u l=1u ng=10    ; 50 um2 for matching, weak inversion at 2 uA
-xp_rep vss lp2 rep rep sg13_lv_pmos w=50u l=1u ng=10
+* followers, each half in its own n-well tied to its source
+xp_sig_a vss in hold_sig hold_sig sg13_lv_pmos w=25u l=1u ng=5    ; 50 um2 a side for matching, weak inversion at 2 uA
+xp_rep_a vss lp2 hold_rep hold_rep sg13_lv_pmos w=25u l=1u ng=5
+xp_rep_b vss lp2 hold_rep hold_rep sg13_lv_pmos w=25u l=1u ng=5
+xp_sig_b vss in hold_sig hold_sig sg13_lv_pmos w=25u l=1u ng=5
 
-* hold capacitors
-xc_sig sig vss cap_cmim w=20u l=20u                       ; 0.6 pF, with 0.5 pF of baseband gate keeps ripple near 2 mV
-xc_rep rep vss cap_cmim w=20u l=20u
+* hold capacitors, same order as the sources
+xc_sig_a hold_sig vss cap_cmim w=14u l=14u    ; 0.6 pF a side, holds the peak between carrier cycles
+xc_rep_a hold_rep vss cap_cmim w=14u l=14u
+xc_rep_b hold_rep vss cap_cmim w=14u l=14u
+xc_sig_b hold_sig vss cap_cmim w=14u l=14u
+
+* output lowpass into the baseband gate
+* No capacitor is added: the baseband pair's gate sets the corner, because every capacitor
+* behind the 2 uA sources slows the release of a strong bit.
+xr_out_sig hold_sig sig vss rppd w=0.5u l=48u b=1    ; about 50 kohm in two legs
+xr_out_rep hold_rep rep vss rppd w=0.5u l=48u b=1
 
 * replica lowpass
 xr_lp1 in lp1 vss rppd w=0.5u l=40u b=0                   ; about 21 kohm a section
@@ -21,9 +33,4 @@ xc_lp1_vss lp1 vss cap_cmim w=5u l=5u
 xr_lp2 lp1 lp2 vss rppd w=0.5u l=40u b=0
 xc_lp2_vdd lp2 vdd cap_cmim w=10u l=10u
 xc_lp2_vss lp2 vss cap_cmim w=5u l=5u
-
-* wiring estimates
-xw_in in vss cparasitic c=10f
-xw_sig sig vss cparasitic c=15f
-xw_rep rep vss cparasitic c=15f
 .ends detector

@@ -160,13 +160,86 @@ def test_command_prints_current_with_sign(tmp_path):
     assert result.stdout.strip() == "idd_ma = 0.80000"
 
 
-def test_command_detector_figure(tmp_path):
-    time = np.linspace(0, 3e-6, 3001)
-    sig = np.where(time > 1.2e-6, 0.90, 0.95)
-    write_table(tmp_path / "detector.txt", {"time": time, "v(xfe.rep)": np.full_like(time, 0.95), "v(xfe.sig)": sig})
+# detector: burst step, ripple and release
+CARRIER_PERIOD = 1 / 868e6
+
+
+def detector_waveform(time, step, ripple, release_slope):
+    """rep - sig: 0.95 V at rest, a step during 1 to 2 us with carrier ripple, and a strong burst
+    from 2.5 to 3.5 us that falls linearly once it ends."""
+    carrier = 0.5 * ripple * np.sin(2 * np.pi * time / CARRIER_PERIOD)
+    weak = np.where((time > 1.0e-6) & (time < 2.0e-6), step + carrier, 0.0)
+    strong = np.where((time > 2.5e-6) & (time <= 3.5e-6), 0.4, 0.0)
+    after = np.clip(0.4 - release_slope * (time - 3.5e-6), 0.0, None)
+    strong = np.where(time > 3.5e-6, after, strong)
+    return weak + strong
+
+
+def test_ripple_known_answer():
+    time = np.linspace(0, 1e-6, 20001)
+    values = 0.3 + 2e-3 * np.sin(2 * np.pi * time / CARRIER_PERIOD)
+    assert measure.ripple_pp(time, values, 0.2e-6, 0.8e-6, CARRIER_PERIOD) == pytest.approx(4e-3, rel=0.01)
+
+
+def test_ripple_takes_the_worst_period_in_either_order():
+    time = np.linspace(0, 1e-6, 20001)
+    small = 1e-3 * np.sin(2 * np.pi * time / CARRIER_PERIOD)
+    large = 3e-3 * np.sin(2 * np.pi * time / CARRIER_PERIOD)
+    first = np.where(time < 0.5e-6, large, small)
+    second = np.where(time < 0.5e-6, small, large)
+    for values in (first, second):
+        assert measure.ripple_pp(time, values, 0.2e-6, 0.8e-6, CARRIER_PERIOD) == pytest.approx(6e-3, rel=0.01)
+
+
+def test_falling_crossing():
+    time = np.linspace(0, 1e-6, 1001)
+    values = 1.0 - time * 1e6
+    assert measure.first_crossing(time, values, 0.25, 0.1e-6, rising=False) == pytest.approx(0.75e-6, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(time, values, 0.95, 0.1e-6, rising=False)
+
+
+def write_detector(folder, name, step, ripple=0.0, release_slope=2e6):
+    time = np.arange(0, 4.1e-6, 20e-12)
+    rep = 0.95 + detector_waveform(time, step, ripple, release_slope)
+    write_table(folder / name, {"time": time, "v(xfe.rep)": rep, "v(xfe.sig)": np.full_like(time, 0.95)})
+
+
+def detector_figures(result):
+    assert result.returncode == 0, result.stderr
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in result.stdout.splitlines()}
+
+
+def test_command_detector_figures(tmp_path):
+    write_detector(tmp_path, "detector.txt", 50e-3, ripple=2e-3)
+    write_detector(tmp_path, "detector_offtone.txt", 25e-3)
+    figures = detector_figures(run_command(tmp_path, "detector"))
+    assert figures["vdiff_mv"] == pytest.approx(50.0, abs=0.1)
+    assert figures["ripple_mv"] == pytest.approx(2.0, abs=0.05)
+    # 0.4 V falling at 2 V/us reaches 6 mV after 197 ns
+    assert figures["release_ns"] == pytest.approx(197.0, abs=1.0)
+    assert figures["vdiff_offtone_mv"] == pytest.approx(25.0, abs=0.1)
+    assert figures["tone_error_db"] == pytest.approx(6.02, abs=0.02)
+
+
+def test_command_detector_tone_error_in_either_order(tmp_path):
+    write_detector(tmp_path, "detector.txt", 25e-3)
+    write_detector(tmp_path, "detector_offtone.txt", 50e-3)
+    figures = detector_figures(run_command(tmp_path, "detector"))
+    assert figures["tone_error_db"] == pytest.approx(6.02, abs=0.02)
+
+
+def test_command_detector_fails_on_a_falling_output(tmp_path):
+    write_detector(tmp_path, "detector.txt", -20e-3)
+    write_detector(tmp_path, "detector_offtone.txt", 25e-3)
+    assert run_command(tmp_path, "detector").returncode != 0
+
+
+def test_command_detector_needs_the_offtone_run(tmp_path):
+    write_detector(tmp_path, "detector.txt", 50e-3)
     result = run_command(tmp_path, "detector")
-    assert result.returncode == 0
-    assert result.stdout.strip() == "vdiff_mv = 50.0000"
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
 
 
 def test_command_fails_without_data(tmp_path):
