@@ -6,7 +6,7 @@ CONFIG := signoff/lithe_wake.toml
 CORNER ?= tt
 BENCH ?= frame
 
-.PHONY: all setup tools cosim frame sim unit logic signoff test clean
+.PHONY: all setup tools cosim frame sim crossings unit logic signoff test clean
 
 all: cosim
 
@@ -33,6 +33,10 @@ frame: setup cosim
 
 sim: cosim
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: cosim
+	corners/run_crossings
 
 # own tests
 unit:

@@ -102,19 +102,28 @@ def mean_over(time, values, start, stop):
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
-def ripple_pp(time, values, start, stop, period):
-    """Largest peak-to-peak swing within any one period of the window."""
+def ripple_by_period(time, values, start, stop, period):
+    """Peak-to-peak swing within each whole period of the window."""
     if start < time[0] or stop > time[-1] or stop - start < period:
         raise MeasureError(f"window {start:g} to {stop:g} s does not fit the run")
-    worst = 0.0
-    edges = np.arange(start, stop - period / 2, period)
-    for begin in edges:
+    swings = []
+    for begin in np.arange(start, stop - period / 2, period):
         end = min(begin + period, stop)
         inside = (time >= begin) & (time <= end)
         grid = np.concatenate(([begin], time[inside], [end]))
         samples = np.interp(grid, time, values)
-        worst = max(worst, float(np.max(samples) - np.min(samples)))
-    return worst
+        swings.append(float(np.max(samples) - np.min(samples)))
+    return np.array(swings)
+
+
+def ripple_pp(time, values, start, stop, period):
+    """Typical peak-to-peak swing in one period: the median, which passes over a rare clock kick."""
+    return float(np.median(ripple_by_period(time, values, start, stop, period)))
+
+
+def kick_pp(time, values, start, stop, period):
+    """Largest peak-to-peak swing in any one period, clock kicks included."""
+    return float(np.max(ripple_by_period(time, values, start, stop, period)))
 
 
 def threshold_mv(time, difference, rx, vdd, rest_at, ramp_start):
@@ -151,6 +160,7 @@ def detector_figures(path, offtone_path):
     return {
         "vdiff_mv": 1e3 * step,
         "ripple_mv": 1e3 * ripple_pp(time, difference, 1.6e-6, 2.0e-6, 1 / CARRIER),
+        "kick_mv": 1e3 * kick_pp(time, difference, 1.6e-6, 2.0e-6, 1 / CARRIER),
         "release_ns": 1e9 * release,
         "vdiff_offtone_mv": 1e3 * offtone_step,
         "tone_error_db": abs(20 * np.log10(step / offtone_step)),

@@ -23,8 +23,8 @@ xc_sig_b hold_sig vss cap_cmim w=14u l=14u
 * output lowpass into the baseband gate
 * No capacitor is added: the baseband pair's gate sets the corner, because every capacitor
 * behind the 2 uA sources slows the release of a strong bit.
-xr_out_sig hold_sig sig vss rppd w=0.5u l=48u b=1    ; about 50 kohm in two legs
-xr_out_rep hold_rep rep vss rppd w=0.5u l=48u b=1
+xr_out_sig hold_sig sig vss rppd w=0.5u l=40u b=0    ; about 21 kohm, 25 MHz with the baseband gate
+xr_out_rep hold_rep rep vss rppd w=0.5u l=40u b=0
 
 * replica lowpass
 xr_lp1 in lp1 vss rppd w=0.5u l=40u b=0                   ; about 21 kohm a section

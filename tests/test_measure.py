@@ -179,16 +179,32 @@ def test_ripple_known_answer():
     time = np.linspace(0, 1e-6, 20001)
     values = 0.3 + 2e-3 * np.sin(2 * np.pi * time / CARRIER_PERIOD)
     assert measure.ripple_pp(time, values, 0.2e-6, 0.8e-6, CARRIER_PERIOD) == pytest.approx(4e-3, rel=0.01)
+    assert measure.kick_pp(time, values, 0.2e-6, 0.8e-6, CARRIER_PERIOD) == pytest.approx(4e-3, rel=0.01)
 
 
-def test_ripple_takes_the_worst_period_in_either_order():
+def test_ripple_passes_over_a_kick_that_the_kick_figure_takes():
+    time = np.linspace(0, 1e-6, 20001)
+    values = 1e-3 * np.sin(2 * np.pi * time / CARRIER_PERIOD)
+    kick = np.where((time > 0.5e-6) & (time < 0.5005e-6), 5e-3, 0.0)
+    assert measure.ripple_pp(time, values + kick, 0.2e-6, 0.8e-6, CARRIER_PERIOD) == pytest.approx(2e-3, rel=0.02)
+    # the kick rides on the sine, so the period that holds it swings 6 to 7 mV
+    assert 6e-3 <= measure.kick_pp(time, values + kick, 0.2e-6, 0.8e-6, CARRIER_PERIOD) <= 7.01e-3
+
+
+def test_kick_takes_the_worst_period_in_either_order():
     time = np.linspace(0, 1e-6, 20001)
     small = 1e-3 * np.sin(2 * np.pi * time / CARRIER_PERIOD)
     large = 3e-3 * np.sin(2 * np.pi * time / CARRIER_PERIOD)
     first = np.where(time < 0.5e-6, large, small)
     second = np.where(time < 0.5e-6, small, large)
     for values in (first, second):
-        assert measure.ripple_pp(time, values, 0.2e-6, 0.8e-6, CARRIER_PERIOD) == pytest.approx(6e-3, rel=0.01)
+        assert measure.kick_pp(time, values, 0.2e-6, 0.8e-6, CARRIER_PERIOD) == pytest.approx(6e-3, rel=0.01)
+
+
+def test_ripple_window_outside_run_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_pp(time, time, 0.5e-6, 1.5e-6, CARRIER_PERIOD)
 
 
 def test_falling_crossing():
@@ -216,6 +232,7 @@ def test_command_detector_figures(tmp_path):
     figures = detector_figures(run_command(tmp_path, "detector"))
     assert figures["vdiff_mv"] == pytest.approx(50.0, abs=0.1)
     assert figures["ripple_mv"] == pytest.approx(2.0, abs=0.05)
+    assert figures["kick_mv"] == pytest.approx(2.0, abs=0.05)
     # 0.4 V falling at 2 V/us reaches 6 mV after 197 ns
     assert figures["release_ns"] == pytest.approx(197.0, abs=1.0)
     assert figures["vdiff_offtone_mv"] == pytest.approx(25.0, abs=0.1)
