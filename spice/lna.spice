@@ -18,9 +18,4 @@ xn_cg out cas mid vss sg13_lv_nmos w=20u l=0.13u ng=4     ; half width halves it
 
 * load
 xr_load vdd out vss rppd w=2u l=12u b=0    ; about 1.5 kohm, 0.6 V drop at 400 uA
-
-* wiring estimates
-xw_in in vss cparasitic c=20f
-xw_mid mid vss cparasitic c=10f
-xw_out out vss cparasitic c=10f
 .ends lna
