@@ -1,12 +1,13 @@
 # Lithe-Wake build and checks
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG := signoff/lithe_wake.toml
 CORNER ?= tt
 BENCH ?= frame
 
-.PHONY: all setup tools cosim frame sim unit logic signoff test clean
+.PHONY: all setup tools cosim layout pictures frame sim unit logic signoff test clean
 
 all: cosim
 
@@ -27,11 +28,18 @@ build/cosim/correlator.vvp: rtl/correlator.sv rtl/correlator_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -s correlator_cosim -o $@ $^
 
+# drawn core, from the kit's PCells
+layout:
+	$(LAYOUT_PYTHON) layout/core.py build/layout
+
+pictures: layout
+	$(LAYOUT_PYTHON) layout/picture.py build/layout doc
+
 # main job: one frame at one corner
-frame: setup cosim
+frame: setup cosim layout
 	$(SIGNOFF) sim $(CONFIG) frame --corner $(CORNER)
 
-sim: cosim
+sim: cosim layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # own tests
@@ -44,10 +52,10 @@ logic:
 	vvp -n build/tests/correlator_tb.vvp | tee build/tests/correlator_tb.log
 	@tests/tally build/tests/correlator_tb.log tests/known_misses
 
-signoff: cosim
+signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG)
 
-test: setup cosim
+test: setup cosim layout
 	tests/run
 
 clean:

@@ -251,18 +251,15 @@ def draw_lna(layout):
     return sheet.cell
 
 
-def draw_detector(layout, follower_sizes=None):
+def draw_detector(layout):
     sheet = Sheet(layout, "detector")
     pitch = 10.0
 
     # follower row: dummy, signal, replica, replica, signal, dummy, each in its own well
     halves = ["dummy", "sig", "rep", "rep", "sig", "dummy"]
-    sizes = follower_sizes or {}
-    followers = []
     for column, role in enumerate(halves):
         x = pitch * column
-        device = sheet.place(sizes.get(column, "detector.follower"), x, 0.0)
-        followers.append(device)
+        device = sheet.place("detector.follower", x, 0.0)
         strips = device.strips
         sheet.strap(device, "bottom")
         sheet.strap(device, "top")
