@@ -10,7 +10,8 @@ sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4kl
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-# Device sizes, equal to spice/lna.spice and spice/detector.spice
+# Device sizes, equal to spice/lna.spice and spice/detector.spice. The floorplans below are
+# spaced for these sizes, so a wider device needs its row respaced.
 SIZES = {
     "lna.diode": "nmos w=2.2u l=0.13u ng=1",
     "lna.cs": "nmos w=80u l=0.13u ng=16",
@@ -28,6 +29,7 @@ SIZES = {
     "detector.lp_vdd": "cmim w=10u l=10u",
     "detector.lp_vss": "cmim w=5u l=5u",
     "tap": "ptap1 w=1u l=1u",
+    # ntap1 carries nBuLay, which must be 1 um wide (NBL.a)
     "well_tap": "ntap1 w=1u l=1u",
 }
 

@@ -18,10 +18,11 @@ def picture(gds, png):
     view.load_layout(gds, True)
     view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+
+    # frame the cell with a small margin, at the cell's own aspect ratio
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(2.0, 2.0)
     height = int(WIDTH * box.height() / box.width())
-    view.save_image(png, WIDTH, height)
+    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box, False)
     print(f"picture.py: wrote {png} ({os.path.getsize(png) // 1024} kB)")
 
 
