@@ -124,15 +124,15 @@ class Sheet:
         for purpose in (PIN, TEXT):
             self.cell.shapes(self.layout.layer(layer, purpose)).insert(db.DText(text, centre))
 
-    # transistor wiring
-    def strap(self, device, side, end="left"):
-        """Join every gate finger beyond the channel and contact the bar at one end."""
+    # wire transistors
+    def strap(self, device, side):
+        """Join every gate finger beyond the channel and contact the bar at its left end."""
         channel, fingers = device.activ, device.fingers
         if side == "top":
             y1, y2 = channel.top + 0.10, channel.top + 0.50
         else:
             y1, y2 = channel.bottom - 0.50, channel.bottom - 0.10
-        x = channel.left - 0.26 if end == "left" else channel.right + 0.26
+        x = channel.left - 0.26
         self.box("GatPoly", min(fingers[0].left, x - 0.15), y1, max(fingers[-1].right, x + 0.15), y2)
         y = (y1 + y2) / 2
         self.via("GatPoly", "Metal1", x, y)
@@ -154,36 +154,35 @@ class Sheet:
         return bar
 
     def cap(self, device, island_x, island_y, bottom_layer):
-        """Bring the MIM's top plate out to a via stack and return the stack's position."""
+        """Bring the MIM's top plate out to a via stack beside the bottom plate."""
         plate = device.boxes("TopMetal1")[0]
         self.via(bottom_layer, "TopMetal1", island_x, island_y)
         edge = plate.bottom + 0.5 if island_y < plate.bottom else plate.top - 0.5
         self.box("TopMetal1", island_x - 0.82, island_y, island_x + 0.82, edge)
-        return island_x, island_y
 
 
 def draw_lna(layout):
     sheet = Sheet(layout, "lna")
     width = 104.0
 
-    # ground and supply rails
+    # draw ground and supply rails
     sheet.box("Metal1", 0, 0.5, width, 2.5)
     sheet.box("Metal1", 0, 29.6, width, 31.0)
     for x in (12.0, 30.0, 50.0, 70.0, 90.0):
         sheet.place("tap", x, 1.0)
 
-    # CS device, sources straight onto the ground rail
+    # place the CS device, sources straight onto the ground rail
     cs = sheet.place("lna.cs", 3.0, 4.0)
     gate_x, gate_y = sheet.strap(cs, "bottom")
     sheet.run(cs.strips[0::2], 2.5)
     sheet.run(cs.strips[1::2], 9.6)
     sheet.box("Metal1", cs.strips[1].left, 9.6, cs.strips[-2].right, 10.2)
 
-    # input trace, short and on Metal1
+    # run the input trace, short and on Metal1
     sheet.box("Metal1", 0.3, gate_y - 0.15, gate_x + 0.13, gate_y + 0.15)
     sheet.label("in", "Metal1", 0.3, gate_y - 0.15, 0.8, gate_y + 0.15)
 
-    # CG device stacked on the CS drains
+    # stack the CG device on the CS drains
     cg_x = cs.activ.center().x - 1.17
     cg = sheet.place("lna.cg", cg_x, 11.0)
     cas_x, cas_y = sheet.strap(cg, "bottom")
@@ -192,17 +191,17 @@ def draw_lna(layout):
     sheet.box("Metal1", cg.strips[1].left, 16.6, 12.0, 17.2)
     sheet.label("out", "Metal1", 11.0, 16.6, 12.0, 17.2)
 
-    # load between the output bar and the supply rail
+    # hang the load between the output bar and the supply rail
     sheet.place("lna.load", cg.strips[1].left - 0.6, 17.45)
 
-    # gate bias resistor under the ground rail, input end at the left
+    # lay the gate bias resistor under the ground rail, input end at the left
     gate_res = sheet.place("lna.bias_res", 1.3, -1.0, 3)
     res_in, res_ib = sorted(gate_res.pads, key=lambda box: box.left)
     sheet.via("Metal1", "Metal2", res_in.center().x, res_in.center().y)
     sheet.via("Metal1", "Metal2", res_in.center().x, gate_y)
     sheet.box("Metal2", res_in.center().x - 0.1, res_in.center().y, res_in.center().x + 0.1, gate_y)
 
-    # cascode bias resistor above the supply rail, cascode end at the left
+    # lay the cascode bias resistor above the supply rail, cascode end at the left
     cas_res = sheet.place("lna.bias_res", 2.0, 33.0, 3)
     res_cas, res_vdd = sorted(cas_res.pads, key=lambda box: box.left)
     sheet.box("Metal1", res_vdd.left, 30.5, res_vdd.right, res_vdd.top)
@@ -212,7 +211,7 @@ def draw_lna(layout):
     sheet.via("Metal1", "Metal2", cas_x, cas_y)
     sheet.box("Metal2", cas_line - 0.1, cas_y - 0.1, cas_x, cas_y + 0.1)
 
-    # cascode gate diodes
+    # stack the cascode gate diodes
     lower = sheet.place("lna.cas_diode", 14.0, 4.0)
     lower_bar = sheet.diode(lower)
     sheet.run(lower.strips[:1], 2.5)
@@ -220,7 +219,7 @@ def draw_lna(layout):
     upper_bar = sheet.diode(upper)
     sheet.run(upper.strips[:1], lower_bar.top)
 
-    # decoupling MIMs, bottom plates straight down to ground
+    # place the decoupling MIMs, bottom plates straight down to ground
     island_y = 26.9
     for x in (16.0, 78.0):
         decouple = sheet.place("lna.decouple", x, 5.0)
@@ -228,13 +227,13 @@ def draw_lna(layout):
         sheet.via("Metal1", "Metal5", x + 10.0, 1.5, 2, 2)
         sheet.cap(decouple, x + 10.0, island_y, "Metal2")
 
-    # cascode net: resistor, MIM and diode stack
+    # join the cascode net
     sheet.box("Metal2", cas_line - 0.1, island_y - 0.1, 26.0, island_y + 0.1)
     diode_x = 14.5
     sheet.via("Metal1", "Metal2", diode_x, upper_bar.center().y)
     sheet.box("Metal2", diode_x - 0.1, upper_bar.center().y, diode_x + 0.1, island_y)
 
-    # bias net: mirror diode, MIM and the far end of the gate resistor
+    # join the bias net: mirror diode, MIM and the far end of the gate resistor
     mirror = sheet.place("lna.diode", 99.0, 4.0)
     mirror_bar = sheet.diode(mirror)
     sheet.run(mirror.strips[:1], 2.5)
@@ -246,7 +245,7 @@ def draw_lna(layout):
     sheet.via("Metal1", "Metal2", bar_x, mirror_bar.center().y)
     sheet.box("Metal2", bar_x, mirror_bar.center().y - 0.1, ib_line, mirror_bar.center().y + 0.1)
 
-    # ports
+    # label the ports
     sheet.label("ib", "Metal2", ib_line - 0.1, 14.0, ib_line + 0.1, 15.0)
     sheet.label("vss", "Metal1", 0.5, 0.5, 2.0, 2.5)
     sheet.label("vdd", "Metal1", 0.5, 29.6, 2.0, 31.0)
@@ -257,7 +256,7 @@ def draw_detector(layout):
     sheet = Sheet(layout, "detector")
     pitch = 10.0
 
-    # follower row: dummy, signal, replica, replica, signal, dummy, each in its own well
+    # place the followers as dummy, signal, replica, replica, signal, dummy, each in its own well
     halves = ["dummy", "sig", "rep", "rep", "sig", "dummy"]
     for column, role in enumerate(halves):
         x = pitch * column
@@ -268,7 +267,7 @@ def draw_detector(layout):
         sheet.place("well_tap", x + 3.1, 6.1)
         sheet.box("NWell", x - 0.31, -0.31, x + 7.51, 7.34)
         if role == "dummy":
-            # every terminal on the dummy's own well net
+            # tie every terminal of a dummy to its well
             sheet.run(strips, 5.75)
             sheet.box("Metal1", x - 0.39, 5.75, strips[-1].right, 6.35)
             sheet.box("Metal1", x - 0.39, 5.1, x - 0.13, 5.75)
@@ -279,19 +278,19 @@ def draw_detector(layout):
             drains = strips[1::2]
             sheet.box("Metal1", drains[0].left, -2.4, drains[-1].right, -0.75)
 
-    # ground rail and substrate ties
+    # draw the ground rail and substrate ties
     sheet.box("Metal1", -3.5, -3.2, 58.0, -2.4)
     for x in (4.0, 14.0, 24.0, 34.0, 44.0, 54.0):
         sheet.place("tap", x, -3.3)
 
-    # input trace to the signal halves
+    # run the input trace to the signal halves
     sheet.box("Metal2", -16.0, -4.6, 40.0, -3.8)
     for column in (1, 4):
         x = pitch * column - 0.26
         sheet.via("Metal1", "Metal2", x, -0.30)
         sheet.box("Metal2", x - 0.1, -4.6, x + 0.1, -0.30)
 
-    # hold nodes: sig on Metal2 at y 8.3, rep on Metal3 at y 9.5
+    # join the hold nodes, sig on Metal2 and rep on Metal3
     sig_track, rep_track = (8.0, 8.6), (9.2, 9.8)
     sheet.box("Metal2", 5.9, sig_track[0], 64.35, sig_track[1])
     sheet.box("Metal3", 20.9, rep_track[0], 66.4, rep_track[1])
@@ -304,7 +303,7 @@ def draw_detector(layout):
             sheet.via("Metal1", "Metal3", x, 6.05)
             sheet.box("Metal3", x - 0.1, 6.05, x + 0.1, rep_track[1])
 
-    # source row in one vdd well, in the follower order, with the mirror diode at the end
+    # place the sources in one vdd well, in the follower order, with the mirror diode last
     row_y = 13.5
     sheet.box("Metal1", 0.5, 11.5, 63.5, 12.1)
     sheet.box("NWell", 9.69, 11.06, 54.99, 23.81)
@@ -328,7 +327,7 @@ def draw_detector(layout):
     sheet.run(mirror.strips[1:], ib_y[0])
     sheet.box("Metal1", 9.6, ib_y[0], 56.0, ib_y[1])
 
-    # dummies to vdd
+    # tie the dummies to vdd
     sheet.via("Metal1", "Metal2", 1.0, 6.05)
     sheet.via("Metal1", "Metal2", 1.0, 11.8)
     sheet.box("Metal2", 0.9, 6.05, 1.1, 11.8)
@@ -336,7 +335,7 @@ def draw_detector(layout):
     sheet.via("Metal1", "Metal4", 51.0, 11.8)
     sheet.box("Metal4", 50.9, 6.05, 51.1, 11.8)
 
-    # hold capacitors in the same order, bottom plates merged to ground
+    # place the hold capacitors in the same order, bottom plates merged to ground
     cap_y = 28.0
     island_y = 26.49
     sheet.box("Metal5", -1.6, cap_y - 0.6, 61.6, cap_y + 14.6)
@@ -348,13 +347,13 @@ def draw_detector(layout):
         sheet.cap(hold, x + 7.0, island_y, top)
         sheet.box(top, x + 6.9, track[0], x + 7.1, island_y)
 
-    # ground up the left side to the plates
+    # take ground up the left side to the plates
     sheet.via("Metal1", "Metal2", -3.0, -2.8)
     sheet.box("Metal2", -3.1, -2.8, -2.9, 30.0)
     sheet.box("Metal5", -3.5, 29.0, -1.6, 31.0)
     sheet.via("Metal2", "Metal5", -3.0, 30.0)
 
-    # matched output lowpass resistors, side by side
+    # place the matched output lowpass resistors side by side
     res_sig = sheet.place("detector.out_res", 64.0, 10.0)
     res_rep = sheet.place("detector.out_res", 66.0, 10.0)
     for res, top, track, name in ((res_sig, "Metal2", sig_track, "sig"), (res_rep, "Metal3", rep_track, "rep")):
@@ -365,7 +364,7 @@ def draw_detector(layout):
         sheet.box("Metal1", out_end.left, 6.5, out_end.right, out_end.top)
         sheet.label(name, "Metal1", out_end.left, 6.5, out_end.right, 7.5)
 
-    # replica lowpass, up and away from the input trace
+    # lay the replica lowpass up and away from the input trace
     lp1_res = sheet.place("detector.lp_res", -12.0, -3.0)
     res_in, res_lp1 = sorted(lp1_res.pads, key=lambda box: box.bottom)
     sheet.via("Metal1", "Metal2", res_in.center().x, res_in.center().y)
@@ -375,7 +374,7 @@ def draw_detector(layout):
     sheet.box("Metal1", res_lp1.left, res_lp1.bottom, res_lp1.right, lp2_start.top)
     sheet.box("Metal1", res_lp1.left, lp2_start.bottom, lp2_start.right, lp2_start.top)
 
-    # lowpass capacitors, vdd plates joined on top, ground plates down to the hold plate
+    # place the lowpass capacitors, vdd plates joined on top, ground plates down to the hold plate
     lp_y = 47.5
     lp_island = 45.99
     for size, x, island_x, net in (("detector.lp_vdd", -12.0, -7.0, "lp1"), ("detector.lp_vss", 0.0, 2.5, "lp1"),
@@ -388,7 +387,7 @@ def draw_detector(layout):
     sheet.box("Metal5", 62.3, 11.0, 63.3, 59.5)
     sheet.via("Metal1", "Metal5", 62.8, 11.8, 2, 1)
 
-    # lp1 and lp2 nets on Metal2, lp2 down to the replica gates on Metal4
+    # join lp1 and lp2 on Metal2, and take lp2 down to the replica gates on Metal4
     lp1_x, lp1_y = lp2_start.center().x, lp2_start.center().y
     sheet.via("Metal1", "Metal2", lp1_x, lp1_y)
     sheet.box("Metal2", lp1_x - 0.1, lp1_y, lp1_x + 0.1, lp_island)
@@ -403,7 +402,7 @@ def draw_detector(layout):
         sheet.via("Metal2", "Metal4", x, lp_island)
         sheet.box("Metal4", x - 0.1, 5.30, x + 0.1, lp_island)
 
-    # ports
+    # label the ports
     sheet.label("in", "Metal2", -16.0, -4.6, -15.0, -3.8)
     sheet.label("ib", "Metal1", 55.0, ib_y[0], 56.0, ib_y[1])
     sheet.label("vdd", "Metal1", 58.0, 11.5, 59.0, 12.1)
