@@ -192,7 +192,9 @@ def draw_lna(layout):
     sheet.label("out", "Metal1", 11.0, 16.6, 12.0, 17.2)
 
     # hang the load between the output bar and the supply rail
-    sheet.place("lna.load", cg.strips[1].left - 0.6, 17.45)
+    load = sheet.place("lna.load", cg.strips[1].left - 0.6, 17.45)
+    supply_end = max(load.pads, key=lambda box: box.top)
+    sheet.box("Metal1", supply_end.left, supply_end.bottom, supply_end.right, 29.6)
 
     # lay the gate bias resistor under the ground rail, input end at the left
     gate_res = sheet.place("lna.bias_res", 1.3, -1.0, 3)
