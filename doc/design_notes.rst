@@ -42,6 +42,31 @@ Buffer gate bias differs from the plan
   rppd, which keeps the follower's source higher and gave more sink headroom at slow_cold. The
   levels table in the datasheet will carry the measured figures.
 
+Detector
+--------
+
+Carrier ripple on the detector output
+  Seen: at -40 dBm and tt, ``rep - sig`` swung between 33 and 61 mV at the carrier through the
+  whole burst, and the detector figure, read at one instant, gave 61.6 mV at 868.0 MHz and
+  34.9 mV at 868.3 MHz (first cut, schematic). Cause: the signal follower's gate-source
+  capacitance couples the carrier onto its hold node, and the baseband gate sat on that node.
+  Fix: a 21 kohm rppd between each hold node and its output, with the baseband pair's gate as the
+  capacitor, so the corner is near 25 MHz and no capacitor is added behind the 2 uA sources. The
+  figure is now ``rep - sig`` averaged over the last 0.4 us of the burst, less its average before
+  the burst. The detector bench then gave 41.01 mV at 868.0 MHz and 40.99 mV at 868.3 MHz at tt
+  (0.005 dB apart), with a carrier ripple of 1.06 mV peak to peak at the baseband input and a
+  release of 137 ns after a -20 dBm burst (``signoff sim`` of the detector bench, schematic).
+
+Clock kicks counted as ripple
+  Seen: the first ripple figure, the largest peak-to-peak swing within one carrier period, read
+  3.7 mV at tt and only fell to 3.2 mV when the output resistor was raised from 21 to 50 kohm.
+  Cause: the largest swings sit at the clock edges. While a burst holds the second baseband stage
+  in limit, the comparator's kick is no longer common mode and reaches the detector outputs
+  through the first pair. Between the edges the carrier ripple was 0.44 mV at 50 kohm. Fix: the
+  bench prints the median swing per carrier period as ``ripple_mv`` and the largest as
+  ``kick_mv``. The kick needs no fix: it is large only when the input is far past the threshold,
+  and at rest it was 0.24 mV. The resistor went back to 21 kohm, the plan's 25 MHz corner.
+
 Baseband
 --------
 
