@@ -24,7 +24,7 @@ SIZES = {
     "detector.source": "pmos w=5u l=4u ng=1",
     "detector.source_diode": "pmos w=10u l=4u ng=1",
     "detector.hold": "cmim w=14u l=14u",
-    "detector.out_res": "rppd w=0.5u l=48u b=1",
+    "detector.out_res": "rppd w=0.5u l=40u b=0",
     "detector.lp_res": "rppd w=0.5u l=40u b=0",
     "detector.lp_vdd": "cmim w=10u l=10u",
     "detector.lp_vss": "cmim w=5u l=5u",
@@ -359,12 +359,11 @@ def draw_detector(layout):
     res_sig = sheet.place("detector.out_res", 64.0, 10.0)
     res_rep = sheet.place("detector.out_res", 66.0, 10.0)
     for res, top, track, name in ((res_sig, "Metal2", sig_track, "sig"), (res_rep, "Metal3", rep_track, "rep")):
-        hold_end, out_end = sorted(res.pads, key=lambda box: box.left)
+        hold_end, out_end = sorted(res.pads, key=lambda box: box.bottom)
         x, y = hold_end.center().x, hold_end.center().y
         sheet.via("Metal1", top, x, y)
         sheet.box(top, x - 0.1, track[0], x + 0.1, y)
-        sheet.box("Metal1", out_end.left, 6.5, out_end.right, out_end.top)
-        sheet.label(name, "Metal1", out_end.left, 6.5, out_end.right, 7.5)
+        sheet.label(name, "Metal1", out_end.left, out_end.bottom, out_end.right, out_end.top)
 
     # lay the replica lowpass up and away from the input trace
     lp1_res = sheet.place("detector.lp_res", -12.0, -3.0)
