@@ -6,7 +6,7 @@ CONFIG := signoff/lithe_wake.toml
 CORNER ?= tt
 BENCH ?= frame
 
-.PHONY: all setup tools cosim frame sim unit logic signoff test clean
+.PHONY: all setup tools cosim frame sim comparator-offset unit logic signoff test clean
 
 all: cosim
 
@@ -33,6 +33,10 @@ frame: setup cosim
 
 sim: cosim
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# comparator trip point by mismatch group, 30 seeds at tt (a few minutes)
+comparator-offset:
+	$(PYTHON) benches/comparator_offset.py --samples 30
 
 # own tests
 unit:
