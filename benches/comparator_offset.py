@@ -21,6 +21,7 @@ MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "lib
 # must fall in one group, so that "all" is their union.
 GROUPS = {
     "input pair": ["xinp", "xinn"],
+    "latch input pair": ["xin2p", "xin2n"],
     "latch nmos": ["xlatn1", "xlatn2"],
     "latch pmos": ["xlatp1", "xlatp2"],
     "reset switches": ["xrst1", "xrst2", "xrst3", "xrst4", "xrst5", "xrst6"],
@@ -28,8 +29,12 @@ GROUPS = {
     "sr latch": ["xna1", "xna2", "xpa1", "xpa2", "xnb1", "xnb2", "xpb1", "xpb2",
                  "xrxn1", "xrxp1", "xdmn", "xdmp", "xrxn2", "xrxp2"],
     "clock and tail": ["xckn1", "xckp1", "xckn2", "xckp2", "xckn3", "xckp3", "xtail",
-                       "xtail1", "xtail2"],
+                       "xtail1", "xtail2", "xstop1", "xstop2"],
 }
+class OperatingPointError(MeasureError):
+    pass
+
+
 MISMATCHED = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 
 CORNERS = {
@@ -131,6 +136,7 @@ xwirep inp 0 cparasitic c=15f
 xwiren inn 0 cparasitic c=15f
 
 xdut inp inn clk rx vdd 0 comparator
+.nodeset v(inp)={{vcm}} v(inn)={{vcm}}
 xwirerx rx 0 cparasitic c=10f
 
 * stop once rx has changed during the ramp
@@ -194,7 +200,8 @@ def worst(values):
 
 
 def simulate(folder, netlist, seed, options, start, slope, stop):
-    """One transient; a run that ngspice cannot finish is repeated once with a tight charge tolerance."""
+    """One transient; a run that ngspice cannot finish, or whose operating point failed, is
+    repeated once with a tight charge tolerance."""
     rising = slope > 0
     for tight in (False, True):
         with open(os.path.join(folder, "run.sp"), "w") as handle:
@@ -206,16 +213,24 @@ def simulate(folder, netlist, seed, options, start, slope, stop):
             result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         with open(os.path.join(folder, "run.log")) as log:
             text = log.read()
-        if result.returncode == 0 and "aborted" not in text and "Timestep too small" not in text:
-            break
-    else:
-        raise MeasureError(f"{folder}: ngspice did not finish (see run.log)")
-    return read_trip(table_path, options.vdd, rising)
+        if result.returncode != 0 or "aborted" in text or "Timestep too small" in text:
+            continue
+        try:
+            return read_trip(table_path, options.vdd, rising)
+        except OperatingPointError:
+            if tight:
+                raise
+    raise MeasureError(f"{folder}: ngspice did not finish (see run.log)")
 
 
 def read_trip(path, vdd, rising):
     """Trip in V, decision delay in s and supply current in A from one run's table."""
-    table = measure.read_table(path, ["time", "v(ramp)", "v(clk)", "v(rx)", "i(vdd)"])
+    table = measure.read_table(path, ["time", "v(ramp)", "v(clk)", "v(rx)", "v(inp)", "v(inn)", "i(vdd)"])
+
+    # A failed operating point runs on silently from nonsense node voltages
+    for name in ("v(inp)", "v(inn)", "v(rx)"):
+        if np.min(table[name]) < -0.3 or np.max(table[name]) > vdd + 0.3:
+            raise OperatingPointError(f"{path}: {name} leaves the supply range, the operating point failed")
     value, delay = trip(table["time"], table["v(ramp)"], table["v(clk)"], table["v(rx)"], vdd,
                         RAMP_START, rising)
     current = -measure.mean_over(table["time"], table["i(vdd)"], RAMP_START - 4 * PERIOD, RAMP_START)

@@ -1,49 +1,59 @@
-* Clocked comparator: StrongARM sampled at the falling clock edge, NAND SR latch holds rx
+* Clocked comparator: integrating NMOS preamplifier, PMOS-input StrongARM latch, NAND SR latch
 * rx is 1 when inp was above inn at the last falling edge of clk.
 .subckt comparator inp inn clk rx vdd vss
 
-* clock inverters: ev is high while clk is low, so each falling edge starts a decision
+* clock inverters: ck2 is high and ev low while clk is high (reset)
 xckn1 ck1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ; small first stage, light load on the clk pin
 xckp1 ck1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ; twice the NMOS for a centred trip point
-xckn2 ck2 ck1 vss vss sg13_lv_nmos w=1u l=0.13u ; fan-out of two
+xckn2 ck2 ck1 vss vss sg13_lv_nmos w=1u l=0.13u ; drives the latch tail, four resets and the ev stage
 xckp2 ck2 ck1 vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice the NMOS
-xckn3 ev ck2 vss vss sg13_lv_nmos w=2u l=0.13u ; drives the tail and four reset gates, about 30 fF
-xckp3 ev ck2 vdd vdd sg13_lv_pmos w=4u l=0.13u ; twice the NMOS, edges near 0.1 ns
+xckn3 ev ck2 vss vss sg13_lv_nmos w=1u l=0.13u ; drives the preamplifier tail and two resets
+xckp3 ev ck2 vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice the NMOS
 
-* StrongARM core
-xtail tail ev vss vss sg13_lv_nmos w=2u l=0.13u ; switch, sized so the pair sets the current
-xinp di1 inp tail vss sg13_lv_nmos w=6u l=1u ng=2 ; small gate for little kickback; the baseband's gain of about 18 hides its offset
-xinn di2 inn tail vss sg13_lv_nmos w=6u l=1u ng=2 ; same as xinp
-xlatn1 on op di1 vss sg13_lv_nmos w=2u l=0.5u ; latch NMOS; its mismatch sets most of the comparator's offset (design notes)
-xlatn2 op on di2 vss sg13_lv_nmos w=2u l=0.5u ; same as xlatn1
-xlatp1 on op vdd vdd sg13_lv_pmos w=2u l=0.5u ; latch PMOS, same channel as the NMOS
-xlatp2 op on vdd vdd sg13_lv_pmos w=2u l=0.5u ; same as xlatp1
-
-* reset every internal node to vdd while ev is low
-xrst1 on ev vdd vdd sg13_lv_pmos w=1u l=0.13u ; output reset
-xrst2 op ev vdd vdd sg13_lv_pmos w=1u l=0.13u ; same as xrst1
-xrst3 di1 ev vdd vdd sg13_lv_pmos w=1u l=0.13u ; pair drain reset, removes memory of the last decision
+* preamplifier: the pair discharges di1 and di2 from vdd and integrates the input difference
+* The input common mode (0.85 to 1.15 V) leaves the pair's source near 0.6 V, so a pair that
+* fed the latch directly ran out of Vds before the latch fired and gave a gain below 1. Here
+* the latch sits on a separate PMOS pair that fires while di is still 0.4 V above the tail.
+xtail tail ev stop1 vss sg13_lv_nmos w=1u l=0.13u ; switch, small so that ev couples little into tail
+xstop1 stop1 opb stop2 vss sg13_lv_nmos w=1u l=0.13u ; opens once the latch has decided
+xstop2 stop2 onb tsrc vss sg13_lv_nmos w=1u l=0.13u ; same as xstop1, other side
+xtail1 tsrc vdd vss vss sg13_lv_nmos w=0.5u l=8u ; current limit, holds the pair near weak inversion for high gm/I
+xinp di1 inp tail vss sg13_lv_nmos w=16u l=1u ng=4 ; 16 um2 sets most of the offset, about 1.4 mV sigma
+xinn di2 inn tail vss sg13_lv_nmos w=16u l=1u ng=4 ; same as xinp
+xrst3 di1 ev vdd vdd sg13_lv_pmos w=1u l=0.13u ; precharge di1 to vdd
 xrst4 di2 ev vdd vdd sg13_lv_pmos w=1u l=0.13u ; same as xrst3
 
-* buffer op and on, so that the latch's stored state does not load them unequally
-* (a NAND input's gate charge depends on its partner's state, which gave 1 mV of hysteresis)
-xbon1 onb on vss vss sg13_lv_nmos w=2u l=0.13u ; strong pull-down: onb stays low until on falls near the NMOS threshold
-xbop1 onb on vdd vdd sg13_lv_pmos w=0.5u l=1u ; weak and long: the inverter trips low, below the common dip of op and on
-xbon2 ond onb vss vss sg13_lv_nmos w=0.5u l=0.13u ; restores the polarity of on
-xbop2 ond onb vdd vdd sg13_lv_pmos w=1u l=0.13u ; twice the NMOS
-xbpn1 opb op vss vss sg13_lv_nmos w=2u l=0.13u ; same as xbon1, on op
-xbpp1 opb op vdd vdd sg13_lv_pmos w=0.5u l=1u ; same as xbop1
-xbpn2 opd opb vss vss sg13_lv_nmos w=0.5u l=0.13u ; same as xbon2
-xbpp2 opd opb vdd vdd sg13_lv_pmos w=1u l=0.13u ; same as xbop2
+* Stopping the preamplifier after the decision keeps the tail from collapsing to 0 V. Left
+* running, the pair's channel charge pulled the inputs down by 136 mV at every decision.
 
-* NAND SR latch: ond or opd falls to set or reset, both high in reset hold the state
-xna1 q ond nab1 vss sg13_lv_nmos w=1u l=0.13u ; ond low sets q, inputs are active low
+* latch: PMOS pair on di1 and di2, cross-coupled pair, outputs reset to vss
+xtail2 ptail ck2 vdd vdd sg13_lv_pmos w=4u l=0.13u ; switch, on while ck2 is low
+xin2p pi1 di1 ptail vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; wide, so it conducts early as di falls; 4 um2 for 1.6 mV, divided by the preamplifier gain
+xin2n pi2 di2 ptail vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; same as xin2p
+xlatp1 op on pi1 vdd sg13_lv_pmos w=1u l=0.5u ; cross-coupled PMOS
+xlatp2 on op pi2 vdd sg13_lv_pmos w=1u l=0.5u ; same as xlatp1
+xlatn1 op on vss vss sg13_lv_nmos w=1u l=0.5u ; cross-coupled NMOS, same channel as the PMOS
+xlatn2 on op vss vss sg13_lv_nmos w=1u l=0.5u ; same as xlatn1
+xrst1 op ck2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; output reset
+xrst2 on ck2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; same as xrst1
+xrst5 pi1 ck2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; removes memory of the last decision
+xrst6 pi2 ck2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; same as xrst5
+
+* isolate op and on from the SR latch, whose input charge depends on its state
+* Both outputs rise together to about 0.45 V before they split, so each inverter trips high.
+xbpn1 opb op vss vss sg13_lv_nmos w=0.22u l=1u ; weak and long, small gate on op
+xbpp1 opb op vdd vdd sg13_lv_pmos w=1u l=0.13u ; strong, so opb falls only once op is well above that common rise
+xbon1 onb on vss vss sg13_lv_nmos w=0.22u l=1u ; same as xbpn1, on on
+xbop1 onb on vdd vdd sg13_lv_pmos w=1u l=0.13u ; same as xbpp1
+
+* NAND SR latch: opb or onb falls to set or reset, both high in reset hold the state
+xna1 q opb nab1 vss sg13_lv_nmos w=1u l=0.13u ; opb low sets q, inputs are active low
 xna2 nab1 qb vss vss sg13_lv_nmos w=1u l=0.13u ; series pair of the NAND
-xpa1 q ond vdd vdd sg13_lv_pmos w=1u l=0.13u ; NAND pull-up
+xpa1 q opb vdd vdd sg13_lv_pmos w=1u l=0.13u ; NAND pull-up
 xpa2 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ; NAND pull-up
-xnb1 qb opd nab2 vss sg13_lv_nmos w=1u l=0.13u ; opd low resets q
+xnb1 qb onb nab2 vss sg13_lv_nmos w=1u l=0.13u ; onb low resets q
 xnb2 nab2 q vss vss sg13_lv_nmos w=1u l=0.13u ; series pair of the NAND
-xpb1 qb opd vdd vdd sg13_lv_pmos w=1u l=0.13u ; NAND pull-up
+xpb1 qb onb vdd vdd sg13_lv_pmos w=1u l=0.13u ; NAND pull-up
 xpb2 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ; NAND pull-up
 
 * rx driver on q, with a dummy stage on qb so that both latch outputs see equal gates
@@ -57,8 +67,12 @@ xrxp2 rx rxb vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice the NMOS
 * wiring estimates
 xwdi1 di1 vss cparasitic c=3f
 xwdi2 di2 vss cparasitic c=3f
+xwtail tail vss cparasitic c=3f
+xwpi1 pi1 vss cparasitic c=2f
+xwpi2 pi2 vss cparasitic c=2f
 xwop op vss cparasitic c=2f
 xwon on vss cparasitic c=2f
 xwev ev vss cparasitic c=5f
+xwck2 ck2 vss cparasitic c=5f
 xwrx rx vss cparasitic c=10f
 .ends comparator

@@ -95,10 +95,22 @@ def test_read_trip_from_table(tmp_path):
     time, ramp, clock, rx = waveforms(1e-3, 8e3)
     current = np.full_like(time, -5e-6)
     path = tmp_path / "trip.txt"
-    write_table(path, {"time": time, "v(ramp)": ramp, "v(clk)": clock, "v(rx)": rx, "i(vdd)": current})
+    inputs = np.full_like(time, 1.0)
+    write_table(path, {"time": time, "v(ramp)": ramp, "v(clk)": clock, "v(rx)": rx, "v(inp)": inputs,
+                       "v(inn)": inputs, "i(vdd)": current})
     value, _, supply = study.read_trip(str(path), VDD, True)
     assert value == pytest.approx(1e-3, abs=0.5e-3)
     assert supply == pytest.approx(5e-6, rel=1e-3)
+
+
+def test_failed_operating_point_fails(tmp_path):
+    time, ramp, clock, rx = waveforms(1e-3, 8e3)
+    path = tmp_path / "trip.txt"
+    write_table(path, {"time": time, "v(ramp)": ramp, "v(clk)": clock, "v(rx)": rx,
+                       "v(inp)": np.full_like(time, -3e14), "v(inn)": np.full_like(time, 1.0),
+                       "i(vdd)": np.full_like(time, -5e-6)})
+    with pytest.raises(study.OperatingPointError):
+        study.read_trip(str(path), VDD, True)
 
 
 def test_missing_or_garbled_table_fails(tmp_path):
