@@ -11,24 +11,22 @@ xckn3 ev ck2 vss vss sg13_lv_nmos w=1u l=0.13u ; drives the preamplifier tail an
 xckp3 ev ck2 vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice the NMOS
 
 * preamplifier: the pair discharges di1 and di2 from vdd and integrates the input difference
-* The input common mode (0.85 to 1.15 V) leaves the pair's source near 0.6 V, so a pair that
-* fed the latch directly ran out of Vds before the latch fired and gave a gain below 1. Here
-* the latch sits on a separate PMOS pair that fires while di is still 0.4 V above the tail.
+* The input common mode (0.85 to 1.15 V) leaves little room below di, and a StrongARM whose
+* latch sat on di amplified its input by only 0.7 before the latch fired. The latch now has its
+* own PMOS pair, which starts to conduct as di falls through about vdd - 0.5 V, and di1 - di2 is
+* then about 4 times the input at tt.
 xtail tail ev stop1 vss sg13_lv_nmos w=1u l=0.13u ; switch, small so that ev couples little into tail
-xstop1 stop1 opb stop2 vss sg13_lv_nmos w=1u l=0.13u ; opens once the latch has decided
+xstop1 stop1 opb stop2 vss sg13_lv_nmos w=1u l=0.13u ; opens once the latch has decided, so the tail never collapses (136 mV kick on the inputs)
 xstop2 stop2 onb tsrc vss sg13_lv_nmos w=1u l=0.13u ; same as xstop1, other side
 xtail1 tsrc vdd vss vss sg13_lv_nmos w=0.5u l=8u ; current limit, holds the pair near weak inversion for high gm/I
-xinp di1 inp tail vss sg13_lv_nmos w=16u l=1u ng=4 ; 16 um2 sets most of the offset, about 1.4 mV sigma
+xinp di1 inp tail vss sg13_lv_nmos w=16u l=1u ng=4 ; 16 um2, 1.1 mV of the 1.3 mV offset sigma
 xinn di2 inn tail vss sg13_lv_nmos w=16u l=1u ng=4 ; same as xinp
 xrst3 di1 ev vdd vdd sg13_lv_pmos w=1u l=0.13u ; precharge di1 to vdd
 xrst4 di2 ev vdd vdd sg13_lv_pmos w=1u l=0.13u ; same as xrst3
 
-* Stopping the preamplifier after the decision keeps the tail from collapsing to 0 V. Left
-* running, the pair's channel charge pulled the inputs down by 136 mV at every decision.
-
 * latch: PMOS pair on di1 and di2, cross-coupled pair, outputs reset to vss
 xtail2 ptail ck2 vdd vdd sg13_lv_pmos w=4u l=0.13u ; switch, on while ck2 is low
-xin2p pi1 di1 ptail vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; wide, so it conducts early as di falls; 4 um2 for 1.6 mV, divided by the preamplifier gain
+xin2p pi1 di1 ptail vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; wide, so it conducts early as di falls; 0.24 mV of offset at the input
 xin2n pi2 di2 ptail vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; same as xin2p
 xlatp1 op on pi1 vdd sg13_lv_pmos w=1u l=0.5u ; cross-coupled PMOS
 xlatp2 on op pi2 vdd sg13_lv_pmos w=1u l=0.5u ; same as xlatp1
