@@ -227,9 +227,12 @@ def read_trip(path, vdd, rising):
     """Trip in V, decision delay in s and supply current in A from one run's table."""
     table = measure.read_table(path, ["time", "v(ramp)", "v(clk)", "v(rx)", "v(inp)", "v(inn)", "i(vdd)"])
 
-    # A failed operating point runs on silently from nonsense node voltages
+    # A failed operating point runs on silently from nonsense node voltages. The first reset
+    # edge may kick the inputs above vdd, so the check starts after it has settled.
+    settled = table["time"] >= RAMP_START - 4 * PERIOD
     for name in ("v(inp)", "v(inn)", "v(rx)"):
-        if np.min(table[name]) < -0.3 or np.max(table[name]) > vdd + 0.3:
+        values = table[name][settled]
+        if np.min(values) < -0.3 or np.max(values) > vdd + 0.3:
             raise OperatingPointError(f"{path}: {name} leaves the supply range, the operating point failed")
     value, delay = trip(table["time"], table["v(ramp)"], table["v(clk)"], table["v(rx)"], vdd,
                         RAMP_START, rising)
