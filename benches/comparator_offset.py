@@ -4,7 +4,6 @@
 import argparse
 import concurrent.futures
 import os
-import re
 import subprocess
 import sys
 
@@ -18,7 +17,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 
 # Matched groups of the comparator, by instance name. Every mismatched device of the netlist
-# must fall in one group, so that "all" is their union.
+# must fall in one group, so that "all" is their union. The first cut's names stay listed, so
+# that its netlist can still be run with --netlist.
 GROUPS = {
     "input pair": ["xinp", "xinn"],
     "latch input pair": ["xin2p", "xin2n"],
@@ -31,10 +31,6 @@ GROUPS = {
     "clock and tail": ["xckn1", "xckp1", "xckn2", "xckp2", "xckn3", "xckp3", "xtail",
                        "xtail1", "xtail2", "xstop1", "xstop2"],
 }
-class OperatingPointError(MeasureError):
-    pass
-
-
 MISMATCHED = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 
 CORNERS = {
@@ -45,6 +41,10 @@ CORNERS = {
 
 PERIOD = 125e-9
 RAMP_START = 0.75e-6
+
+
+class OperatingPointError(MeasureError):
+    pass
 
 
 def devices(netlist):
@@ -254,12 +254,12 @@ def run_one(folder, netlist, seed, options):
     sign = 1 if options.direction == "up" else -1
     span, window = 1e-3 * options.span, 1e-3 * options.window
 
-    # coarse pass across the whole span
+    # sweep the whole span quickly
     coarse_slope = 16 * options.slope
     stop = RAMP_START + 2 * span / coarse_slope + 2 * PERIOD
     coarse, _, _ = simulate(folder, netlist, seed, options, -sign * span, sign * coarse_slope, stop)
 
-    # fine pass, widened once if the coarse figure was off by more than the window
+    # sweep slowly around it, once more over a wider window if the trip lay outside
     for width in (window, 4 * window):
         stop = RAMP_START + 2 * width / options.slope + 2 * PERIOD
         try:
@@ -324,14 +324,14 @@ def main(argv):
                 failures.append((group, seed, str(error)))
                 print(f"  {group:17s} seed {seed:3d}: FAILED {error}", flush=True)
 
-    # table of mean and sigma per group
+    # print mean and sigma per group
     print()
-    print(f"| group | samples | mean, mV | sigma, mV | worst delay, ns | supply, uA |  ({label})")
-    print("|---|---|---|---|---|---|")
+    print(f"| group | samples | mean, mV | sigma, mV | worst, mV | worst delay, ns | supply, uA |  ({label})")
+    print("|---|---|---|---|---|---|---|")
     for group in runs:
         values = [results[group][seed] for seed in sorted(results[group])]
         if not values:
-            print(f"| {group} | 0 | | | | |")
+            print(f"| {group} | 0 | | | | | |")
             continue
         trips, delays, currents = (np.array(column) for column in zip(*values))
         if len(trips) > 1:
@@ -339,7 +339,7 @@ def main(argv):
             sigma_text = f"{sigma:.3f}"
         else:
             mean, sigma_text = float(trips[0]), ""
-        print(f"| {group} | {len(trips)} | {mean:.3f} | {sigma_text} | {np.max(delays):.2f} | "
+        print(f"| {group} | {len(trips)} | {mean:.3f} | {sigma_text} | {worst(trips):.3f} | {np.max(delays):.2f} | "
               f"{np.mean(currents):.2f} |")
     if failures:
         print(f"{len(failures)} samples failed")
