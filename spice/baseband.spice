@@ -29,7 +29,7 @@ xload2p vdd outp vss rppd w=1u l=24u b=12 ; 84 kohm, 200 mV below vdd keeps the 
 xload2n vdd outn vss rppd w=1u l=24u b=12 ; same as xload2p
 
 * hold the comparator inputs against its kickback; 84 kohm with 0.27 pF is a 23 ns pole
-xholdp outp vss cap_cmim w=12u l=12u ; 0.22 pF, about four times the comparator's input gate
+xholdp outp vss cap_cmim w=12u l=12u ; 0.22 pF, holds the comparator's kick to about 30 mV at tt
 xholdn outn vss cap_cmim w=12u l=12u ; same as xholdp
 
 * add wiring estimates
