@@ -101,3 +101,6 @@ Run every test and `signoff run` on each configuration in `signoff/`:
     make test
 
 `make sim BENCH=gain CORNER=slow` runs one bench at one corner while you design.
+`make comparator-offset` drives the comparator alone as the baseband drives it, with 30
+mismatch seeds for each group of matched devices at tt, and prints the trip point's mean and
+sigma for each group (about 8 minutes, three simulations at a time).
