@@ -7,7 +7,7 @@ CONFIG := signoff/lithe_wake.toml
 CORNER ?= tt
 BENCH ?= frame
 
-.PHONY: all setup tools cosim layout pictures frame sim crossings unit logic signoff test clean
+.PHONY: all setup tools cosim layout pictures frame sim crossings comparator-offset unit logic signoff test clean
 
 all: cosim
 
@@ -45,6 +45,10 @@ sim: cosim layout
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: cosim layout
 	corners/run_crossings
+
+# comparator trip point by mismatch group, 30 seeds at tt (a few minutes)
+comparator-offset:
+	$(PYTHON) benches/comparator_offset.py --samples 30
 
 # own tests
 unit:
