@@ -86,7 +86,8 @@ Comparator offset of about 7 mV sigma
   on the threshold (120-run threshold row, schematic). Fix: the second baseband stage gives
   about 18 of gain ahead of the comparator, so its offset counts some 0.4 mV at the detector
   output. Larger latch devices (4 um by 2 um) were tried in the block deck and did not lower the
-  sigma, so they were not kept.
+  sigma, so they were not kept. The cause was found later (see "Comparator offset found device
+  by device"). The 1.3 mV for the input pair came from 12 seeds, and 30 seeds give 2.7 mV.
 
 Threshold rises with temperature
   Seen: with 6 of 14 threshold fingers the mean threshold was 5.3 mV at -40 C and 7.0 mV at
@@ -126,6 +127,66 @@ Threshold off its 6 mV target
 
 Comparator
 ----------
+
+Comparator offset found device by device
+  The comparator block deck (``make comparator-offset``) drives the comparator alone through
+  84 kohm rppd resistors with 0.22 pF hold capacitors from a slow differential ramp at 1.0 V
+  common mode, with the 8 MHz clock through 1 kohm and 2 ns edges. It runs at tt, 27 C and 1.2 V,
+  with 30 seeds for each group of matched devices and ``mm_ok=0`` on every other device. The trip
+  point is found with a fast ramp, then with a ramp of 0.25 mV per clock around it, so sigmas under
+  about 0.1 mV are at the ramp's resolution. Figures are from the schematic.
+
+  ==================  ===============  ===============  ===============  ===============
+  group               first cut sigma  first cut mean   new sigma        new mean
+  ==================  ===============  ===============  ===============  ===============
+  input pair          2.71 mV          0.13 mV          1.07 mV          -0.26 mV
+  latch input pair    (none)           (none)           0.24 mV          0.03 mV
+  latch NMOS          6.63 mV          -1.44 mV         0.13 mV          0.07 mV
+  latch PMOS          0.66 mV          0.00 mV          0.09 mV          0.03 mV
+  reset switches      0.70 mV          0.14 mV          0.05 mV          0.04 mV
+  output inverters    1.57 mV          -0.37 mV         0.05 mV          0.04 mV
+  SR latch            0.00 mV          0.03 mV          0.00 mV          0.03 mV
+  clock and tail      0.00 mV          0.03 mV          0.00 mV          0.03 mV
+  all devices         6.98 mV          -0.55 mV         1.34 mV          0.19 mV
+  ==================  ===============  ===============  ===============  ===============
+
+  Cause: in the first cut the tail was a plain switch, and at 1.0 V of input common mode the pair
+  ran in strong inversion. It discharged its drains in about 0.25 ns, and the latch NMOS switched
+  on before any difference had built up. At that instant the drain difference was 0.7 times the
+  input, so the latch NMOS mismatch reached the input almost undivided. Fix: an integrating NMOS
+  preamplifier whose tail current is held near weak inversion by a long limiter, followed by a
+  StrongARM latch with its own PMOS input pair on the preamplifier's drains. The drain difference
+  is now 4.1 times the input when the latch starts. The kick on the inputs at each decision fell
+  from 142 mV to about 30 mV, and the supply current at 8 MHz from 2.2 to 1.5 uA. The worst
+  decision delay is 11.6 ns (ss, 1.08 V, 105 C, no mismatch) against 20 ns.
+
+Tail node kicked to 2.4 V
+  Seen: in the first trial of the preamplifier, with a long current-limiting tail gated by
+  ``ev``. Cause: that device's gate-drain capacitance coupled the ``ev`` edge into the lightly
+  loaded tail node. Fix: a small switch gated by ``ev`` above a long limiter whose gate is tied to
+  vdd.
+
+Preamplifier gain lost before the latch fired
+  Seen: with a 2 um limiter, di1 - di2 peaked at 24 mV for a 5 mV input but had fallen to about
+  1 mV when the latch pair began to conduct, because di had already reached the tail. Fix: an
+  8 um limiter and a wider PMOS latch pair (8 um by 0.5 um), which gives the gain of 4.1.
+
+Preamplifier kick of 136 mV
+  Seen: after each decision the tail fell to 0 V and the pair's channel filled, pulling the
+  inputs down by 136 mV. Fix: two series NMOS in the tail, gated by ``opb`` and ``onb``, stop the
+  preamplifier once the latch has decided. The kick fell to 23 to 31 mV and the supply current
+  from 4.0 to 1.46 uA.
+
+Failed operating point in the block deck
+  Seen: one of 300 block runs started with the inputs at -3e14 V, ran on silently, and reported a
+  wrong trip and 216 uA. Fix: ``.nodeset`` on the inputs, and a range check after the first reset
+  edge that fails the run and reruns it once with ``chgtol=1e-16``. The check starts after that
+  edge, because the first reset edge can kick the inputs above vdd (1.71 V at ff and 1.32 V).
+
+Block deck too slow
+  Seen: a ramp of 0.25 mV per clock across +/-30 mV took 44 s a run, since ``chgtol=1e-16``
+  doubles the run time. Fix: a coarse ramp first, then the slow ramp across +/-3 mV around its
+  trip, about 5 s a run.
 
 Hysteresis of about 1 mV
   Seen: a slow ramp through the comparator input tripped about 1 mV apart going up and down.
