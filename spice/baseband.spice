@@ -18,8 +18,16 @@ xtail tail ib vss vss sg13_lv_nmos w=4u l=16u ng=4 ; 1:1, 5 uA at 27 C
 xtail2 tail2 ib vss vss sg13_lv_nmos w=4u l=16u ng=4 ; 1:1, 5 uA for the second stage
 
 * sink the threshold current from o1p
-xthd ith ith vss vss sg13_lv_nmos w=14u l=20u ng=28 ; 28 fingers, 280 um2 for 0.6 % copy sigma at 1 uA
-xth o1p ith vss vss sg13_lv_nmos w=5.5u l=20u ng=11 ; 11 of 28 fingers, 0.39 uA: mean threshold 5.1 mV at -40 C, 6.6 mV at 105 C
+xthd ith ith vss vss sg13_lv_nmos w=20u l=20u ng=40 ; 400 um2 for 0.5 % copy sigma at 3 uA
+xth o1p ith vss vss sg13_lv_nmos w=4.5u l=20u ng=9 ; 9 of 40 fingers, 0.75 uA at 27 C
+
+* sink a PTAT part from o1n, so the threshold current falls as the pair's gm/I falls
+* The tail rises 1.33 times from -40 to 105 C, less than absolute temperature, so a constant
+* threshold current alone gives a threshold that rises 1.2 times over that range.
+xthn1 o1n ib thn1 vss sg13_lv_nmos w=1u l=16u ng=1 ; four tail fingers in series copy a quarter finger, 0.31 uA at 27 C
+xthn2 thn1 ib thn2 vss sg13_lv_nmos w=1u l=16u ng=1
+xthn3 thn2 ib thn3 vss sg13_lv_nmos w=1u l=16u ng=1
+xthn4 thn3 ib vss vss sg13_lv_nmos w=1u l=16u ng=1
 
 * second stage: limiting gain of about 5, so the comparator's offset counts about 18 times less
 * at the detector output; the drains are crossed as in the first stage
