@@ -18,8 +18,8 @@ xtail tail ib vss vss sg13_lv_nmos w=4u l=16u ng=4 ; 1:1, 5 uA at 27 C
 xtail2 tail2 ib vss vss sg13_lv_nmos w=4u l=16u ng=4 ; 1:1, 5 uA for the second stage
 
 * sink the threshold current from o1p
-xthd ith ith vss vss sg13_lv_nmos w=20u l=20u ng=40 ; 400 um2 for 0.5 % copy sigma at 3 uA
-xth o1p ith vss vss sg13_lv_nmos w=4.5u l=20u ng=9 ; 9 of 40 fingers, 0.75 uA at 27 C
+xthd ith ith vss vss sg13_lv_nmos w=19u l=40u ng=38 ; 760 um2; 40 um channels for the overdrive that keeps the copy sigma low
+xth o1p ith vss vss sg13_lv_nmos w=4.5u l=40u ng=9 ; 9 of 38 fingers, 0.76 uA at 27 C
 
 * sink a PTAT part from o1n, so the threshold current falls as the pair's gm/I falls
 * The tail rises 1.33 times from -40 to 105 C, less than absolute temperature, so a constant
