@@ -15,7 +15,7 @@ xn_ptat6 ptat_c ref_g ptat_s vss sg13_lv_nmos w=80u l=4u ng=10
 xn_ptat7 ptat_c ref_g ptat_s vss sg13_lv_nmos w=80u l=4u ng=10
 xn_ptat8 ptat_c ref_g ptat_s vss sg13_lv_nmos w=80u l=4u ng=10
 xr_ptat ptat_s vss vss rppd w=2u l=56u b=0    ; about 7.3 kohm puts the PTAT branch near 10 uA at 27 C; 2 um wide for matching
-xn_ptat_cas ptat_d iref ptat_c vss sg13_lv_nmos w=160u l=2u ng=20    ; four times xn_ref_cas: 50 mV less Vgs keeps the units 3.5 UT of Vds at ff, 105 C, 1.08 V
+xn_ptat_cas ptat_d iref ptat_c vss sg13_lv_nmos w=160u l=2u ng=20    ; four times xn_ref_cas: 45 mV less Vgs leaves the units 3 UT of Vds at ff, 105 C, 1.08 V
 
 * PTAT PMOS mirror
 xp_ptat ptat_d ptat_d vdd vdd sg13_lv_pmos w=16u l=4u ng=8        ; diode for the 10 uA PTAT branch; 8 fingers leave 0.5 V at ptat_d for the cascode
