@@ -98,3 +98,63 @@ Second review
      - moderate
      - ``clear`` passes through two flops and must be held high until ``wake`` falls.
      - Correlator testbench case ``clear_async``.
+
+Review of the first whole circuit
+---------------------------------
+
+The landed first cut was read block by block, and its benches were run again at tt and at the four corners (schematic). The last four rows come from a hand check of the revised plan against the measured first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - 15
+     - At -40 dBm and tt, ``rep - sig`` swings from 33 to 61 mV at the carrier through the whole burst, and the detector figure reads one instant of that ripple, so the same burst gives 61.6 mV at 868.0 MHz and 34.9 mV at 868.3 MHz. The baseband pair also rectifies part of the ripple, so a carrier meets another threshold than the offset bench measures.
+     - serious
+     - A matched 21 kohm rppd between each hold node and its output, with the baseband gate as the capacitor. The figure averages ``rep - sig`` over the last 0.4 us of the burst, less its level before.
+     - ``detector`` bench, which repeats the burst at 868.3 MHz and prints ``tone_error_db`` and the carrier ripple ``ripple_mv``, at every corner on the extracted core.
+   * - 16
+     - The threshold misses at 105 C and 1.32 V (mean plus three sigma 10.31 mV). The comparator gives 0.64 mV of the 1.22 mV sigma from an input offset of about 7 mV whose cause was not found.
+     - serious
+     - Offset found device by device: the latch NMOS switched on before the pair had built any gain. New comparator with an integrating preamplifier and a PMOS-input latch, 1.34 mV sigma at its input.
+     - ``make comparator-offset`` (table in the design notes); ``threshold`` row.
+   * - 17
+     - The mean threshold rises from 5.1 to 6.6 mV between -40 and 105 C, because the tail rises 1.36 times against 1.62 for absolute temperature while the threshold current is constant.
+     - moderate
+     - A PTAT part of the tail sunk from the other first-stage load, so the net threshold current falls with temperature.
+     - ``threshold`` row, mean at each of the four points.
+   * - 18
+     - The lna gain has 2 dB of margin at slow on the schematic, and low rppd with slow transistors, or the extracted wiring, lowers it further.
+     - moderate
+     - None needed: the crossings and the extracted core hold the 10 dB.
+     - ``make crossings`` (``doc/crossings.rst``); ``gain`` row on the extracted core at every corner.
+   * - 19
+     - Sensitivity, from the averaged detector output, lies near -50 dBm at tt and -47.7 dBm at slow, so -40 dBm holds with 7.7 dB to spare at slow and the spread over process and temperature is about 4 dB before supply.
+     - note
+     - None needed for the rows.
+     - *later*: ``spread`` bench on the model.
+   * - 20
+     - A spread bench with a 4.5 us staircase at nine points takes about 16 minutes, and the model-moving fault runs it again, so CI passes 30 minutes.
+     - serious
+     - The spread staircase covers only -65 to -40 dBm; both model benches stay under 10 minutes.
+     - *later*: wall time of the ``spread`` bench and of its fault run.
+   * - 21
+     - A staircase that starts at -55 dBm measures no point below the sensitivity at the cold and typical points, so the bisection extrapolates the detector law.
+     - serious
+     - Both staircases start at -65 dBm.
+     - *later*: ``model`` bench prints the lowest characterised level.
+   * - 22
+     - Capacitance added by the output lowpass slows the 2 uA release in proportion. With 1 pF added, a -20 dBm bit takes about 0.53 us to release, two of bit 4's three votes read 1, and the wrong frame wakes.
+     - serious
+     - No capacitor is added. The baseband gate is the lowpass capacitor, and the 0.6 pF hold capacitors are unchanged.
+     - ``no_wake`` at every corner; ``release_ns`` from the ``detector`` bench.
+   * - 23
+     - At ff, 1.08 V and 105 C the baseband pair's Vds on the threshold side was estimated at 0.13 V by hand, under the 0.18 V it needs.
+     - moderate
+     - None needed: the crossing run reads more than 0.2 V.
+     - ``offset`` bench's ``pair_vds_mv`` in ``make crossings``.
