@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first cut: what was seen, its cause and its
+Each entry is a design failure met while building the receiver: what was seen, its cause and its
 fix. Figures come from schematic runs at the corner named, with ``signoff sim`` or a block deck.
 
 Bias
@@ -16,10 +16,34 @@ Mirror copies 40 % off their ratio
 
 PTAT current rises less than absolute temperature
   Seen: the PTAT current rises by 1.36 times from -40 to 105 C in the schematic, where absolute
-  temperature rises by 1.62 times. Cause: the rppd resistor's own temperature coefficient and the
-  unit devices leaving weak inversion at the hot end. Not fixed in the first cut; the ``spread``
-  bench will show whether the baseband tail and lna still hold the sensitivity spread, and the
-  threshold row already holds at both temperatures.
+  temperature rises by 1.62 times. Cause: mostly the Widlar's own law. Its current goes with
+  ln(8 Iref/I2), and that term shrinks as I2 grows with temperature; the rppd coefficient
+  (170 ppm/K) is a small part. A Widlar fed from a constant current cannot be made PTAT without a
+  loop, so the tail was left as it is and the threshold current was shaped to match it (see
+  "Threshold rises with temperature").
+
+Bias currents followed the supply
+  Seen: the threshold rose 0.42 mV from 1.08 to 1.32 V at -40 C and 0.25 mV at 105 C. A DC deck
+  of the bias and baseband (no comparator) showed the constant copy rising 12.6 % with supply and
+  the Widlar current 4.7 %. Cause: their drains followed vdd, at 0.51 to 0.74 V, while the
+  reference diode sat at 0.27 V. Fix: a stacked reference diode whose upper device sets the gates
+  of cascodes on the constant branch and on the Widlar (four units wide, so the Widlar units keep
+  105 mV of Vds at ff, 1.08 V and 105 C). Both currents now move less than 0.5 % over supply. The
+  ``iref`` pin sits higher as a result: about 0.46 V at tt and 0.63 V at slow_cold.
+
+Widening a mirror did not lower its mismatch
+  Seen: doubling the fingers of the threshold mirror and of the PTAT mirror left the threshold
+  sigma unchanged. Cause: those devices run in strong inversion, where only a longer channel lowers
+  the current mismatch. Fix: 4 um channels in every bias mirror, the threshold copy as two devices
+  in series, and a 2 um by 56 um Widlar resistor.
+
+Series copy drifted with temperature
+  Seen: stacking the constant copy as two devices in series changed its ratio by 7 % at -40 C and
+  2.6 % at 105 C. Fix: the stack was dropped; the constant branch has two units (20 uA) instead.
+
+Detector source copy steps with width
+  Seen: with a 4 um channel the detector's source copy gave 1.54, 1.79, 2.06 and 2.34 uA for
+  widths of 9, 10, 11 and 12 um. Fix: 10 um, set from simulation, 1.79 uA at tt.
 
 Amplifier and buffer
 --------------------
@@ -92,23 +116,32 @@ Comparator offset of about 7 mV sigma
 Threshold rises with temperature
   Seen: with 6 of 14 threshold fingers the mean threshold was 5.3 mV at -40 C and 7.0 mV at
   105 C, and mean plus three sigma reached 10.5 mV at 105 C and 1.32 V (120-run threshold row,
-  schematic, before the fix below). Cause: the threshold current is constant, while the pair's
-  gm falls by about 16 % from -40 to 105 C, since its PTAT tail rises 1.36 times against 1.62
-  times for absolute temperature. Fix: 11 of 28 fingers, 8 % less threshold. The next 120-run
-  row gave mean minus and plus three sigma of 2.74 to 7.54 mV at -40 C and 1.08 V, and 2.97 to
-  10.31 mV at 105 C and 1.32 V, so the row still misses its 10 mV limit by 0.31 mV there. A
-  threshold current that falls with temperature would flatten the mean; that is left for the
-  bias block's next revision.
+  schematic). Cause: the threshold current is constant, while the pair's gm falls by about 16 %
+  from -40 to 105 C, since its PTAT tail rises 1.36 times against 1.62 times for absolute
+  temperature. First fix: 11 of 28 fingers, 8 % less threshold. The next 120-run row gave mean
+  minus and plus three sigma of 2.74 to 7.54 mV at -40 C and 1.08 V, and 2.97 to 10.31 mV at
+  105 C and 1.32 V, so the row still missed its 10 mV limit by 0.31 mV there. Second fix: four
+  tail fingers in series sink a PTAT part (0.31 uA at 27 C) from o1n, against about 0.76 uA
+  sunk from o1p, so the net threshold current falls with temperature as the pair's gm/I does.
+  The nominal threshold is now 5.87 to 6.07 mV at the four points (offset bench, no mismatch,
+  schematic).
 
-Threshold sigma at 105 C not met (open)
+Subtracted threshold current raised the sigma
+  Seen: with the PTAT part first added, the bias and threshold share of the sigma rose from 0.103
+  to 0.146 mV (DC deck, 150 seeds, 105 C, 1.32 V). Cause: the net current is a difference, so the
+  relative mismatch of each copy is multiplied by 1.5 to 1.9. Fix: longer channels and series
+  copies in the threshold path, which brought that share to 0.072 mV.
+
+Threshold sigma at 105 C not met (closed)
   Seen: sigma 1.22 mV at 105 C and 1.32 V against 0.80 mV at -40 C. The 30 samples at 105 C and
   1.32 V were run again with mismatch kept in one cell at a time (``mm_ok=0`` on every other
   device, schematic): detector 0.57 mV, baseband 0.43 mV, comparator 0.64 mV, bias 0.15 mV.
-  The comparator's share is its roughly 7 mV offset over a two-stage gain that falls at 105 C;
-  larger latch devices did not lower that offset in the block deck, so its cause inside the
-  StrongARM is not yet understood. Three attempts are recorded above (first cut, second stage
-  with the comparator fix, threshold centring); the row stays on the pending list with its best
-  figure.
+  Three attempts were recorded (first cut, second stage with the comparator fix, threshold
+  centring). Fix: the comparator redesign (see "Comparator offset found device by device") and
+  the threshold current above. The row then gave, with lna and detector extracted and the other
+  cells schematic, means of 6.17 to 6.21 mV and sigmas of 0.75 to 0.84 mV, so mean minus and
+  plus three sigma span 3.69 to 8.73 mV over the four points (``signoff sim`` of the offset
+  bench, 30 samples at each point).
 
 Pair drain-source voltage short at slow
   Seen: with a 0.5 um channel the pair's Vds on the threshold side fell below 4 UT plus 50 mV at
@@ -210,6 +243,37 @@ Pulses on rx came back with a real source
   strong NMOS (2 um by 0.13 um) and a weak long PMOS (0.5 um by 1 um), so the inverter trips low;
   the block deck (1.32 V, 49 kohm source, no mismatch) then shows one clean edge per crossing and
   no pulse at -40, 27 and 105 C. The trip voltage itself was not measured.
+
+Layout
+------
+
+Planted lna fault no longer caught
+  Seen: with the lna drawn, the patch that shortens its load in the schematic left the gain at
+  13.6 dB at tt. Cause: the main configuration simulates the extracted lna, so a slip in the
+  schematic alone never reaches the simulated netlist. Fix: the patch shortens the load in the
+  schematic and in the layout script's size table, and the fault remakes the layout. The gain
+  then fell to -2.8 dB at tt and -3.6 dB at slow.
+
+Output resistors drawn folded
+  Seen: LVS of the detector found two rppd where the schematic has four, with ``sig`` and
+  ``rep`` joined to the hold nodes. Cause: the layout was drawn while the output resistors were
+  50 kohm in two legs, with both ends at the bottom, and the schematic then went back to a straight
+  21 kohm resistor; the output strap ran over the whole body and shorted it. Fix: the script
+  takes the lower pad as the hold end and labels the output on the upper pad.
+
+Detector output about 1 dB lower with the lna extracted
+  Seen: 41.2 mV against 45.9 mV at tt and 25.5 against 28.5 mV at slow, with the same schematic
+  lna lacking its wire estimates as the reference. Cause: with only the detector extracted the
+  figure is 45.8 mV, so the detector layout costs nothing. The extracted lna lowers the carrier at
+  the buffer output by 0.23 dB at tt (the match peak moves from 898 to 877 MHz), and the
+  detector's weak-inversion law turns that into about 1 dB at its output. No fix is needed, since
+  the detector row holds with a wide margin.
+
+Detector alone reads low against the chain at slow
+  Seen: the core configuration's detector bench gives 23.9 mV for a 91.7 mV carrier, where the
+  whole chain gives 28.5 mV at slow. Cause: not found. Running the comparator clock made no
+  difference (23.85 mV). The 91.7 mV came from the extremes of a run with a 100 ps step and may
+  understate the chain's negative peak. No fix: the block row is the lower of the two.
 
 Correlator
 ----------
