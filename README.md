@@ -21,10 +21,15 @@ iref -> bias -------+-------+----------+-------------------+
 | bias | `spice/bias.spice` | 10 uA reference diode, Widlar PTAT source, a copy for each block |
 | lna | `spice/lna.spice` | CS-CG cascode with an rppd load, gate biased through rppd |
 | buffer | `spice/buffer.spice` | MIM coupling and an NMOS source follower |
-| detector | `spice/detector.spice` | PMOS signal and replica peak detectors, rppd-MIM lowpass to the replica gate |
+| detector | `spice/detector.spice` | PMOS signal and replica peak detectors in a common-centroid row, rppd-MIM lowpass to the replica gate, 21 kohm output lowpass into the baseband gate |
 | baseband | `spice/baseband.spice` | weak-inversion NMOS pair with rppd loads and a threshold current into one load, then a limiting second stage that holds the comparator's kickback and offset away from the detector |
-| comparator | `spice/comparator.spice` | clock inverters, StrongARM, NAND SR latch |
+| comparator | `spice/comparator.spice` | integrating NMOS preamplifier, PMOS-input StrongARM latch, NAND SR latch |
 | correlator | `rtl/correlator.sv` | start-bit and bit majority votes, address compare, `wake` flag |
+
+The lna and the detector are drawn by `layout/core.py` from the kit's PCells (`make layout`
+writes `build/layout/*.gds`; `doc/lna_layout.png` and `doc/detector_layout.png` show them), and
+every bench simulates them from their extracted layout (capacitance only). `signoff/core.toml`
+holds their DRC, LVS and one row on each block alone.
 
 `spice/frontend.spice` wires the analog blocks. In the benches the correlator runs inside
 ngspice through d_cosim and Icarus Verilog (`spice/correlator_cosim.spice`).
@@ -34,7 +39,7 @@ ngspice through d_cosim and Icarus Verilog (`spice/correlator_cosim.spice`).
 | pin | direction | use |
 |---|---|---|
 | rf_in | in | RF input from the off-chip L-match |
-| iref | in | 10 uA reference current, sunk to vss |
+| iref | in | 10 uA reference current, sunk to vss; the pin sits near 0.46 V at tt and 0.63 V at slow_cold, so the source needs that compliance |
 | clk | in | 8 MHz clock, the comparator decides on its falling edges |
 | rst_n | in | asynchronous reset, active low, released through two flops |
 | address[7:0] | in | wake-up address, sent MSB first |
