@@ -53,42 +53,49 @@ ngspice through d_cosim and Icarus Verilog (`spice/correlator_cosim.spice`).
 
 ## Results
 
-All figures below come from the schematic (hand-written netlists with estimated wire loads),
-simulated by `signoff run signoff/lithe_wake.toml`. No block is drawn yet, so no figure
-comes from an extracted layout, and the model does not exist yet.
-
-Run: `signoff run signoff/lithe_wake.toml`, 2026-12-22, schematic. The corners are tt
-(1.2 V, 27 C), slow (ss, 1.08 V, 105 C), slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V,
--40 C).
+The figures below come from `signoff run signoff/lithe_wake.toml` inside `.ci/run` on a clean
+clone of commit 6aee976 (2026-12-23, 33 minutes on this 8-core machine, 252 CPU minutes). The
+lna and the detector were simulated from their extracted layout (capacitance only) and the other
+cells from their schematic, which is why `signoff` labels these rows as met on the schematic.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 105 C), slow_cold (ss, 1.08 V, -40 C) and
+fast (ff, 1.32 V, -40 C).
 
 | row | limit | tt | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
 | wake at -40 dBm, address 0xF5 (`frame.wake`) | 1 | 1 | 1 | 1 | 1 | met |
 | no wake, 0xE0 against 0xF0 at -20 dBm (`wrong.wake`) | 0 | 0 | 0 | 0 | 0 | met |
-| gain, amplifier gate to detector input, dB | at least 10 | 13.32 | 12.02 | 13.76 | 14.26 | met |
-| detector output at -40 dBm, mV | at least 12 | 60.7 | 39.7 | 66.2 | 78.8 | met |
-| supply current, mA | at most 0.9 | 0.797 | | | | met |
-| lna drain current (`gain.lna_ua`), uA | | 408 | 366 | 329 | 452 | printed |
+| gain, amplifier gate to detector input, dB | at least 10 | 13.51 | 12.52 | 14.49 | 14.01 | met |
+| detector output at -40 dBm, mV | at least 12 | 41.55 | 25.43 | 48.57 | 52.46 | met |
+| supply current, mA | at most 0.9 | 0.790 | | | | met |
+
+The detector figure is `rep - sig` averaged over the last 0.4 us of a 1 us burst, less its level
+before. The same bench repeats the burst 300 kHz off the carrier, and the two figures agreed
+within 0.006 dB at tt in a `signoff sim` run of the detector bench (extracted core), where the
+carrier ripple at the baseband input was 1.03 mV peak to peak and the release after a -20 dBm
+burst 132 ns.
 
 The slicing threshold is judged as mean minus and plus three sigma of 30 mismatch samples at
-typical process, at each supply and temperature point (same run, schematic):
+typical process, at each supply and temperature point (same run):
 
-| point | mean - 3 sigma, mV | mean + 3 sigma, mV | least pair Vds (`offset.pair_vds_mv`), mV | status |
-|---|---|---|---|---|
-| -40 C, 1.08 V | 2.74 | 7.54 | 336 | within 2 to 10 |
-| -40 C, 1.32 V | 3.04 | 7.96 | 367 | within 2 to 10 |
-| 105 C, 1.08 V | 2.89 | 9.78 | 239 | within 2 to 10 |
-| 105 C, 1.32 V | 2.97 | 10.31 | 270 | missed by 0.31 mV |
+| point | mean - 3 sigma, mV | mean + 3 sigma, mV | status |
+|---|---|---|---|
+| -40 C, 1.08 V | 3.93 | 8.47 | within 2 to 10 |
+| -40 C, 1.32 V | 3.93 | 8.41 | within 2 to 10 |
+| 105 C, 1.08 V | 3.69 | 8.73 | within 2 to 10 |
+| 105 C, 1.32 V | 3.81 | 8.59 | within 2 to 10 |
 
-The threshold row is therefore not met and stands in `signoff/pending`; the design notes
-give its breakdown by block. The planted lna fault (load resistor at a tenth of its length) is
-caught by the gain row in the same run. That run ended SIGNOFF FAIL because the threshold row
-was not yet in the pending list. With the row listed, `.ci/run` on a clean clone (commit
-4c835e8, 22.7 minutes on this 8-core machine) gave the same figures and ended SIGNOFF OPEN.
+`signoff run signoff/core.toml` in the same CI run ended SIGNOFF PASS: zero DRC errors and an
+LVS match for lna and detector, the lna's gain into the buffer's gate at least 16.09 dB (limit
+13.8, worst at slow) and the detector's output for a fixed 91.7 mV carrier at least 23.97 mV
+(limit 12, worst at slow), both extracted, and the planted replica-finger fault caught by LVS.
+The planted lna load fault was caught by the gain row. The crossing runs are in
+`doc/crossings.rst`.
 
-Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their
-best figure and the reason. The design failures met so far are in `doc/design_notes.rst`,
-and the review of the plan in `doc/design_review.rst`.
+That CI run failed on one item only: the threshold row was still in `signoff/pending` although
+it was met. The row was removed in the next commit, and the whole CI was not run again after
+that. Rows that are not met, and parts not built yet, are listed in `signoff/pending` with the
+reason. The design failures met so far are in `doc/design_notes.rst`, and the review of the plan
+in `doc/design_review.rst`.
 
 ## Set-up and tests
 
