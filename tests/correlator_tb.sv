@@ -420,6 +420,37 @@ module correlator_tb;
         report("reset_mid_frame_then_frame_wakes", ok, detail);
     endtask
 
+    // Release reset inside a train of frames 1 us apart
+    // The gap between frames lasts one bit, as a 0 bit inside the address does, so a
+    // correlator that comes out of reset inside the train can take a 1 bit of the address
+    // for a start bit and keep that framing for every later frame.
+    task automatic case_frame_train();
+        localparam int FRAMES = 4;
+        logic    ok = 1'b1;
+        string   detail = "";
+        realtime first;
+        set_detector(30.0, 50.0);
+        address8 = 8'hF5;
+        for (int r = 0; r < 9; r++) begin
+            reset_all();
+            first = next_frame_start(phase_offset(r % PHASES));
+            rst_n = 1'b0;
+            fork
+                for (int f = 0; f < FRAMES; f++) send_frame(first + 10.0 * BIT * f, 8'hF5, 8);
+                begin
+                    go_to(first + 2.3 * BIT + r * BIT);
+                    rst_n = 1'b1;
+                end
+            join
+            if (rise8 < 0.0 || rise8 > first + 2.0 * 10.0 * BIT + 10.5 * BIT) begin
+                ok = 1'b0;
+                detail = $sformatf("%srelease after slot %0d: %s; ", detail, r + 1,
+                                   rise8 < 0.0 ? "no wake in the train" : "woke late");
+            end
+        end
+        report("frame_train_reset_released_inside", ok, detail);
+    endtask
+
     task automatic case_jitter(string name, realtime rise_shift, realtime fall_shift,
                                logic mixed);
         logic        ok = 1'b1;
@@ -501,6 +532,7 @@ module correlator_tb;
         case_clear();
         case_clear_held();
         case_reset_mid_frame();
+        case_frame_train();
 
         $display("Checking edge jitter");
         case_jitter("jitter_ones_one_sample_wide", -PERIOD, PERIOD, 1'b0);
