@@ -197,7 +197,7 @@ def main(argv):
     elif bench == "offset":
         table = read_table(path, ["time", "v(rep)", "v(sig)", "v(rx)"])
         difference = table["v(rep)"] - table["v(sig)"]
-        value = threshold_mv(table["time"], difference, table["v(rx)"], vdd, 1.9e-6, 2e-6)
+        value = threshold_mv(table["time"], difference, table["v(rx)"], vdd, 0.525e-6, 0.625e-6)
         print(f"threshold_mv = {value:.4f}")
 
     # supply current while listening

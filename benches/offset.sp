@@ -21,17 +21,21 @@ xcmp bb_p bb_n clk rx vdd 0 comparator
 xw_bb_p bb_p 0 cparasitic c=10f
 xw_bb_n bb_n 0 cparasitic c=10f
 
-* slow pull on the signal hold node through 1 Mohm, from 2 us
+* slow pull on the signal hold node through 1 Mohm, from 0.625 us
 * The far end follows rep so that no current flows at rest, whatever the corner or sample.
-bpull pull 0 v=v(rep)-0.06e6*max(time-2u, 0)
+bpull pull 0 v=v(rep)-0.06e6*max(time-0.625u, 0)
 rpull sig pull 1meg
 
 * The comparator's decisions during a slow ramp stopped some mismatch samples with 'timestep
 * too small'; a tighter charge tolerance keeps every sample running (see the design notes).
 .option chgtol=1e-16
 
+* The operating point starts the chain settled, so the ramp can begin after five clock
+* periods. ngspice's default tolerance halves the run time and moved no sample (design notes).
+.option reltol=1e-3
+
 * stop once rx has risen during the ramp
-barmed armed 0 v=(time > 2u) ? v(rx) : 0
+barmed armed 0 v=(time > 0.625u) ? v(rx) : 0
 
 .control
 set num_threads=1
@@ -40,10 +44,10 @@ set wr_vecnames
 option numdgt=12
 save v(rep) v(sig) v(rx) v(bb_p) v(xbb.o1p) v(xbb.tail) v(armed)
 stop when v(armed) > 0.9
-tran 1n 16u 0 5n
+tran 1n 14u 0 5n
 * Vds of the first-stage pair on the threshold side
 let vds_mv = 1e3*(v(xbb.o1p) - v(xbb.tail))
-meas tran pair_vds_mv find vds_mv at=1.9u
+meas tran pair_vds_mv find vds_mv at=0.5u
 wrdata offset.txt v(rep) v(sig) v(rx)
 .endc
 .end
