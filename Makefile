@@ -42,6 +42,11 @@ frame: setup cosim layout
 sim: cosim layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# correlator through the stock OpenROAD flow
+.PHONY: flow
+flow:
+	flow/run
+
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: cosim layout
 	corners/run_crossings
