@@ -9,6 +9,8 @@ DERATE = {"early": 0.95, "late": 1.05}
 
 SLACK = re.compile(r"^\s*(\S+)\s+slack \((?:MET|VIOLATED)\)\s*$")
 CORNER = re.compile(r"^Corner:\s*(\S+)\s*$")
+PATH_TYPE = re.compile(r"^Path Type:\s*(\S+)\s*$")
+DELAY = {"setup": "max", "hold": "min"}
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 
@@ -42,7 +44,7 @@ def section(found, title):
     return found[title]
 
 
-def worst_slack(text, corner, what):
+def worst_slack(text, corner, delay, what):
     # Take the least slack over the path groups
     slacks = []
     paths = 0
@@ -52,6 +54,9 @@ def worst_slack(text, corner, what):
         corner_line = CORNER.match(line)
         if corner_line and corner_line.group(1) != corner:
             raise FigureError(f"{what}: path from corner {corner_line.group(1)}")
+        type_line = PATH_TYPE.match(line)
+        if type_line and type_line.group(1) != delay:
+            raise FigureError(f"{what}: {type_line.group(1)} path where {delay} is due")
         slack_line = SLACK.match(line)
         if slack_line:
             slacks.append(number(slack_line.group(1), what))
@@ -118,7 +123,7 @@ def figures(report, metrics, sdc):
         for corner in CORNERS:
             title = f"{check} {corner}"
             result[f"{check}_slack_{corner}_ns"] = worst_slack(
-                section(found, title), corner, title)
+                section(found, title), corner, DELAY[check], title)
         result[f"{check}_slack_ns"] = min(
             result[f"{check}_slack_{corner}_ns"] for corner in CORNERS)
 

@@ -21,12 +21,13 @@ def known():
     return case("figures.rpt"), json.loads(case("route.json")), case("final.sdc")
 
 
-def paths(corner, *slacks):
+def paths(corner, delay, *slacks):
     lines = []
     for slack in slacks:
         lines += [
             "Startpoint: rx (input port clocked by clk)",
             "Endpoint: wake (rising edge-triggered flip-flop clocked by clk)",
+            f"Path Type: {delay}",
             f"Corner: {corner}",
             f"   {slack}   slack ({'VIOLATED' if slack.startswith('-') else 'MET'})",
         ]
@@ -36,14 +37,14 @@ def paths(corner, *slacks):
 def report(setup_slow, setup_fast, hold_slow, hold_fast):
     power_and_area = case("figures.rpt").split("== power slow\n")[1]
     lines = []
-    for title, corner, slacks in (
-        ("setup slow", "slow", setup_slow),
-        ("hold slow", "slow", hold_slow),
-        ("setup fast", "fast", setup_fast),
-        ("hold fast", "fast", hold_fast),
+    for title, corner, delay, slacks in (
+        ("setup slow", "slow", "max", setup_slow),
+        ("hold slow", "slow", "min", hold_slow),
+        ("setup fast", "fast", "max", setup_fast),
+        ("hold fast", "fast", "min", hold_fast),
     ):
         lines.append(f"== {title}")
-        lines += paths(corner, *slacks)
+        lines += paths(corner, delay, *slacks)
     return "\n".join(lines) + "\n== power slow\n" + power_and_area
 
 
@@ -81,8 +82,8 @@ def test_worst_corner_either_order(slow, fast, worst):
 
 @pytest.mark.parametrize("first, second", [("-0.3000", "2.0000"), ("2.0000", "-0.3000")])
 def test_violated_slack_keeps_its_sign(first, second):
-    assert figures.worst_slack("\n".join(paths("slow", first, second)),
-                               "slow", "setup slow") == pytest.approx(-0.3)
+    assert figures.worst_slack("\n".join(paths("slow", "max", first, second)),
+                               "slow", "max", "setup slow") == pytest.approx(-0.3)
 
 
 def test_violations_add_drc_and_antenna():
@@ -125,6 +126,15 @@ def test_wrong_corner_fails():
     text, metrics, sdc = known()
     text = text.replace("Corner: fast", "Corner: slow", 1)
     with pytest.raises(figures.FigureError, match="corner slow"):
+        figures.figures(text, metrics, sdc)
+
+
+def test_setup_paths_in_hold_section_fail():
+    text, metrics, sdc = known()
+    setup_fast = text.split("== setup fast\n")[1].split("== hold fast")[0]
+    before, after = text.split("== hold fast\n")
+    text = before + "== hold fast\n" + setup_fast + "== power slow" + after.split("== power slow")[1]
+    with pytest.raises(figures.FigureError, match="max path where min is due"):
         figures.figures(text, metrics, sdc)
 
 
