@@ -97,10 +97,35 @@ that. Rows that are not met, and parts not built yet, are listed in `signoff/pen
 reason. The design failures met so far are in `doc/design_notes.rst`, and the review of the plan
 in `doc/design_review.rst`.
 
+## Correlator layout
+
+The correlator is placed and routed by the stock OpenROAD flow for ihp-sg13g2 through
+`flow/run` (`make flow`), which works in `build/flow` and times the routed layout, with the
+flow's own extraction, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners. The SDC in `flow/` sets the 8 MHz clock, budgets `rx` from the falling clock edge as
+the comparator drives it, and derates every cell and net delay by 5 %, early and late. The
+violation count is the detailed router's DRC count plus the nets that its antenna check flags.
+
+The figures below come from `signoff sim signoff/lithe_wake.toml flow --corner tt` on commit
+8213655, which took 70 s of wall time and 69 s of CPU with two threads.
+
+| figure | slow | fast | limit | status |
+|---|---|---|---|---|
+| setup slack, ns | 40.98 | 41.76 | at least 0 | met |
+| hold slack, ns | 0.423 | 0.142 | at least 0 | met |
+| routing violations | 0 | | 0 | met |
+| die area, um2 | 12026 | | | |
+| power, mW | 0.0205 | | | |
+
+The die area includes the 17.5 um margin that the platform keeps for its power ring, and the
+core is 5343 um2. Power is the flow's `report_power` at the slow corner with OpenSTA's default
+input activity, not a simulated workload.
+
 ## Set-up and tests
 
 You need the `signoff` command, ngspice 45 with d_cosim and Icarus Verilog's `ivlng.so`,
-Icarus Verilog 13, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the
+Icarus Verilog 13, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`, and OpenROAD-flow-scripts
+(with OpenROAD, Yosys and KLayout) whose flow folder is `$FLOW_HOME`. `signoff` is the
 project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means every failure stands in `signoff/pending`.
 
