@@ -21,10 +21,6 @@ vreset rst_n 0 pwl(0 0 0.3u 0 0.302u {vdd})
 vclear clear 0 0
 xcorrelator clk rst_n rx clear vdd vdd vdd vdd 0 vdd 0 vdd wake alive vdd 0 correlator_cosim
 
-* Let the time step follow the carrier at ngspice's default tolerance, which halves the
-* points against the project's 1e-4 and leaves every decision unchanged (design notes).
-.option reltol=1e-3
-
 .control
 set num_threads=1
 set wr_singlescale

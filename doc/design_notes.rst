@@ -301,8 +301,24 @@ Time reversal in the co-simulation
   the 125 ns clock period; the next whole sign-off run went through the frame at every corner.
 
 Frames repeated 1 us apart
-  Seen in the correlator test bench: when reset is released after a start bit, a train of frames
-  1 us apart can lock onto a wrong start. Not fixed; the case stands on the pending list.
+  Seen in the correlator testbench: when reset is released inside a train of frames 1 us apart,
+  the correlator takes a 1 bit of the address for a start bit and keeps that framing for every
+  later frame (case ``frame_train_reset_released_inside``, no wake in four frames at eight of
+  nine release points). Cause: the 1 us gap between frames looks exactly like a 0 bit, so the
+  train carries no mark of where a frame begins. A correlator that slid along the bits and tried
+  every framing would lock, but it would also read frame 0x1F and the silence after it as 0xF0.
+  Not fixed: the framing is kept, the case stays in as a listed miss (``tests/known_misses``),
+  and the correlator frames correctly again after 10 us of silence.
+
+Wrong corner option in the flow's report script
+  Seen: the flow's first report script stopped with STA-0562 on ``report_worst_slack -corner``.
+  Cause: this OpenROAD calls its timing corners scenes, and ``report_worst_slack`` cannot select
+  one. Fix: ``report_checks -scenes`` and ``report_power -scene``.
+
+Flow parser read the wrong path type
+  Seen: with the report script changed in a throw-away clone to print max paths in the hold
+  sections, ``flow/figures.py`` still read them and exited 0. Fix: the parser checks that each
+  path is a max path for setup and a min path for hold, with a test.
 
 Benches
 -------
