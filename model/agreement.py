@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""Model against transistors at one corner"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import characterise  # noqa: E402
+import law  # noqa: E402
+import measure  # noqa: E402
+from characterise import SimulationError  # noqa: E402
+from law import FitError  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CHARACTERISED = "-65:-15"
+COMPARED = "-45:-20"
+CHAIN_STEP = 0.3e-6
+WAKE_DBM = -45.0
+
+
+def level_name(level):
+    """-45 to m45, -47.5 to m47p5."""
+    text = f"{abs(level):g}".replace(".", "p")
+    return ("m" if level < 0 else "") + text
+
+
+def chain_deck(levels):
+    stop = characterise.REST + len(levels) * CHAIN_STEP
+    return f"""Lithe-Wake whole chain transfer
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/frontend.spice
+.include {ROOT}/benches/rfsource.inc
+
+* same integration as the characterisation staircase
+.option method=trap
+
+* supply, reference and clock
+vdd vdd 0 {{vdd}}
+iref vdd iref 10u
+vclock clock_source 0 pulse(0 {{vdd}} 0 2n 2n 60.5n 125n)
+rclock clock_source clk 1k
+
+* carrier steps from {levels[0]:g} to {levels[-1]:g} dBm
+venv env 0 pwl({characterise.envelope_pwl(levels, CHAIN_STEP)})
+xsource env rf_in rfsource pdbm={levels[0]:g}
+xfe rf_in iref clk rx vdd 0 frontend
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(xfe.rep) v(xfe.sig)
+tran 100p {stop:.6g} 0 {characterise.MAX_STEP}
+wrdata chain.txt v(xfe.rep) v(xfe.sig)
+.endc
+.end
+"""
+
+
+def chain_levels(path, levels):
+    """rep - sig per level of the whole-chain run, less its rest level, in V."""
+    table = measure.read_table(path, ["time", "v(xfe.rep)", "v(xfe.sig)"])
+    time = table["time"]
+    if time[-1] < characterise.REST + len(levels) * CHAIN_STEP * 0.999:
+        raise MeasureError(f"{path}: the run stops at {time[-1]:g} s")
+    difference = table["v(xfe.rep)"] - table["v(xfe.sig)"]
+    rest = characterise.window_mean(time, difference, characterise.REST)
+    return np.array([characterise.window_mean(time, difference, end) - rest
+                     for _, end in characterise.step_times(levels, CHAIN_STEP)])
+
+
+def compile_model(folder, name, sources):
+    target = os.path.join(folder, f"{name}.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-o", target] + sources, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(f"iverilog {name}: {result.stderr.strip()}")
+    return target
+
+
+def run_vvp(program, arguments):
+    result = subprocess.run(["vvp", "-n", program] + arguments, capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout or "FATAL" in result.stderr:
+        raise SimulationError(f"vvp {os.path.basename(program)}: {(result.stdout + result.stderr).strip()}")
+    return result.stdout
+
+
+def parse_transfer(text, levels):
+    """Model output per level from the transfer bench's lines; fails on a missing level."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("level_dbm"):
+            continue
+        match = re.match(r"^level_dbm (\S+) output_mv (\S+)$", line.strip())
+        try:
+            found[round(float(match.group(1)), 3)] = 1e-3 * float(match.group(2))
+        except (AttributeError, ValueError):
+            raise MeasureError(f"garbled line from the transfer bench: {line.strip()}")
+    missing = [level for level in levels if round(level, 3) not in found]
+    if missing:
+        raise MeasureError(f"the model gave no output at {', '.join(f'{level:g}' for level in missing)} dBm")
+    return np.array([found[round(level, 3)] for level in levels])
+
+
+def parse_wake(text):
+    match = re.search(r"^wake = ([01])$", text, re.MULTILINE)
+    if not match:
+        raise MeasureError("the wake bench printed no wake figure")
+    return int(match.group(1))
+
+
+def model_transfer(folder, parameters_path, levels):
+    program = compile_model(folder, "transfer", [os.path.join(HERE, "frontend.sv"),
+                                                 os.path.join(HERE, "transfer_tb.sv")])
+    step = levels[1] - levels[0] if len(levels) > 1 else 1.0
+    text = run_vvp(program, [f"+parameters={parameters_path}", f"+first={levels[0]:g}",
+                             f"+last={levels[-1]:g}", f"+step={step:g}"])
+    return parse_transfer(text, levels)
+
+
+def wake_program(folder):
+    return compile_model(folder, "wake", [os.path.join(HERE, "frontend.sv"),
+                                          os.path.join(ROOT, "rtl", "correlator.sv"),
+                                          os.path.join(HERE, "wake_tb.sv")])
+
+
+def wakes(program, parameters_path, dbm):
+    return parse_wake(run_vvp(program, [f"+parameters={parameters_path}", f"+dbm={dbm:.4f}"]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Compare the front-end model with transistors")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(name):
+            raise SimulationError(f"{name} is not set: run under signoff")
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    characterised = characterise.parse_levels(CHARACTERISED)
+    compared = characterise.parse_levels(COMPARED)
+
+    # Run the staircase and the whole chain side by side, then the threshold run
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    print(f"model: staircase {CHARACTERISED} dBm, threshold run and whole chain {COMPARED} dBm", flush=True)
+    characterise.run_decks(args.jobs, [
+        (folder, "staircase.sp", characterise.staircase_deck(header, netlist, characterised), "staircase.txt"),
+        (folder, "chain.sp", chain_deck(compared), "chain.txt"),
+        characterise.threshold_run(folder, header, netlist),
+    ])
+
+    # Fit the table and run the model
+    result = characterise.fit_folder(folder, characterised, vdd)
+    parameters_path = os.path.join(folder, "model.par")
+    print(f"model: wrote {parameters_path}", flush=True)
+    model_v = model_transfer(folder, parameters_path, compared)
+    chain_v = chain_levels(os.path.join(folder, "chain.txt"), compared)
+
+    # Compare level by level
+    errors = law.error_db(model_v, chain_v)
+    worst, _ = law.worst_error_db(model_v, chain_v)
+    for level, model, chain, error in zip(compared, model_v, chain_v, errors):
+        name = level_name(level)
+        print(f"chain_{name}dbm_mv = {1e3 * chain:.4f}")
+        print(f"model_{name}dbm_mv = {1e3 * model:.4f}")
+        print(f"error_{name}dbm_db = {error:.4f}")
+    print(f"transfer_error_db = {worst:.4f}")
+    print(f"threshold_mv = {1e3 * result['parameters']['threshold_v']:.4f}")
+    print(f"fit_error_db = {float(np.max(np.abs(result['fit_error_db']))):.4f}")
+    print(f"lowest_level_dbm = {characterised[0]:g}")
+
+    # Frame 0xF5 at -45 dBm through the correlator
+    print(f"wake_45dbm = {wakes(wake_program(folder), parameters_path, WAKE_DBM)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError, FitError, ValueError, OSError) as error:
+        print(f"agreement.py: {error}", file=sys.stderr)
+        sys.exit(1)
