@@ -42,6 +42,12 @@ frame: setup cosim layout
 sim: cosim layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# front-end model against the transistors at one corner, then its sensitivity spread at tt
+.PHONY: model
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) spread --corner tt
+
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: cosim layout
 	corners/run_crossings

@@ -119,7 +119,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(rep) v(sig) v(xdet.hold_rep) v(xdet.hold_sig) v(bb_p) v(bb_n)
-tran 50p {stop:.6g} 0 {MAX_STEP}
+tran 100p {stop:.6g} 0 {MAX_STEP}
 wrdata staircase.txt v(rep) v(sig) v(xdet.hold_rep) v(xdet.hold_sig) v(bb_p) v(bb_n)
 .endc
 .end
