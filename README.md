@@ -97,6 +97,75 @@ that. Rows that are not met, and parts not built yet, are listed in `signoff/pen
 reason. The design failures met so far are in `doc/design_notes.rst`, and the review of the plan
 in `doc/design_review.rst`.
 
+## Model
+
+`model/frontend.sv` is a real-number SystemVerilog model of the front end for Icarus Verilog
+(`iverilog -g2012`). Its ports are `rf_dbm` (available source power while the carrier is on),
+`carrier`, `clk` and `rx`, which is decided at each falling clock edge. It integrates in steps of
+5 ns and also at every input change and clock edge. Its equations are:
+
+| stage | equation |
+|---|---|
+| source | EMF amplitude e = sqrt(8 R P), R = 50 ohm |
+| L-match, lna and buffer | A = g e / (1 + (g e / A_sat)^(2k))^(1/(2k)) |
+| detector, steady | v = s ln I0(A / s) |
+| detector, attack and release | exp(v / s) relaxes toward I0(A / s), or 1 with no carrier, with `attack_tau_s` or `release_tau_s` |
+| output lowpass | first order, `output_tau_s` |
+| baseband | L tanh(G (v_out - v_th) / L), then first order with `baseband_tau_s` |
+| comparator | rx is 1 when the baseband output is above 0 at a falling edge |
+
+The parameters are read at time 0 from the plain-text table named by `+parameters=PATH`, one
+`name value` a line in SI units, with `#` comments. A missing file, a missing or unknown name, a
+repeated name or a value that is not a number stops the run.
+
+| name | meaning |
+|---|---|
+| chain_gain | g, detector input amplitude over source EMF for a small carrier |
+| chain_saturation_v | A_sat, where the lna and buffer limit |
+| chain_knee | k, sharpness of that limit |
+| detector_slope_v | s, voltage scale of the detector law |
+| attack_tau_s, release_tau_s | detector time constants |
+| output_tau_s | lowpass between the hold nodes and the baseband gate |
+| baseband_gain, baseband_limit_v, baseband_tau_s | G, L and the pole of the baseband stage |
+| threshold_v | v_th, slicing threshold referred to `rep - sig` |
+
+A table is never typed in. `model/characterise.py` writes it for one corner from transistor
+runs through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: a staircase of the chain up to the baseband
+stage from -65 to -15 dBm in 5 dB steps of 0.25 us, whose `rep - sig` is averaged over 43 whole
+carrier periods at the end of each step, and a threshold run as the offset bench makes it, read
+midway between the last 0 and the first 1 decision. Run it under a command bench as
+
+    python3 model/characterise.py --levels -65:-15 --out DIR
+
+which writes `DIR/model.par`. The staircase decks integrate with the trapezoidal rule, because at
+a 100 ps step Gear's method damps the Q 15 match and takes about 0.9 dB off the detector output.
+
+The `model` bench (`model/agreement.py`) characterises each corner, runs the whole front end on
+transistors from -45 to -20 dBm, prints each level's error and the worst (`transfer_error_db`),
+and runs frame 0xF5 at -45 dBm through the model and `rtl/correlator.sv` (`wake_45dbm`). The
+`spread` bench (`model/spread.py`) characterises the nine points of -40, 27 and 105 C by 1.08,
+1.2 and 1.32 V at typical process from -65 to -40 dBm, and finds each point's sensitivity by
+bisection to 0.25 dB. `make model` runs both.
+
+These figures come from `signoff sim` of each bench, with the lna and the detector extracted and
+the other cells from their schematic:
+
+| figure | tt | slow | slow_cold | fast |
+|---|---|---|---|---|
+| worst transfer error, -45 to -20 dBm, dB (limit 1) | 0.121 | 0.113 | 0.220 | 0.179 |
+| wake at -45 dBm, model | 1 | 1 | 1 | 1 |
+| threshold, mV | 6.10 | 6.69 | 6.48 | 5.22 |
+
+| model sensitivity, dBm | 1.08 V | 1.2 V | 1.32 V |
+|---|---|---|---|
+| -40 C | -50.55 | -51.13 | -51.72 |
+| 27 C | -49.18 | -49.77 | -50.35 |
+| 105 C | -47.03 | -48.01 | -48.59 |
+
+The spread is 4.69 dB against the specification's 6 dB. The planted fault
+`tests/faults/baseband_tail_constant.patch`, which mirrors the baseband tail from the constant
+current, gave 6.64 dB in the same bench on a patched copy.
+
 ## Set-up and tests
 
 You need the `signoff` command, ngspice 45 with d_cosim and Icarus Verilog's `ivlng.so`,
@@ -113,6 +182,7 @@ Run every test and `signoff run` on each configuration in `signoff/`:
     make test
 
 `make sim BENCH=gain CORNER=slow` runs one bench at one corner while you design.
-`make comparator-offset` drives the comparator alone as the baseband drives it, with 30
+`make model` runs the model bench at `CORNER` and the spread bench at tt (about 5 and 8 CPU
+minutes). `make comparator-offset` drives the comparator alone as the baseband drives it, with 30
 mismatch seeds for each group of matched devices at tt, and prints the trip point's mean and
 sigma for each group (about 8 minutes, three simulations at a time).
