@@ -145,7 +145,7 @@ transistors from -45 to -20 dBm, prints each level's error and the worst (`trans
 and runs frame 0xF5 at -45 dBm through the model and `rtl/correlator.sv` (`wake_45dbm`). The
 `spread` bench (`model/spread.py`) characterises the nine points of -40, 27 and 105 C by 1.08,
 1.2 and 1.32 V at typical process from -65 to -40 dBm, and finds each point's sensitivity by
-bisection to 0.25 dB. `make model` runs both.
+bisection to 0.25 dB.
 
 These figures come from `signoff sim` of each bench, with the lna and the detector extracted and
 the other cells from their schematic:
