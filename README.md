@@ -159,7 +159,7 @@ stage from -65 to -15 dBm in 5 dB steps of 0.25 us, whose `rep - sig` is average
 carrier periods at the end of each step, and a threshold run as the offset bench makes it, read
 midway between the last 0 and the first 1 decision. Run it under a command bench as
 
-    python3 model/characterise.py --levels -65:-15 --out DIR
+    python3 model/characterise.py --levels=-65:-15 --out DIR
 
 which writes `DIR/model.par`. The staircase decks integrate with the trapezoidal rule, because at
 a 100 ps step Gear's method damps the Q 15 match and takes about 0.9 dB off the detector output.
