@@ -16,6 +16,10 @@ venv env 0 pwl(0 0 1u 0 1.005u 1 2u 1 2.005u 0 2.5u 0 2.505u 10 3.5u 10 3.505u 0
 xsource env rf_in rfsource pdbm=-40 freq={carrier}
 xfe rf_in iref clk rx vdd 0 frontend
 
+* Integrate with the trapezoidal rule, because gear damps the carrier in the Q 15 match and
+* lowers the detector output by about 0.8 dB at this step (design notes).
+.option method=trap
+
 .control
 set num_threads=1
 set wr_singlescale

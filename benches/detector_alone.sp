@@ -24,6 +24,10 @@ xbb rep sig bb_p bb_n ib_bb ib_th vdd 0 baseband
 xcmp bb_p bb_n clk rx vdd 0 comparator
 vclock clk 0 0
 
+* Integrate with the trapezoidal rule, because gear damps the carrier in the Q 15 match and
+* lowers the detector output by about 0.8 dB at this step (design notes).
+.option method=trap
+
 .control
 set num_threads=1
 set wr_singlescale

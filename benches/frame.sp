@@ -21,6 +21,11 @@ vreset rst_n 0 pwl(0 0 0.3u 0 0.302u {vdd})
 vclear clear 0 0
 xcorrelator clk rst_n rx clear vdd vdd vdd vdd 0 vdd 0 vdd wake alive vdd 0 correlator_cosim
 
+* Integrate with the trapezoidal rule, because gear damps the carrier in the Q 15 match and
+* lowers the detector output. At reltol=1e-3 every decision matched the runs at 1e-4 in a
+* third of the points (design notes).
+.option method=trap reltol=1e-3
+
 .control
 set num_threads=1
 set wr_singlescale

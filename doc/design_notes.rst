@@ -341,3 +341,38 @@ Runs that still stopped early
   ran), reltol=1e-3 (8 of 10 failing ran), chgtol=1e-16 with gear (120 of 120 ran, about twice
   the run time). Fix: the offset bench sets chgtol=1e-16 for itself; the other benches keep the
   project's options.
+
+Gear damps the carrier
+  Seen: the detector bench at tt (extracted core, gear, 100 ps step) read 21.7 mV at
+  reltol=1e-3, 41.5 mV at the project's 1e-4 and 45.1 mV at 1e-5. A short model deck, against
+  gear at a 10 ps step, read 0.9 dB low at -50 dBm and 0.8 dB low at -40 dBm. Cause: gear's
+  numerical damping takes amplitude off the 868 MHz carrier in the Q 15 match as the step grows,
+  and the peak detector turns the loss straight into a lower output. Fix: every deck that carries
+  the carrier integrates with the trapezoidal rule, which does not damp. At reltol=1e-4 the
+  detector bench read 45.3 mV (4.3 minutes against 6.3 with gear) and the model deck was within
+  0.05 dB of the reference. The detector bench and the model's characterisation keep 1e-4,
+  because trap at 1e-3 read 0.26 to 0.35 dB low. The frame and wrong benches judge only decisions:
+  at slow (frame) and fast (wrong), gear at 1e-4, trap at 1e-4 and trap at 1e-3 gave the same
+  82 decisions and the same wake, and trap at 1e-3 took 137,000 points where gear took 378,000.
+  Those two benches run trap at 1e-3.
+
+Threshold bench at a looser tolerance
+  Seen: the 120 threshold runs took 92 of the 252 CPU minutes of a whole CI run. Fix: the chain
+  starts settled from its operating point, so the ramp now begins at 0.625 us, at the clock phase
+  of the earlier 2 us start, and the bench has no carrier, so it keeps gear with chgtol=1e-16 at
+  reltol=1e-3. 30 samples at -40 C and 1.08 V gave mean -3 sigma 3.93 mV and mean +3 sigma
+  8.47 mV, as at 1e-4, in 17 s of CPU a run against 46 s.
+
+Threshold read high in the model
+  Seen: the model's threshold, read at the first 1 decision of a ramp, sat 0.15 mV above the
+  static trip point (6.24 against 6.10 mV at tt). Cause: the decision lags the ramp by up to one
+  clock period. Fix: the characterisation takes the midpoint between the last 0 and the first 1
+  decision.
+
+Threshold run too slow in the characterisation
+  Seen: the model's threshold run took 54 s with a 2 us rest and chgtol=1e-16. Fix: a 0.5 us
+  rest, and chgtol only on a retry after a failed run, 10 to 16 s.
+
+Icarus and the parameter reader
+  Seen: Icarus rejected ``case`` on strings ("%cmp/u operand width mismatch") and has no
+  ``string.getc``. Fix: an if/else chain and indexing into the line.
