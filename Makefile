@@ -7,7 +7,7 @@ CONFIG := signoff/lithe_wake.toml
 CORNER ?= tt
 BENCH ?= frame
 
-.PHONY: all setup tools cosim layout pictures frame sim crossings comparator-offset unit logic signoff test clean
+.PHONY: all setup tools cosim layout pictures plots frame sim crossings comparator-offset unit logic signoff test clean
 
 all: cosim
 
@@ -34,6 +34,11 @@ layout:
 
 pictures: layout
 	$(LAYOUT_PYTHON) layout/picture.py build/layout doc
+
+# datasheet curves, from the run folder of the last signoff run
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py build/signoff/lithe_wake/spec doc
 
 # main job: one frame at one corner
 frame: setup cosim layout

@@ -7,12 +7,17 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import law  # noqa: E402
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SAMPLE = re.compile(r"temp_(-?[0-9.]+)_vdd_([0-9.]+)_sample_([0-9]+)$")
+CHAIN = re.compile(r"^chain_m([0-9p]+)dbm_mv$")
 CORNERS = ["tt", "slow", "slow_cold", "fast"]
 
 
@@ -69,6 +74,81 @@ def plot_threshold(spec, out):
     print(f"wrote {out / 'threshold.png'}")
 
 
+def staircase_points(table_path):
+    """Transistor levels that the characterisation wrote into a parameter table's comments."""
+    levels, outputs = [], []
+    for line in table_path.read_text().splitlines():
+        fields = line.lstrip("#").split()
+        if line.startswith("#") and len(fields) == 3:
+            try:
+                levels.append(float(fields[0]))
+                outputs.append(float(fields[1]))
+            except ValueError:
+                continue
+    if len(levels) < 5:
+        raise PlotError(f"{table_path}: no staircase levels in its comments")
+    return np.array(levels), np.array(outputs)
+
+
+def plot_transfer(spec, out):
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    for index, corner in enumerate(CORNERS):
+        folder = spec / "model" / corner
+        found = figures(folder / "command.log")
+        chain = sorted(
+            (-float(match.group(1).replace("p", ".")), value)
+            for name, value in found.items()
+            for match in [CHAIN.match(name)]
+            if match
+        )
+        if len(chain) != 6:
+            raise PlotError(f"{folder}: {len(chain)} chain levels, not 6")
+        levels, outputs = staircase_points(folder / "model.par")
+        parameters = law.read_table(str(folder / "model.par"))
+        grid = np.linspace(-65.0, -15.0, 101)
+        model = 1e3 * np.array([law.transfer_v(level, parameters) for level in grid])
+        color = f"C{index}"
+        axes.semilogy(grid, model, "-", color=color, linewidth=1, label=f"{corner} model")
+        axes.semilogy(levels, outputs, ".", color=color, markersize=4)
+        axes.semilogy([c[0] for c in chain], [c[1] for c in chain], "o", color=color,
+                      markerfacecolor="none", markersize=5)
+    axes.axhline(6.0, color="gray", linestyle=":", linewidth=1)
+    axes.set_xlabel("input power (dBm)")
+    axes.set_ylabel("rep - sig (mV)")
+    axes.set_title("Detector output: model (lines), staircase (dots), whole chain (circles)",
+                   fontsize=8)
+    axes.legend(fontsize=7)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "detector_transfer.png")
+    plt.close(figure)
+    print(f"wrote {out / 'detector_transfer.png'}")
+
+
+def plot_spread(spec, out):
+    found = figures(spec / "spread" / "tt" / "command.log")
+    temps, supplies = [-40, 27, 105], [1.08, 1.2, 1.32]
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    for index, vdd in enumerate(supplies):
+        values = []
+        for temp in temps:
+            degrees = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+            name = f"sensitivity_{degrees}c_{vdd:.2f}_dbm".replace(".", "v")
+            if name not in found:
+                raise PlotError(f"spread log: no {name}")
+            values.append(found[name])
+        axes.plot(temps, values, "o-", color=f"C{index}", label=f"{vdd:.2f} V")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("sensitivity (dBm)")
+    axes.set_title(f"Model sensitivity at tt, spread {found['spread_db']:.2f} dB", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "sensitivity.png")
+    plt.close(figure)
+    print(f"wrote {out / 'sensitivity.png'}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path, help="spec folder of a signoff run")
@@ -76,11 +156,13 @@ def main():
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
     plot_threshold(args.spec, args.out)
+    plot_transfer(args.spec, args.out)
+    plot_spread(args.spec, args.out)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except PlotError as error:
+    except (PlotError, law.FitError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,275 @@
+Lithe-Wake datasheet
+====================
+
+Lithe-Wake is an 868 MHz on-off-keyed wake-up receiver hard macro for a low-power
+microcontroller, built in IHP SG13G2 with sg13_lv MOS devices, rppd resistors and cap_cmim
+capacitors. It listens for a frame of one start bit and an 8-bit address at 1 Mb/s and asserts
+``wake`` when the address matches the one on its ``address`` pins. It wakes at -40 dBm from a
+50 ohm source from 1.08 to 1.32 V and -40 to 105 C, and draws 0.79 mA at 1.2 V.
+
+A matched replica peak detector sets it apart from the usual envelope-detector receiver. The
+replica has no RF input and takes its gate from the buffer output through an rppd and cap_cmim
+lowpass, so the signal and replica detectors share one DC level over supply and temperature. The
+comparator slices their difference against a fixed threshold of 6 mV, which therefore does not
+drift with the detector's own level.
+
+Operation
+---------
+
+The input passes through an off-chip L-match (inductor Q 15 with a 2 pF DC block) into a CS-CG
+cascode amplifier with an rppd load. An NMOS source follower drives the signal detector, whose
+hold node falls with the carrier's amplitude. The replica detector's hold node stays at the
+common DC level. A weak-inversion NMOS pair with rppd loads amplifies ``rep - sig``, and a
+mirrored current into one load sets the slicing threshold. A StrongARM comparator decides at each
+falling edge of ``clk`` and gives ``rx``. The correlator samples ``rx`` at each rising edge,
+eight samples to a bit.
+
+.. code-block:: text
+
+   rf_in -[L-match]-> lna -> buffer -> detector =sig,rep=> baseband => comparator -rx-> correlator -> wake
+                       ^       ^          ^                   ^            ^ clk          ^ clk rst_n address clear
+   iref -> bias -------+-------+----------+-------------------+
+
+The correlator waits for a 1 sample and takes the majority of samples 3, 4 and 5 after it as the
+start bit, so a burst shorter than a bit does not start a frame. It then votes each bit from the
+three samples around its centre, compares the eight bits with ``address`` and sets ``wake`` on a
+match. It looks for the next start bit once three 0 samples have followed the last vote.
+
+Pins
+----
+
+======================  =========  ==========================================================
+pin                     direction  use
+======================  =========  ==========================================================
+rf_in                   in         RF input from the off-chip L-match
+iref                    in         10 uA reference current, sunk to vss
+clk                     in         8 MHz clock
+rst_n                   in         asynchronous reset, active low
+address[7:0]            in         wake-up address, sent MSB first
+clear                   in         clears ``wake``
+wake                    out        asserted after a frame with the address, held until
+                                   ``clear`` or reset
+rx                      out        sliced bit stream, for test
+vdd, vss                supply     1.08 to 1.32 V
+======================  =========  ==========================================================
+
+Driving the macro
+-----------------
+
+Clock
+  Drive ``clk`` at 8 MHz with a 50 % duty cycle. The comparator decides on the falling edge and
+  the correlator samples on the rising edge. The benches drive it through 1 kohm with 2 ns
+  edges.
+
+Reference current
+  Sink 10 uA from ``iref`` into vss. The pin sits at 0.46 V at tt, 0.42 V at slow, 0.62 V at
+  slow_cold and 0.47 V at fast, so your source needs that compliance below vdd. Every bias
+  current in the macro is a copy of it, so its accuracy sets the supply current and the lna
+  gain.
+
+Reset
+  Hold ``rst_n`` low for at least one ``clk`` period with the clock running or stopped. It
+  clears the correlator at once and is released through two flops. Every input may be unknown
+  while ``rst_n`` is low.
+
+Clear
+  Raise ``clear`` to drop ``wake``, and hold it high until ``wake`` falls, which takes at most
+  three ``clk`` periods. ``clear`` may come from a clock unrelated to ``clk``, because it passes
+  through two flops, but a pulse shorter than one ``clk`` period can be missed.
+
+Frame
+  A frame is 1 us without carrier (the settle), one start bit with carrier, and the eight address
+  bits, MSB first, at 1 Mb/s, carrier on for a 1. ``wake`` rises between 9.5 and 10.5 us after
+  the settle begins. Frames may follow each other 1 us apart. If you release reset inside such
+  a train, the correlator can frame the train from a 1 bit of the address and will wake only at
+  the first frame after 10 us of silence.
+
+Levels
+------
+
+Operating points of the whole front end with no carrier, from the ``gain`` bench's operating
+point in the whole ``signoff run signoff/lithe_wake.toml`` on commit 9f436c3 (2026-12-23) (lna and detector from their extracted layout, the other cells schematic).
+
+==================================  =====  =====  =========  =====
+level, mV                           tt     slow   slow_cold  fast
+==================================  =====  =====  =========  =====
+iref pin                            461    425    625        474
+lna output                          583    429    489        746
+buffer output                       641    522    465        766
+detector output (``sig``)           958    815    873        1083
+vdd minus detector output           242    265    207        237
+first baseband pair Vds             296    255    351        338
+comparator input common mode        992    835    902        1144
+lna current, uA                     395    373    345        414
+==================================  =====  =====  =========  =====
+
+The lna output needs about 0.25 V plus the carrier swing, the buffer output the carrier peak
+plus the sink's saturation, and the detector headroom the detector source's saturation. The
+first baseband pair needs about 4 UT plus 50 mV of drain-source voltage.
+
+Results
+-------
+
+Each row is judged at every corner by ``signoff run signoff/lithe_wake.toml``. The figures come
+from the whole ``signoff run signoff/lithe_wake.toml`` on commit 9f436c3 (2026-12-23). The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 105 C), slow_cold (ss, 1.08 V,
+-40 C) and fast (ff, 1.32 V, -40 C), with the kit's matching resistor, capacitor and bipolar
+corners.
+
+====================================================  ============  ======  ======  =========  ======  ==========
+row                                                   limit         tt      slow    slow_cold  fast    from
+====================================================  ============  ======  ======  =========  ======  ==========
+wake at -40 dBm, frame 0xF5 (``frame.wake``)           1             1       1       1          1       extracted
+no wake, 0xE0 sent to 0xF0 at -20 dBm                  0             0       0       0          0       extracted
+gain, amplifier gate to detector input, dB             at least 10   13.51   12.52   14.49      14.01   extracted
+detector output at -40 dBm, mV                         at least 12   45.31   27.61   52.32      57.64   extracted
+supply current, mA                                     at most 0.9   0.790                              extracted
+model transfer error, -45 to -20 dBm, dB               at most 1     0.121   0.113   0.220      0.179   model
+wake at -45 dBm, model (stretch)                       1             1       1       1          1       model
+sensitivity spread at tt, dB                           at most 6     4.69                               model
+correlator testbench failures                          0             0                                  model
+unknown outputs after reset                            0             0                                  Icarus
+setup slack at slow and fast, ns                       at least 0    40.98                              flow
+hold slack at slow and fast, ns                        at least 0    0.142                              flow
+routing violations                                     0             0                                  flow
+====================================================  ============  ======  ======  =========  ======  ==========
+
+"Extracted" means that the lna and the detector were simulated from their extracted layout
+(capacitance only) and the other cells from their schematic. ``signoff`` labels these rows as met
+on the schematic because the configuration is of kind models. The worst margins are the gain at
+slow (2.52 dB), the detector output at slow (15.6 mV), the supply current (0.11 mA), the
+threshold at 105 C and 1.08 V (1.27 mV) and the hold slack (0.142 ns at the fast corner).
+
+The detector figure is ``rep - sig`` averaged over the last 0.4 us of a 1 us burst at -40 dBm,
+less its level before. The same bench repeats the burst 300 kHz off the carrier, and the two
+agreed within 0.006 dB at every corner. The carrier ripple at the baseband input was 0.69 to
+1.55 mV peak to peak (median per carrier period), and ``rep - sig`` fell back below the threshold
+107 to 152 ns after a -20 dBm burst ended.
+
+The slicing threshold is referred to ``rep - sig`` and judged as the mean minus and plus three
+sigma of 30 mismatch samples at typical process (same run, schematic with the extracted core):
+
+================  =======  ========  ==================  ==================
+point             mean     sigma     mean - 3 sigma      mean + 3 sigma
+================  =======  ========  ==================  ==================
+-40 C, 1.08 V     6.20     0.76      3.93                8.47
+-40 C, 1.32 V     6.17     0.75      3.93                8.41
+105 C, 1.08 V     6.21     0.84      3.69                8.73
+105 C, 1.32 V     6.20     0.80      3.81                8.59
+================  =======  ========  ==================  ==================
+
+All values are in mV, against the specification's 2 to 10 mV.
+
+Model
+-----
+
+``model/frontend.sv`` is a real-number SystemVerilog model of the front end for Icarus Verilog.
+Its ports are ``rf_dbm`` (available source power while the carrier is on), ``carrier``, ``clk``
+and ``rx``. It reads its parameters from a table that ``model/characterise.py`` writes for each
+corner from transistor runs of the chain, a staircase from -65 to -15 dBm in 5 dB steps and one
+threshold run, so no parameter is typed in.
+
+===============================  ============================================================
+stage                            equation
+===============================  ============================================================
+source                           EMF amplitude e = sqrt(8 R P), R = 50 ohm
+L-match, lna and buffer          A = g e / (1 + (g e / A_sat)^(2k))^(1/(2k))
+detector, steady                 v = s ln I0(A / s)
+detector, attack and release     exp(v / s) relaxes toward I0(A / s), or toward 1 with no
+                                 carrier, with its attack or release time constant
+output lowpass                   first order
+baseband                         L tanh(G (v - v_th) / L), then first order
+comparator                       rx is 1 when the baseband output is above 0 at a falling edge
+===============================  ============================================================
+
+Model against transistors in the ``model`` bench (same run), model minus transistors in dB:
+
+==========  ======  ======  =========  ======
+level       tt      slow    slow_cold  fast
+==========  ======  ======  =========  ======
+-45 dBm     -0.072  -0.113  -0.162     +0.039
+-40 dBm     -0.089  -0.106  +0.010     +0.078
+-35 dBm     +0.072  +0.067  +0.179     -0.179
+-30 dBm     +0.071  +0.020  -0.039     +0.174
+-25 dBm     -0.121  -0.071  -0.220     -0.043
+-20 dBm     -0.028  -0.038  -0.009     -0.036
+threshold   6.10    6.69    6.48       5.22
+==========  ======  ======  =========  ======
+
+The threshold row is in mV. The lowest characterised level is -65 dBm at every corner, more than
+10 dB below each sensitivity. The ``spread`` bench gave these sensitivities at typical process,
+in dBm:
+
+========  =======  =======  =======
+temp      1.08 V   1.2 V    1.32 V
+========  =======  =======  =======
+-40 C     -50.55   -51.13   -51.72
+27 C      -49.18   -49.77   -50.35
+105 C     -47.03   -48.01   -48.59
+========  =======  =======  =======
+
+The spread is 4.69 dB, against the specification's 6 dB. Supply moves the sensitivity by about
+1.2 dB and temperature by 3.1 to 3.5 dB.
+
+Correlator layout
+-----------------
+
+``flow/run`` takes ``rtl/correlator.sv`` through the stock OpenROAD flow for ihp-sg13g2 and times
+the routed layout at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners,
+with every cell and net delay derated by 5 %, early and late.
+
+====================================  =======  =======
+figure (routed layout, 5 % derate)    slow     fast
+====================================  =======  =======
+setup slack, ns                       40.98    41.76
+hold slack, ns                        0.423    0.142
+====================================  =======  =======
+
+Detailed routing left 0 DRC violations and the antenna check 0 nets. The die is 12026 um2, with
+a core of 5343 um2 inside the platform's power-ring margin. The flow's ``report_power`` at the
+slow corner, with OpenSTA's default input activity, gives 0.0205 mW (same run).
+
+Corner crossings and robustness
+-------------------------------
+
+Each block's shortest bench was run once at the crossings of the ranges (slow and cold, fast and
+hot at low supply, and transistors against passives the other way). Every row held at every
+crossing. The closest were the gain, 11.82 dB with fast transistors hot at 1.08 V, and the first
+pair's drain-source voltage, 212 mV at the same crossing. ``doc/crossings.rst`` has the table.
+
+@ROBUSTNESS@
+
+Curves
+------
+
+.. image:: detector_transfer.png
+
+Detector output ``rep - sig`` against input power at each corner: the model (lines), the
+characterisation staircase (dots) and the separate whole-chain transistor run (circles), from the
+``model`` bench in the whole ``signoff run signoff/lithe_wake.toml`` on commit 9f436c3 (2026-12-23).
+
+.. image:: sensitivity.png
+
+Model sensitivity over the spread grid at typical process, from the ``spread`` bench in the same
+run.
+
+.. image:: threshold.png
+
+Slicing threshold of each of the 30 mismatch samples at the four supply and temperature points,
+with the mean and three sigma, from the ``offset`` bench in the same run.
+
+.. image:: lna_layout.png
+
+.. image:: detector_layout.png
+
+The drawn lna and detector, from ``make pictures``.
+
+The plots are written by ``doc/plots.py`` from the run folder of a ``signoff run``
+(``make plots``).
+
+Limitations
+-----------
+
+The correlator's supply current is not in the supply-current figure, because the co-simulated
+logic draws none. The flow's power report gives 0.0205 mW at the slow corner with OpenSTA's
+default activity, about 19 uA at 1.08 V. ngspice's devices are silent in transient, so no figure
+here includes noise. The supply-current row is judged at tt only, as the specification sets it.
