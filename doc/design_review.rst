@@ -29,7 +29,7 @@ First review
      - At constant bias the lna, the detector law and a PTAT threshold each lose sensitivity when hot, about 7.6 dB in all against a 6 dB spread limit.
      - serious
      - PTAT bias from a Widlar source, a constant threshold current against a PTAT tail, and half-PTAT lna bias.
-     - *later*: ``spread`` bench on the model.
+     - ``spread`` bench on the model: 4.69 dB at tt in the whole sign-off run on commit 9f436c3.
    * - 4
      - The first threshold budget left the mean plus three sigma at 9.9 mV at 105 C, so a 30-sample estimate fails the threshold limits on many draws. The detector sources were not counted.
      - serious
@@ -44,7 +44,7 @@ First review
      - A 155 uA follower sink cannot slew the conducting detector gate at 868 MHz, so the buffer clips from about -47 dBm.
      - moderate
      - A 300 uA sink, and a detector law characterised through lna, buffer and detector together.
-     - ``detector`` bench at slow_cold; *later*: ``model_agreement``.
+     - ``detector`` bench at slow_cold; ``model_agreement``, worst 0.22 dB at slow_cold in the run on commit 9f436c3.
    * - 7
      - Supply ripple above the replica lowpass corner reaches the signal gate only, so 36 mV at 100 MHz on vdd holds ``rx`` high.
      - moderate
@@ -64,7 +64,7 @@ First review
      - A chain that just meets 12 dB at tt falls to about 10.2 dB at slow before extraction.
      - moderate
      - Half-PTAT lna bias and 13 dB at tt as the design target.
-     - ``gain`` row at slow; *later*: on the extracted core.
+     - ``gain`` row at slow on the extracted core, 12.52 dB in the run on commit 9f436c3.
    * - 11
      - The CPU plan left out the planted faults and a 2-core machine.
      - moderate
@@ -137,17 +137,17 @@ The landed first cut was read block by block, and its benches were run again at 
      - Sensitivity, from the averaged detector output, lies near -50 dBm at tt and -47.7 dBm at slow, so -40 dBm holds with 7.7 dB to spare at slow and the spread over process and temperature is about 4 dB before supply.
      - note
      - None needed for the rows.
-     - *later*: ``spread`` bench on the model.
+     - ``spread`` bench in the run on commit 9f436c3 (model): -49.77 dBm at tt and 1.2 V, -47.03 dBm at its worst point (105 C, 1.08 V), spread 4.69 dB.
    * - 20
      - A spread bench with a 4.5 us staircase at nine points takes about 16 minutes, and the model-moving fault runs it again, so CI passes 30 minutes.
      - serious
      - The spread staircase covers only -65 to -40 dBm; both model benches stay under 10 minutes.
-     - *later*: wall time of the ``spread`` bench and of its fault run.
+     - In the run on commit 9f436c3, with 3 ngspice runs at a time on a loaded machine, the ``spread`` bench took 6.3 minutes and its fault run 3.2 minutes. The whole sign-off run took 28.5 minutes and 140 CPU minutes.
    * - 21
      - A staircase that starts at -55 dBm measures no point below the sensitivity at the cold and typical points, so the bisection extrapolates the detector law.
      - serious
      - Both staircases start at -65 dBm.
-     - *later*: ``model`` bench prints the lowest characterised level.
+     - ``model`` and ``spread`` benches print ``lowest_level_dbm = -65`` at every corner and point, at least 13 dB below each sensitivity.
    * - 22
      - Capacitance added by the output lowpass slows the 2 uA release in proportion. With 1 pF added, a -20 dBm bit takes about 0.53 us to release, two of bit 4's three votes read 1, and the wrong frame wakes.
      - serious
@@ -158,3 +158,44 @@ The landed first cut was read block by block, and its benches were run again at 
      - moderate
      - None needed: the crossing run reads more than 0.2 V.
      - ``offset`` bench's ``pair_vds_mv`` in ``make crossings``.
+
+Review of the model and the correlator flow
+-------------------------------------------
+
+These cases were found while the model, its benches and the correlator flow were built, and were
+worked through the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - 24
+     - Gear's numerical damping at the benches' step takes amplitude off the carrier in the Q 15 match, so every carrier bench read the detector low: 41.5 mV at -40 dBm and tt against 45.1 mV at reltol=1e-5, and the model's characterisation 0.8 to 0.9 dB low. A model fitted to it would agree with equally damped transistor runs and still be wrong.
+     - serious
+     - Every deck that carries the carrier integrates with the trapezoidal rule. The detector bench and the characterisation keep reltol=1e-4.
+     - ``detector`` bench, 45.31 mV at tt in the run on commit 9f436c3; the design notes give the comparison.
+   * - 25
+     - The last CI run before the model took 252 CPU minutes, over the 200 that a 2-core CI machine allows, before the model, spread, logic and flow benches were added. The frame and wrong benches took 17 to 21 minutes each and the 120 threshold runs 92 minutes.
+     - serious
+     - Frame and wrong benches at trap and reltol=1e-3, where every decision matched the runs at 1e-4. Threshold runs start their ramp at 0.625 us and run at reltol=1e-3 with gear, which moved no sample.
+     - The whole sign-off run on commit 9f436c3 took 140 CPU minutes with every bench and fault; the CI wall and CPU time is reported with each landing.
+   * - 26
+     - A train of frames 1 us apart carries no mark of where a frame begins, because the gap looks exactly like a 0 bit. A correlator released from reset inside the train can frame it from a 1 bit of the address and keep that framing.
+     - moderate
+     - None in the correlator: a correlator that tried every framing would read frame 0x1F and the silence after it as 0xF0. The datasheet tells you that the receiver frames correctly again after 10 us of silence.
+     - Correlator testbench case ``frame_train_reset_released_inside``, a listed miss in ``tests/known_misses``.
+   * - 27
+     - The supply-current row counts only the analog blocks, because the co-simulated correlator draws no current from the ngspice supply.
+     - note
+     - The flow's power report at the slow corner, 0.0205 mW (about 19 uA at 1.08 V), is given in the datasheet beside the 0.790 mA row figure. Both together stay under 0.9 mA.
+     - ``flow`` bench, ``power_mw``.
+   * - 28
+     - The plan's spread budget gives supply 0.3 dB, but the model moves the sensitivity by about 1.2 dB from 1.08 to 1.32 V at each temperature.
+     - note
+     - None needed: the spread is 4.69 dB against 6 dB.
+     - ``spread`` bench sensitivities in the datasheet.
