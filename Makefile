@@ -16,7 +16,7 @@ setup: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 tools:
-	@for tool in ngspice iverilog vvp $(SIGNOFF); do \
+	@for tool in ngspice iverilog vvp openroad yosys $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -f /usr/local/lib/ngspice/ivlng.so || { echo "missing ngspice ivlng.so"; exit 1; }
