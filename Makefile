@@ -50,6 +50,17 @@ crossings: cosim layout
 comparator-offset:
 	$(PYTHON) benches/comparator_offset.py --samples 30
 
+# robustness runs outside CI at tt, three simulations at a time (about 40 and 60 minutes)
+ROBUSTNESS := benches/robustness/robustness.toml
+
+.PHONY: ripple wrong-all
+
+ripple: cosim layout
+	$(SIGNOFF) sim $(ROBUSTNESS) ripple --corner tt -j 3
+
+wrong-all: cosim layout
+	$(SIGNOFF) sim $(ROBUSTNESS) wrong_all --corner tt -j 3
+
 # own tests
 unit:
 	$(PYTHON) -m pytest -q tests
