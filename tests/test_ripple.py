@@ -38,22 +38,25 @@ def write_table(path, columns):
 
 
 def write_run(folder, rx, wake, amplitude=20e-3, alive=True):
+    """A 25 MHz tone of the given amplitude on vdd, with a 50 mV kick at every rising clock edge."""
     time = np.arange(0, 10.6e-6, 1e-9)
+    kicks = np.where(np.mod(time, 125e-9) < 2e-9, 50e-3, 0.0)
     write_table(folder / "ripple.txt", {
         "time": time,
         "v(wake)": wake(time),
         "v(alive)": np.full_like(time, VDD if alive else 0.0),
         "v(rx)": rx(time),
         "v(clk)": clock(time),
-        "v(vdd)": VDD + amplitude * np.sin(2 * np.pi * 25e6 * time),
+        "v(vdd)": VDD + amplitude * np.sin(2 * np.pi * 25e6 * time) - kicks,
     })
 
 
-def run_script(folder, carrier="0"):
+def run_script(folder, carrier="0", megahertz="25"):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    environment.pop("SIGNOFF_CARRIER", None)
-    if carrier is not None:
-        environment["SIGNOFF_CARRIER"] = carrier
+    for name, value in (("SIGNOFF_CARRIER", carrier), ("SIGNOFF_RIPPLE_MHZ", megahertz)):
+        environment.pop(name, None)
+        if value is not None:
+            environment[name] = value
     return subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
 
 
@@ -119,7 +122,33 @@ def test_ripple_window_outside_run_fails():
         ripple.ripple_amplitude(time, time, 0.5e-6, 1.5e-6)
 
 
-# carrier parameter
+def test_tone_amplitude_takes_its_own_frequency_only():
+    time = np.arange(0, 2e-6, 0.05e-9)
+    tone = 30e-3 * np.sin(2 * np.pi * 100e6 * time + 0.7)
+    other = 60e-3 * np.sin(2 * np.pi * 30e6 * time)
+    values = VDD + tone + other
+    assert ripple.tone_amplitude(time, values, 100e6, 0.2e-6, 1.9e-6) == pytest.approx(30e-3, rel=0.02)
+    assert ripple.tone_amplitude(time, values, 30e6, 0.2e-6, 1.9e-6) == pytest.approx(60e-3, rel=0.02)
+
+
+def test_tone_amplitude_needs_a_whole_period():
+    time = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(MeasureError):
+        ripple.tone_amplitude(time, time, 30e6, 0.5e-6, 0.52e-6)
+    with pytest.raises(MeasureError):
+        ripple.tone_amplitude(time, time, 30e6, 0.5e-6, 1.5e-6)
+
+
+# bench parameters
+def test_ripple_frequency():
+    assert ripple.ripple_frequency({"SIGNOFF_RIPPLE_MHZ": "500.0"}) == pytest.approx(500e6)
+    for text in ("0", "-30", "fast"):
+        with pytest.raises(MeasureError):
+            ripple.ripple_frequency({"SIGNOFF_RIPPLE_MHZ": text})
+    with pytest.raises(MeasureError):
+        ripple.ripple_frequency({})
+
+
 def test_carrier_flag():
     assert ripple.carrier_flag({"SIGNOFF_CARRIER": "0.0"}) == 0
     assert ripple.carrier_flag({"SIGNOFF_CARRIER": "1"}) == 1
@@ -137,7 +166,10 @@ def test_command_quiet_run(tmp_path):
     assert figures["ones"] == 2
     assert figures["samples"] == 76
     assert figures["wake"] == 0
-    assert figures["pin_ripple_mv"] == pytest.approx(20.0, abs=0.05)
+    # The kicks add little at 25 MHz but set the swing. One lands on a trough of the tone
+    # (t = 750 ns), so the supply spans +20 to -70 mV.
+    assert figures["pin_ripple_mv"] == pytest.approx(20.0, abs=0.3)
+    assert figures["pin_swing_mv"] == pytest.approx(45.0, abs=0.5)
 
 
 def test_command_quiet_run_reports_a_false_wake(tmp_path):
@@ -170,6 +202,9 @@ def test_command_fails_without_carrier_or_data(tmp_path):
     result = run_script(tmp_path, None)
     assert result.returncode != 0
     assert "SIGNOFF_CARRIER" in result.stderr
+    result = run_script(tmp_path, "0", None)
+    assert result.returncode != 0
+    assert "SIGNOFF_RIPPLE_MHZ" in result.stderr
 
 
 def test_command_fails_on_a_garbled_table(tmp_path):

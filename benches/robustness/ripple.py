@@ -46,6 +46,32 @@ def ripple_amplitude(time, values, start, stop):
     return float(np.max(inside) - np.min(inside)) / 2
 
 
+def tone_amplitude(time, values, frequency, start, stop):
+    """Amplitude of the component at one frequency, over the whole periods that fit the window."""
+    periods = int(np.floor((stop - start) * frequency))
+    if start < time[0] or stop > time[-1] or periods < 1:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds no whole period or does not fit the run")
+    grid = start + np.arange(64 * periods) / (64 * frequency)
+    samples = np.interp(grid, time, values)
+    phase = 2 * np.pi * frequency * grid
+    cosine = 2 * np.mean(samples * np.cos(phase))
+    sine = 2 * np.mean(samples * np.sin(phase))
+    return float(np.hypot(cosine, sine))
+
+
+def ripple_frequency(environment):
+    text = environment.get("SIGNOFF_RIPPLE_MHZ")
+    if text is None:
+        raise MeasureError("SIGNOFF_RIPPLE_MHZ is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_RIPPLE_MHZ is not a number: {text}")
+    if value <= 0:
+        raise MeasureError(f"SIGNOFF_RIPPLE_MHZ must be positive, not {text}")
+    return 1e6 * value
+
+
 def carrier_flag(environment):
     text = environment.get("SIGNOFF_CARRIER")
     if text is None:
@@ -59,11 +85,16 @@ def carrier_flag(environment):
     return int(value)
 
 
-def figures(path, vdd, carrier):
+def figures(path, vdd, carrier, frequency):
     table = read_table(path, ["time", "v(wake)", "v(alive)", "v(rx)", "v(clk)", "v(vdd)"])
     time = table["time"]
     check_alive(time, table["v(alive)"], vdd, END)
-    result = {"pin_ripple_mv": 1e3 * ripple_amplitude(time, table["v(vdd)"], SETTLE, END)}
+
+    # supply at the pin: the ripple tone, and the whole swing with the clock's kicks
+    result = {
+        "pin_ripple_mv": 1e3 * tone_amplitude(time, table["v(vdd)"], frequency, SETTLE, END),
+        "pin_swing_mv": 1e3 * ripple_amplitude(time, table["v(vdd)"], SETTLE, END),
+    }
 
     # quiet receiver: every sample must be 0
     if carrier == 0:
@@ -84,8 +115,10 @@ def main():
         raise MeasureError("SIGNOFF_VDD is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
     carrier = carrier_flag(os.environ)
-    print(f"ripple.py: reading {folder}/ripple.txt, carrier {carrier}", file=sys.stderr)
-    for name, value in figures(os.path.join(folder, "ripple.txt"), vdd, carrier).items():
+    frequency = ripple_frequency(os.environ)
+    print(f"ripple.py: reading {folder}/ripple.txt, carrier {carrier}, ripple {frequency / 1e6:g} MHz",
+          file=sys.stderr)
+    for name, value in figures(os.path.join(folder, "ripple.txt"), vdd, carrier, frequency).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
