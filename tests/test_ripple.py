@@ -38,16 +38,20 @@ def write_table(path, columns):
 
 
 def write_run(folder, rx, wake, amplitude=20e-3, alive=True):
-    """A 25 MHz tone of the given amplitude on vdd, with a 50 mV kick at every rising clock edge."""
+    """A 25 MHz tone of the given amplitude on vdd, with a 50 mV kick at every rising clock edge,
+    and 2 mV of the tone on rep - sig about 0.9 V."""
     time = np.arange(0, 10.6e-6, 1e-9)
     kicks = np.where(np.mod(time, 125e-9) < 2e-9, 50e-3, 0.0)
+    tone = np.sin(2 * np.pi * 25e6 * time)
     write_table(folder / "ripple.txt", {
         "time": time,
         "v(wake)": wake(time),
         "v(alive)": np.full_like(time, VDD if alive else 0.0),
         "v(rx)": rx(time),
         "v(clk)": clock(time),
-        "v(vdd)": VDD + amplitude * np.sin(2 * np.pi * 25e6 * time) - kicks,
+        "v(vdd)": VDD + amplitude * tone - kicks,
+        "v(xfe.rep)": 0.95 + 2e-3 * tone,
+        "v(xfe.sig)": np.full_like(time, 0.05),
     })
 
 
@@ -122,6 +126,17 @@ def test_ripple_window_outside_run_fails():
         ripple.ripple_amplitude(time, time, 0.5e-6, 1.5e-6)
 
 
+def test_excursion_counts_the_rise_only():
+    time = np.arange(0, 2e-6, 0.1e-9)
+    values = 0.9 + 3e-3 * np.sin(2 * np.pi * 30e6 * time)
+    assert ripple.excursion(time, values, 0.2e-6, 1.8e-6) == pytest.approx(3e-3, rel=0.01)
+    dip = np.where((time > 1e-6) & (time < 1.001e-6), -50e-3, 0.0)
+    assert ripple.excursion(time, values + dip, 0.2e-6, 1.8e-6) == pytest.approx(3e-3, rel=0.02)
+    assert ripple.excursion(time, 1.8 - values, 0.2e-6, 1.8e-6) == pytest.approx(3e-3, rel=0.01)
+    with pytest.raises(MeasureError):
+        ripple.excursion(time, values, 1.5e-6, 2.5e-6)
+
+
 def test_tone_amplitude_takes_its_own_frequency_only():
     time = np.arange(0, 2e-6, 0.05e-9)
     tone = 30e-3 * np.sin(2 * np.pi * 100e6 * time + 0.7)
@@ -170,6 +185,7 @@ def test_command_quiet_run(tmp_path):
     # (t = 750 ns), so the supply spans +20 to -70 mV.
     assert figures["pin_ripple_mv"] == pytest.approx(20.0, abs=0.3)
     assert figures["pin_swing_mv"] == pytest.approx(45.0, abs=0.5)
+    assert figures["detector_rise_mv"] == pytest.approx(2.0, abs=0.02)
 
 
 def test_command_quiet_run_reports_a_false_wake(tmp_path):
@@ -182,6 +198,7 @@ def test_command_frame_run(tmp_path):
     figures = printed(run_script(tmp_path, "1"))
     assert figures["wake"] == 1
     assert "ones" not in figures
+    assert "detector_rise_mv" not in figures
 
 
 def test_command_frame_run_with_early_wake(tmp_path):
@@ -208,5 +225,12 @@ def test_command_fails_without_carrier_or_data(tmp_path):
 
 
 def test_command_fails_on_a_garbled_table(tmp_path):
-    (tmp_path / "ripple.txt").write_text("time v(wake) v(alive) v(rx) v(clk) v(vdd)\n0 0 0 0 0\n1e-9 0 0 x 0 0\n")
-    assert run_script(tmp_path, "0").returncode != 0
+    names = "time v(wake) v(alive) v(rx) v(clk) v(vdd) v(xfe.rep) v(xfe.sig)"
+    (tmp_path / "ripple.txt").write_text(names + "\n0 0 0 0 0 0 0 0\n1e-9 0 0 x 0 0 0 0\n")
+    result = run_script(tmp_path, "0")
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+    (tmp_path / "ripple.txt").write_text(names.replace(" v(xfe.sig)", "") + "\n0 0 0 0 0 0 0\n1e-9 0 0 0 0 0 0\n")
+    result = run_script(tmp_path, "0")
+    assert result.returncode != 0
+    assert "no column v(xfe.sig)" in result.stderr

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from measure import MeasureError, any_high, check_alive, read_table, wake_flag  # noqa: E402
+from measure import MeasureError, any_high, check_alive, mean_over, read_table, wake_flag  # noqa: E402
 
 SETTLE = 1e-6
 END = 10.5e-6
@@ -44,6 +44,14 @@ def ripple_amplitude(time, values, start, stop):
         raise MeasureError(f"window {start:g} to {stop:g} s does not fit the run")
     inside = values[(time >= start) & (time <= stop)]
     return float(np.max(inside) - np.min(inside)) / 2
+
+
+def excursion(time, values, start, stop):
+    """Highest value over a window, less the window's time average."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s does not fit the run")
+    inside = values[(time >= start) & (time <= stop)]
+    return float(np.max(inside)) - mean_over(time, values, start, stop)
 
 
 def tone_amplitude(time, values, frequency, start, stop):
@@ -86,7 +94,8 @@ def carrier_flag(environment):
 
 
 def figures(path, vdd, carrier, frequency):
-    table = read_table(path, ["time", "v(wake)", "v(alive)", "v(rx)", "v(clk)", "v(vdd)"])
+    names = ["time", "v(wake)", "v(alive)", "v(rx)", "v(clk)", "v(vdd)", "v(xfe.rep)", "v(xfe.sig)"]
+    table = read_table(path, names)
     time = table["time"]
     check_alive(time, table["v(alive)"], vdd, END)
 
@@ -96,8 +105,10 @@ def figures(path, vdd, carrier, frequency):
         "pin_swing_mv": 1e3 * ripple_amplitude(time, table["v(vdd)"], SETTLE, END),
     }
 
-    # quiet receiver: every sample must be 0
+    # quiet receiver: every sample must be 0, and the detector difference stays under the threshold
     if carrier == 0:
+        difference = table["v(xfe.rep)"] - table["v(xfe.sig)"]
+        result["detector_rise_mv"] = 1e3 * excursion(time, difference, SETTLE, END)
         ones, samples = ones_count(time, table["v(clk)"], table["v(rx)"], vdd, SETTLE, END)
         result["ones"] = ones
         result["samples"] = samples
