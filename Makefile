@@ -50,7 +50,7 @@ crossings: cosim layout
 comparator-offset:
 	$(PYTHON) benches/comparator_offset.py --samples 30
 
-# robustness runs outside CI at tt, three simulations at a time (about 40 and 60 minutes)
+# robustness runs outside CI at tt, three simulations at a time (40 and 90 minutes or more)
 ROBUSTNESS := benches/robustness/robustness.toml
 
 .PHONY: ripple wrong-all
