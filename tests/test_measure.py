@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
+from tables import write_table  # noqa: E402
 
 VDD = 1.2
 
@@ -16,14 +17,6 @@ VDD = 1.2
 def step(time, at, low=0.0, high=VDD):
     return np.where(time >= at, high, low)
 
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
 # wake windows

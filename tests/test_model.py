@@ -17,6 +17,7 @@ import law  # noqa: E402
 import spread  # noqa: E402
 from law import FitError  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from tables import write_table  # noqa: E402
 
 # a table close to the one fitted at tt
 TABLE = {
@@ -34,14 +35,6 @@ TABLE = {
 }
 LEVELS = np.arange(-65.0, -14.0, 5.0)
 
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 # Source and law

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "robustness"))
 import ripple  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from tables import write_table  # noqa: E402
 
 VDD = 1.2
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "robustness", "ripple.py")
@@ -27,14 +28,6 @@ def rx_high_between(time, spans):
         rx = np.where((time >= start) & (time < stop), VDD, rx)
     return rx
 
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
 def write_run(folder, rx, wake, amplitude=20e-3, alive=True):
