@@ -237,7 +237,17 @@ hot at low supply, and transistors against passives the other way). Every row he
 crossing. The closest were the gain, 11.82 dB with fast transistors hot at 1.08 V, and the first
 pair's drain-source voltage, 212 mV at the same crossing. ``doc/crossings.rst`` has the table.
 
-@ROBUSTNESS@
+Two make targets outside CI run the whole front end on transistors at tt (lna and detector
+extracted, gear at reltol=1e-4, each run once to its end):
+
+- ``make ripple`` puts a 30 mV peak tone at 30, 100 and 500 MHz in series with the bench supply,
+  which reaches vdd through 1 ohm and 1 nH with no decoupling capacitor. With no carrier ``rx`` made 0 of its 76
+  decisions 1 at each frequency, and ``rep - sig`` rose by at most 1.29 mV (at 30 MHz). With
+  frame 0xF5 at -40 dBm, ``wake`` rose at each frequency.
+- ``make wrong-all`` sends each of the eight one-bit-wrong frames of 0xF5 at -20 dBm to a
+  receiver set to 0xF5. None woke it.
+
+``doc/robustness.rst`` has the figures of each run.
 
 Curves
 ------

@@ -39,7 +39,7 @@ First review
      - The baseband gate loads each hold node with about 0.5 pF, so a 1 uA source releases too slowly and a zero after a -20 dBm one reads as 1.
      - serious
      - 2 uA detector sources and every hold-node capacitance counted.
-     - ``wrong`` bench at the clock phase that puts the vote of the first zero closest to the release, every corner.
+     - ``wrong`` bench at the clock phase that puts the vote of the first zero closest to the release, every corner; ``make wrong-all`` sent all eight one-bit-wrong frames of 0xF5 at -20 dBm at tt and none woke the receiver (``doc/robustness.rst``).
    * - 6
      - A 155 uA follower sink cannot slew the conducting detector gate at 868 MHz, so the buffer clips from about -47 dBm.
      - moderate
@@ -49,7 +49,7 @@ First review
      - Supply ripple above the replica lowpass corner reaches the signal gate only, so 36 mV at 100 MHz on vdd holds ``rx`` high.
      - moderate
      - The lowpass capacitors return mostly to vdd, as the buffer output does.
-     - *later*: supply-ripple make target.
+     - ``make ripple`` (recorded in ``doc/robustness.rst``): with 30 mV peak at 30, 100 and 500 MHz on the bench supply and no carrier, ``rx`` stayed 0 at every decision, and frame 0xF5 at -40 dBm woke the receiver at each frequency.
    * - 8
      - Three 1 samples in a row start a frame, so a 0.3 us burst wakes a receiver set to 0x00.
      - moderate
