@@ -1,0 +1,88 @@
+Robustness runs
+===============
+
+The receiver must keep ``rx`` quiet and still wake correctly when the supply carries ripple, and it
+must reject every frame that differs from its address in one bit. Two make targets check this
+outside CI, at the tt corner, with the lna and the detector simulated from their extracted
+layout (capacitance only) and the other cells from their schematic:
+
+- ``make ripple`` runs six cases of supply ripple.
+- ``make wrong-all`` runs the eight one-bit-wrong frames.
+
+Both run ``signoff sim`` on ``benches/robustness/robustness.toml``, three simulations at a time.
+That configuration includes the sign-off configuration and adds the two benches with a row for
+each figure. It lies outside ``signoff/``, so CI does not run it. Run ``make cosim layout`` first
+if you call ``signoff sim`` by hand. Each target prints one line for each case and a verdict for
+each row, and writes the table to ``build/signoff/robustness.sim.BENCH/spec/table.md``.
+
+Supply ripple
+-------------
+
+The bench supply drives the vdd pin through 1 ohm and 1 nH, which stand for about 1 mm of bond
+wire, the package trace and the regulator's output resistance. A sine of 30 mV peak at 30, 100 or
+500 MHz is placed in series on the bench side. No decoupling capacitor is placed outside the
+macro. The reference current and the clock come from the clean bench supply.
+
+With no carrier, ``rx`` is read at every rising clock edge from 1 to 10.5 us (76 samples, the
+instants at which the correlator samples it), and the count of 1 samples must be 0. The bench
+also prints how far ``rep - sig`` rises above its average over the same window, which you can
+compare with the 6 mV threshold, and checks that ``wake`` stays low. With frame 0xF5 at -40 dBm,
+``wake`` must stay low until 9.5 us and be high at 10.5 us, as in the frame bench.
+
+At the pin, ``pin_ripple_mv`` is the amplitude of the ripple tone and ``pin_swing_mv`` half the
+whole peak-to-peak swing, which includes the supply kicks of the clock edges through the 1 nH.
+
+======  =======  ==========  ====  ==============  ==========  ==========  =========  ======
+MHz     carrier  1 samples   wake  rep - sig rise  pin tone    pin swing   wall, min  result
+======  =======  ==========  ====  ==============  ==========  ==========  =========  ======
+30      none     0 of 76     0     1.29 mV         29.95 mV    39.09 mV    5.1        passed
+100     none     0 of 76     0     0.45 mV         29.95 mV    32.24 mV    5.8        passed
+500     none     0 of 76     0     0.12 mV         30.13 mV    35.12 mV    16.1       passed
+30      0xF5                 1                     29.95 mV    39.12 mV    21.9       passed
+100     0xF5                 1                     29.96 mV    39.42 mV    22.7       passed
+500     0xF5                 1                     30.15 mV    35.70 mV    24.9       passed
+======  =======  ==========  ====  ==============  ==========  ==========  =========  ======
+
+Every case passed. The limits are 0 samples of 1 and a ``wake`` of 0 with no
+carrier, and a ``wake`` of 1 with the frame. The figures come from ``signoff sim
+benches/robustness/robustness.toml ripple --corner tt -j 2`` on commit f81546e, the command of
+``make ripple`` with two simulations at a time. An earlier ``make ripple`` on commit 11a611b gave
+the same counts and flags, in 6.8 to 22 minutes a run. The rise of ``rep - sig`` is largest at
+30 MHz and falls with frequency. Even there it is about a fifth of the 6 mV threshold, and it
+includes any clock kick on the detector outputs, so it is an upper bound of what the comparator
+meets.
+
+One-bit-wrong frames
+--------------------
+
+Each run sends 0xF5 with one address bit flipped, at -20 dBm, to a receiver set to 0xF5, and
+``wake`` must stay low through 10.5 us. The deck parameter ``bit`` selects the flipped bit (7 is the
+MSB, sent first), and the deck prints the frame it sent as ``sent``. The clock is delayed by
+82 ns as in the wrong bench, so that a falling edge follows the start bit's first crossing at
+once and each vote comes as early after a carrier ends as the correlator allows. Bit 4 (0xE5) puts a
+flipped 0 after the longest carrier, four bits of it.
+
+===  ==========  ======  =====  ===========  ======
+bit  frame sent  limit   wake   wall, min    result
+===  ==========  ======  =====  ===========  ======
+7    0x75        0       0      33.8         passed
+6    0xB5        0       0      32.4         passed
+5    0xD5        0       0      31.9         passed
+4    0xE5        0       0      31.0         passed
+3    0xFD        0       0      43.9         passed
+2    0xF1        0       0      28.8         passed
+1    0xF7        0       0      37.0         passed
+0    0xF4        0       0      28.2         passed
+===  ==========  ======  =====  ===========  ======
+
+Every frame was rejected. The figures come from ``make wrong-all`` on commit 79df47f. Bit 3 stopped
+there at the bench's first time-out of 40 minutes, so it was run again alone with the same deck
+(``signoff sim benches/robustness/robustness.toml wrong_all --corner tt --at bit=3``) on commit
+f81546e, once the time-out had been raised to 90 minutes. The runs shared the machine with other simulations, so
+the wall times are only a guide. Frames that keep the carrier on longer take longer.
+
+Not covered
+-----------
+
+The runs are at tt only. A frame after a reset released mid-frame and two frames in a row are
+not built yet.
