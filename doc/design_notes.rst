@@ -376,3 +376,9 @@ Threshold run too slow in the characterisation
 Icarus and the parameter reader
   Seen: Icarus rejected ``case`` on strings ("%cmp/u operand width mismatch") and has no
   ``string.getc``. Fix: an if/else chain and indexing into the line.
+
+Robustness run timed out
+  Seen: the one-bit-wrong frame 0xFD (bit 3 flipped) stopped at the bench's 40-minute limit in
+  ``make wrong-all``, with the machine shared by other runs (load up to 13). Cause: seven carrier
+  bits in a row at -20 dBm with gear at reltol=1e-4, 28 to 44 minutes a run there. Fix: the
+  robustness benches allow 90 minutes a run; the bit 3 run then ended in 43.9 minutes with wake 0.

@@ -95,7 +95,8 @@ Run every test and `signoff run` on each configuration in `signoff/`:
 
 `make sim BENCH=gain CORNER=slow` runs one bench at one corner while you design.
 `make model` runs the model bench at `CORNER` and the spread bench at tt (about 5 and 8 CPU
-minutes). `make flow` runs the correlator through the OpenROAD flow. `make plots` writes the
+minutes). `make flow` runs the correlator through the OpenROAD flow. `make ripple` and `make wrong-all` run
+the robustness cases of `doc/robustness.rst` on transistors at tt (each run takes 5 to 45 minutes). `make plots` writes the
 datasheet's curves from the last `signoff run`, and `make pictures` the layout pictures. `make comparator-offset` drives the comparator alone as the baseband drives it, with 30
 mismatch seeds for each group of matched devices at tt, and prints the trip point's mean and
 sigma for each group (about 8 minutes, three simulations at a time).
