@@ -347,14 +347,15 @@ Gear damps the carrier
   reltol=1e-3, 41.5 mV at the project's 1e-4 and 45.1 mV at 1e-5. A short model deck, against
   gear at a 10 ps step, read 0.9 dB low at -50 dBm and 0.8 dB low at -40 dBm. Cause: gear's
   numerical damping takes amplitude off the 868 MHz carrier in the Q 15 match as the step grows,
-  and the peak detector turns the loss straight into a lower output. Fix: every deck that carries
-  the carrier integrates with the trapezoidal rule, which does not damp. At reltol=1e-4 the
+  and the peak detector turns the loss straight into a lower output. Fix: every sign-off deck that
+  carries the carrier integrates with the trapezoidal rule, which does not damp. At reltol=1e-4 the
   detector bench read 45.3 mV (4.3 minutes against 6.3 with gear) and the model deck was within
   0.05 dB of the reference. The detector bench and the model's characterisation keep 1e-4,
   because trap at 1e-3 read 0.26 to 0.35 dB low. The frame and wrong benches judge only decisions:
   at slow (frame) and fast (wrong), gear at 1e-4, trap at 1e-4 and trap at 1e-3 gave the same
   82 decisions and the same wake, and trap at 1e-3 took 137,000 points where gear took 378,000.
-  Those two benches run trap at 1e-3.
+  Those two benches run trap at 1e-3. The robustness decks were run with gear at 1e-4 before
+  this change and keep it, so that their recorded runs stay as they were made.
 
 Threshold bench at a looser tolerance
   Seen: the 120 threshold runs took 92 of the 252 CPU minutes of a whole CI run. Fix: the chain
