@@ -112,7 +112,7 @@ Results
 
 Each row is judged at every corner by ``signoff run signoff/lithe_wake.toml``. The figures come
 from the whole ``signoff run signoff/lithe_wake.toml`` on commit 9f436c3 (2026-12-23), and
-``.ci/run`` on a clean clone of commit 4f35e16 gave the same figures. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 105 C), slow_cold (ss, 1.08 V,
+``.ci/run`` on clean clones of commits 4f35e16 and 227ac3a gave the same figures. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 105 C), slow_cold (ss, 1.08 V,
 -40 C) and fast (ff, 1.32 V, -40 C), with the kit's matching resistor, capacitor and bipolar
 corners.
 

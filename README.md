@@ -46,8 +46,10 @@ it, the model's equations and its agreement, the correlator's layout figures and
 
 The figures below come from the whole `signoff run signoff/lithe_wake.toml` on commit 9f436c3
 (2026-12-23), which ended SIGNOFF PASS in 28.5 minutes and 140 CPU minutes on this 8-core
-machine. `.ci/run` on a clean clone of commit 4f35e16 gave the same figures, ended SIGNOFF PASS
-on both configurations and took 30.6 minutes and 165 CPU minutes (user time) in all. "Extracted" means that the lna and the detector were simulated from their extracted
+machine. `.ci/run` on a clean clone of commit 227ac3a gave the same figures, ended SIGNOFF PASS
+on both configurations and took 20.7 minutes and 140 CPU minutes (user time) in all, with the
+machine otherwise idle (30.6 minutes and 165 CPU minutes on commit 4f35e16 while other runs
+shared the machine). "Extracted" means that the lna and the detector were simulated from their extracted
 layout (capacitance only) and the other cells from their schematic, which is why `signoff`
 labels those rows as met on the schematic.
 
