@@ -7,7 +7,7 @@ CONFIG := signoff/lithe_wake.toml
 CORNER ?= tt
 BENCH ?= frame
 
-.PHONY: all setup tools cosim layout pictures plots frame sim crossings comparator-offset unit logic signoff test clean
+.PHONY: all setup tools cosim layout pictures plots frame sim flow model crossings comparator-offset ripple wrong-all unit logic signoff test clean
 
 all: cosim
 
@@ -48,12 +48,10 @@ sim: cosim layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # correlator through the stock OpenROAD flow
-.PHONY: flow
 flow:
 	flow/run
 
 # front-end model against the transistors at one corner, then its sensitivity spread at tt
-.PHONY: model
 model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) spread --corner tt
@@ -68,8 +66,6 @@ comparator-offset:
 
 # robustness runs outside CI at tt, three simulations at a time (40 and 90 minutes or more)
 ROBUSTNESS := benches/robustness/robustness.toml
-
-.PHONY: ripple wrong-all
 
 ripple: cosim layout
 	$(SIGNOFF) sim $(ROBUSTNESS) ripple --corner tt -j 3

@@ -5,7 +5,7 @@ Lithe-Wake is an 868 MHz on-off-keyed wake-up receiver hard macro for a low-powe
 microcontroller, built in IHP SG13G2 with sg13_lv MOS devices, rppd resistors and cap_cmim
 capacitors. It listens for a frame of one start bit and an 8-bit address at 1 Mb/s and asserts
 ``wake`` when the address matches the one on its ``address`` pins. It wakes at -40 dBm from a
-50 ohm source from 1.08 to 1.32 V and -40 to 105 C, and draws 0.79 mA at 1.2 V.
+50 ohm source from 1.08 to 1.32 V and -40 to 105 C, and draws 0.79 mA at 1.2 V (transistors at tt, in the run named under Results).
 
 A matched replica peak detector sets it apart from the usual envelope-detector receiver. The
 replica has no RF input and takes its gate from the buffer output through an rppd and cap_cmim
@@ -233,7 +233,8 @@ Corner crossings and robustness
 -------------------------------
 
 Each block's shortest bench was run once at the crossings of the ranges (slow and cold, fast and
-hot at low supply, and transistors against passives the other way). Every row held at every
+hot at low supply, and transistors against passives the other way), with ``make crossings`` on
+commit b0292ae (lna and detector extracted, other cells schematic, no mismatch). Every row held at every
 crossing. The closest were the gain, 11.82 dB with fast transistors hot at 1.08 V, and the first
 pair's drain-source voltage, 212 mV at the same crossing. ``doc/crossings.rst`` has the table.
 
@@ -247,7 +248,8 @@ extracted, gear at reltol=1e-4, each run once to its end):
 - ``make wrong-all`` sends each of the eight one-bit-wrong frames of 0xF5 at -20 dBm to a
   receiver set to 0xF5. None woke it.
 
-``doc/robustness.rst`` has the figures of each run.
+``doc/robustness.rst`` has the figures of each run and the commit that made it (``make ripple``
+on f81546e and 11a611b, ``make wrong-all`` on 79df47f, its bit 3 again on f81546e).
 
 Curves
 ------
@@ -281,6 +283,6 @@ Limitations
 -----------
 
 The correlator's supply current is not in the supply-current figure, because the co-simulated
-logic draws none. The flow's power report gives 0.0205 mW at the slow corner with OpenSTA's
-default activity, about 19 uA at 1.08 V. ngspice's devices are silent in transient, so no figure
+logic draws none. The flow's power report in the run named under Results gives 0.0205 mW at the
+slow corner with OpenSTA's default activity, about 19 uA at 1.08 V. ngspice's devices are silent in transient, so no figure
 here includes noise. The supply-current row is judged at tt only, as the specification sets it.

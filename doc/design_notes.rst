@@ -383,3 +383,14 @@ Robustness run timed out
   ``make wrong-all``, with the machine shared by other runs (load up to 13). Cause: seven carrier
   bits in a row at -20 dBm with gear at reltol=1e-4, 28 to 44 minutes a run there. Fix: the
   robustness benches allow 90 minutes a run; the bit 3 run then ended in 43.9 minutes with wake 0.
+
+Correlator testbench could not characterise the model
+  Seen: the first ``signoff sim`` of the logic bench stopped twice. argparse took ``--levels
+  -65:-15`` for an option, and then the threshold deck reported 'unknown subckt: bias'. Cause: a
+  value that starts with a minus sign must be joined to its option, and a command bench with
+  ``no_corners`` gets only the cells listed in its ``cell`` key. Fix: ``--levels=-65:-15`` and the
+  six analog cells listed for the logic bench, which then gave ``failures = 0``.
+
+Characterisation deck could not find its header
+  Seen: ngspice could not find the included header from the characterisation's run folder.
+  Cause: the deck named it by a path relative to the project's root. Fix: absolute paths.
