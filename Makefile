@@ -28,12 +28,14 @@ build/cosim/correlator.vvp: rtl/correlator.sv rtl/correlator_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -s correlator_cosim -o $@ $^
 
-# drawn core, from the kit's PCells
+# drawn cells, each from its own script and the kit's PCells
+DRAWN := lna detector
+
 layout:
-	$(LAYOUT_PYTHON) layout/core.py build/layout
+	@for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py build/layout || exit 1; done
 
 pictures: layout
-	$(LAYOUT_PYTHON) layout/picture.py build/layout doc
+	$(LAYOUT_PYTHON) layout/picture.py build/layout doc $(DRAWN)
 
 # datasheet curves, from the run folder of the last signoff run
 plots:

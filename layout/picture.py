@@ -1,4 +1,4 @@
-# Generates doc/lna_layout.png and doc/detector_layout.png from the drawn core
+# Layout pictures of the drawn cells
 
 import os
 import sys
@@ -26,8 +26,8 @@ def picture(gds, png):
     print(f"picture.py: wrote {png} ({os.path.getsize(png) // 1024} kB)")
 
 
-def main(folder, out):
-    for cell in ("lna", "detector"):
+def main(folder, out, cells):
+    for cell in cells:
         gds = os.path.join(folder, f"{cell}.gds")
         if not os.path.isfile(gds):
             sys.exit(f"picture.py: {gds} is missing, run make layout first")
@@ -35,4 +35,6 @@ def main(folder, out):
 
 
 if __name__ == "__main__":
-    main(*(sys.argv[1:3] if len(sys.argv) > 2 else ("build/layout", "doc")))
+    if len(sys.argv) < 4:
+        sys.exit("usage: picture.py GDS_FOLDER PNG_FOLDER CELL...")
+    main(sys.argv[1], sys.argv[2], sys.argv[3:])
