@@ -93,6 +93,28 @@ def first_rise(time, signal, level, after):
     return first_crossing(time, signal, level, after, rising=True)
 
 
+def rising_edges(time, signal, level):
+    """Times of every upward crossing of level."""
+    index = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def vote_margin(time, rx, clk, carrier_end, vote_sample, period=125e-9, level=0.6, after=1e-6):
+    """Time from rx falling after the carrier to the first vote sample of the next bit.
+
+    The correlator takes the first rising clock edge that sees rx high as sample 0 and votes a
+    bit on samples 8n + 3 to 8n + 5, so vote_sample is the index of that bit's first vote.
+    """
+    rx_rise = first_rise(time, rx, level, after)
+    edges = rising_edges(time, clk, level)
+    edges = edges[edges > rx_rise]
+    if len(edges) == 0:
+        raise MeasureError(f"no rising clock edge after rx rises at {rx_rise:g} s")
+    rx_fall = first_crossing(time, rx, level, carrier_end, rising=False)
+    return float(edges[0] + vote_sample * period - rx_fall)
+
+
 def mean_over(time, values, start, stop):
     """Time average over a window, for unevenly spaced samples."""
     if start < time[0] or stop > time[-1] or stop <= start:
@@ -183,9 +205,13 @@ def main(argv):
         check_alive(table["time"], table["v(alive)"], vdd, 10.5e-6)
         print(f"wake = {wake_flag(table['time'], table['v(wake)'], vdd, 9.5e-6, 10.5e-6)}")
     elif bench == "wrong":
-        table = read_table(path, ["time", "v(wake)", "v(alive)"])
+        table = read_table(path, ["time", "v(wake)", "v(alive)", "v(rx)", "v(clk)"])
         check_alive(table["time"], table["v(alive)"], vdd, 10.5e-6)
         print(f"wake = {any_high(table['time'], table['v(wake)'], vdd, 10.5e-6)}")
+
+        # bit 4 of 0xE0 is the first 0, voted from sample 35
+        margin = vote_margin(table["time"], table["v(rx)"], table["v(clk)"], 5.005e-6, 35)
+        print(f"release_to_vote_ns = {1e9 * margin:.2f}")
 
     # detector output, ripple, release and a second carrier frequency
     elif bench == "detector":

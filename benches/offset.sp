@@ -1,5 +1,6 @@
 Lithe-Wake slicing threshold at the detector output
 .include $ROOT/benches/rfsource.inc
+.include $ROOT/spice/frontend.spice
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -12,11 +13,7 @@ rclock clock_source clk 1k
 * chain wired as in the front end, no carrier
 venv env 0 0
 xsource env rf_in rfsource pdbm=-40
-xbias iref ib_lna ib_buf ib_det ib_bb ib_th vdd 0 bias
-xlna rf_in lna_out ib_lna vdd 0 lna
-xbuf lna_out buf_out ib_buf vdd 0 buffer
-xdet buf_out sig rep ib_det vdd 0 detector
-xbb rep sig bb_p bb_n ib_bb ib_th vdd 0 baseband
+xchain rf_in iref rep sig bb_p bb_n vdd vdd 0 chain
 xcmp bb_p bb_n clk rx vdd 0 comparator
 xw_bb_p bb_p 0 cparasitic c=10f
 xw_bb_n bb_n 0 cparasitic c=10f
@@ -42,11 +39,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(rep) v(sig) v(rx) v(bb_p) v(xbb.o1p) v(xbb.tail) v(armed)
+save v(rep) v(sig) v(rx) v(bb_p) v(xchain.xbb.o1p) v(xchain.xbb.tail) v(armed)
 stop when v(armed) > 0.9
 tran 1n 14u 0 5n
 * Vds of the first-stage pair on the threshold side
-let vds_mv = 1e3*(v(xbb.o1p) - v(xbb.tail))
+let vds_mv = 1e3*(v(xchain.xbb.o1p) - v(xchain.xbb.tail))
 meas tran pair_vds_mv find vds_mv at=0.5u
 wrdata offset.txt v(rep) v(sig) v(rx)
 .endc

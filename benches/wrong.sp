@@ -8,10 +8,12 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 
 * clock through a source impedance, falling edges decide
-* Delay the clock by 82 ns to put a falling edge just after the baseband outputs cross at the
-* start bit (1.005 to 1.010 us over the four corners). The first 1 is then sampled as early as
-* it can be, and bit 4's vote comes as soon after the carrier stops as the correlator allows.
-vclock clock_source 0 pulse(0 {vdd} 82n 2n 2n 60.5n 125n)
+* The phase is set per run: a short first run finds where the baseband outputs cross at the
+* start bit, and the clock is then delayed so that a falling edge comes 3 ns later. The first 1
+* is then sampled as early as it can be at every corner, and bit 4's vote comes as soon after
+* the carrier stops as the correlator allows.
+.param clock_delay=82n
+vclock clock_source 0 pulse(0 {vdd} {clock_delay} 2n 2n 60.5n 125n)
 rclock clock_source clk 1k
 
 * frame 0xE0: settle, start bit, 1110 0000
@@ -34,8 +36,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(wake) v(alive) v(rx)
+
+* find the start bit's crossing at the comparator input
+save v(xfe.bb_p) v(xfe.bb_n)
+tran 50p 1.2u 0 100p
+meas tran start_cross when v(xfe.bb_p)=v(xfe.bb_n) rise=1 from=1u
+let delay = start_cross + 3n - 63.5n
+let delay = delay - 125n*floor(delay/125n)
+let delay_ns = delay*1e9
+echo "clock_delay_ns = $&delay_ns"
+alterparam clock_delay = $&delay
+reset
+
+* run the frame at that phase
+save v(wake) v(alive) v(rx) v(clk)
 tran 50p 10.6u 0 100p
-wrdata wrong.txt v(wake) v(alive) v(rx)
+wrdata wrong.txt v(wake) v(alive) v(rx) v(clk)
 .endc
 .end

@@ -2,6 +2,12 @@
 
 import kit
 
+# The mirror diode sits past the source row's right dummy, 1.2 um clear of its well tap.
+MIRROR_X = 56.5
+
+# top edge: the Metal5 strap that joins the lowpass capacitors' vdd plates
+TOP = 59.5
+
 
 def draw():
     sheet = kit.Sheet("detector")
@@ -58,15 +64,22 @@ def draw():
             sheet.via("Metal1", "Metal3", x, 6.05)
             sheet.box("Metal3", x - 0.1, 6.05, x + 0.1, rep_track[1])
 
-    # place the sources in one vdd well, in the follower order, with the mirror diode last
+    # place the sources in one vdd well, in the follower order between dummies, with the
+    # mirror diode outside the dummies
     row_y = 13.5
-    sheet.box("Metal1", 0.5, 11.5, 63.5, 12.1)
-    sheet.box("NWell", 9.69, 11.06, 54.99, 23.81)
+    sheet.box("Metal1", -0.5, 11.5, 63.5, 12.1)
+    sheet.box("NWell", -0.31, 11.06, MIRROR_X + 5.31, 23.81)
     ib_y = (24.2, 24.6)
-    sources = ["xp_src_sig_a", "xp_src_rep_a", "xp_src_rep_b", "xp_src_sig_b"]
-    for column, role in enumerate(halves[1:5], start=1):
+    sources = [None, "xp_src_sig_a", "xp_src_rep_a", "xp_src_rep_b", "xp_src_sig_b", None]
+    for column, role in enumerate(halves):
         x = pitch * column
-        source = sheet.place(sources[column - 1], x, row_y)
+        if role == "dummy":
+            source = sheet.dummy("xp_src_sig_a", x, row_y)
+            gate_x, gate_y = sheet.strap(source, "top")
+            sheet.run(source.strips, 11.5)
+            sheet.box("Metal1", gate_x - 0.13, 11.5, gate_x + 0.13, gate_y)
+            continue
+        source = sheet.place(sources[column], x, row_y)
         gate_x, gate_y = sheet.strap(source, "top")
         sheet.box("Metal1", gate_x - 0.13, gate_y, gate_x + 0.13, ib_y[0])
         sheet.run(source.strips[:1], 11.5)
@@ -76,12 +89,13 @@ def draw():
         sheet.via("Metal1", top, drain, row_y + 0.7, 1, 3)
         sheet.box(top, drain - 0.1, track[0], drain + 0.1, row_y + 0.7)
         sheet.place("well_tap", x + 5.7, 11.3)
-    mirror = sheet.place("xp_diode", 5 * pitch, row_y)
+    mirror = sheet.place("xp_diode", MIRROR_X, row_y)
     gate_x, gate_y = sheet.strap(mirror, "top")
     sheet.box("Metal1", gate_x - 0.13, gate_y, gate_x + 0.13, ib_y[0])
     sheet.run(mirror.strips[:1], 11.5)
     sheet.run(mirror.strips[1:], ib_y[0])
-    sheet.box("Metal1", 9.6, ib_y[0], 56.0, ib_y[1])
+    ib_end = MIRROR_X + 5.5
+    sheet.box("Metal1", 9.6, ib_y[0], ib_end, ib_y[1])
 
     # tie the dummies to vdd
     sheet.via("Metal1", "Metal2", 1.0, 6.05)
@@ -118,7 +132,10 @@ def draw():
         x, y = hold_end.center().x, hold_end.center().y
         sheet.via("Metal1", top, x, y)
         sheet.box(top, x - 0.1, track[0], x + 0.1, y)
-        sheet.label(name, "Metal1", out_end.left, out_end.bottom, out_end.right, out_end.top)
+        x, y = out_end.center().x, out_end.center().y
+        sheet.via("Metal1", "Metal2", x, y)
+        sheet.box("Metal2", x - 0.1, y, x + 0.1, TOP)
+        sheet.label(name, "Metal2", x - 0.1, TOP - 0.4, x + 0.1, TOP)
 
     # lay the replica lowpass up and away from the input trace
     lp1_res = sheet.place("xr_lp1", -12.0, -3.0)
@@ -158,11 +175,21 @@ def draw():
         sheet.via("Metal2", "Metal4", x, lp_island)
         sheet.box("Metal4", x - 0.1, 5.30, x + 0.1, lp_island)
 
-    # label the ports
+    # take ib to the right edge on Metal2, over the output resistors
+    right = max(res.variant.dbbox().transformed(res.trans).right for res in (res_sig, res_rep))
+    ib_mid = sum(ib_y) / 2
+    sheet.via("Metal1", "Metal2", ib_end - 0.2, ib_mid)
+    sheet.box("Metal2", ib_end - 0.2, ib_mid - 0.1, right, ib_mid + 0.1)
+
+    # ground stub down to the bottom edge
+    sheet.box("Metal1", 56.0, -4.6, 57.0, -2.4)
+
+    # label the ports on the edges: in on Metal2 at the left, sig and rep on Metal2 at the top,
+    # ib on Metal2 at the right, vdd on Metal5 at the top, vss on Metal1 at the bottom
     sheet.label("in", "Metal2", -16.0, -4.6, -15.0, -3.8)
-    sheet.label("ib", "Metal1", 55.0, ib_y[0], 56.0, ib_y[1])
-    sheet.label("vdd", "Metal1", 58.0, 11.5, 59.0, 12.1)
-    sheet.label("vss", "Metal1", 56.0, -3.2, 57.0, -2.4)
+    sheet.label("ib", "Metal2", right - 0.5, ib_mid - 0.1, right, ib_mid + 0.1)
+    sheet.label("vdd", "Metal5", -12.6, 59.0, -11.6, 59.5)
+    sheet.label("vss", "Metal1", 56.0, -4.6, 57.0, -4.2)
     return sheet
 
 

@@ -79,11 +79,7 @@ def point_lines(point):
 
 def chain_lines(comparator):
     lines = [
-        "xbias iref ib_lna ib_buf ib_det ib_bb ib_th vdd 0 bias",
-        "xlna rf_in lna_out ib_lna vdd 0 lna",
-        "xbuf lna_out buf_out ib_buf vdd 0 buffer",
-        "xdet buf_out sig rep ib_det vdd 0 detector",
-        "xbb rep sig bb_p bb_n ib_bb ib_th vdd 0 baseband",
+        "xchain rf_in iref rep sig bb_p bb_n vdd vdd 0 chain",
         "xw_bb_p bb_p 0 cparasitic c=10f",
         "xw_bb_n bb_n 0 cparasitic c=10f",
     ]
@@ -98,6 +94,7 @@ def staircase_deck(header, netlist, levels, point=None, step=STEP):
 .include {header}
 {point_lines(point)}.include {netlist}
 .include {ROOT}/benches/rfsource.inc
+.include {ROOT}/spice/frontend.spice
 
 * Integrate with the trapezoidal rule: at a 100 ps step Gear's damping takes about 0.4 dB off
 * the carrier in the Q 15 match, and 0.9 dB off the detector output.
@@ -118,9 +115,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(rep) v(sig) v(xdet.hold_rep) v(xdet.hold_sig) v(bb_p) v(bb_n)
+save v(rep) v(sig) v(xchain.xdet.hold_rep) v(xchain.xdet.hold_sig) v(bb_p) v(bb_n)
 tran 100p {stop:.6g} 0 {MAX_STEP}
-wrdata staircase.txt v(rep) v(sig) v(xdet.hold_rep) v(xdet.hold_sig) v(bb_p) v(bb_n)
+wrdata staircase.txt v(rep) v(sig) v(xchain.xdet.hold_rep) v(xchain.xdet.hold_sig) v(bb_p) v(bb_n)
 .endc
 .end
 """
@@ -131,6 +128,7 @@ def threshold_deck(header, netlist, point=None, careful=False):
 .include {header}
 {point_lines(point)}.include {netlist}
 .include {ROOT}/benches/rfsource.inc
+.include {ROOT}/spice/frontend.spice
 
 * supply, reference and clock
 vdd vdd 0 {{vdd}}
@@ -240,7 +238,7 @@ def staircase_levels(table, levels, step=STEP):
     if time[-1] < REST + len(levels) * step + RELEASE * 0.99:
         raise MeasureError(f"the staircase stops at {time[-1]:g} s")
     output = table["v(rep)"] - table["v(sig)"]
-    hold = table["v(xdet.hold_rep)"] - table["v(xdet.hold_sig)"]
+    hold = table["v(xchain.xdet.hold_rep)"] - table["v(xchain.xdet.hold_sig)"]
     baseband = table["v(bb_p)"] - table["v(bb_n)"]
     rest = {name: window_mean(time, values, REST)
             for name, values in (("output", output), ("hold", hold), ("baseband", baseband))}
@@ -275,7 +273,8 @@ def fit_dynamics(table, levels, steady, parameters, step=STEP):
     time = table["time"]
     grid = np.arange(REST + PERIOD, time[-1], 1e-9)
     rest, _ = staircase_levels(table, levels, step)
-    hold = sliding_envelope(time, table["v(xdet.hold_rep)"] - table["v(xdet.hold_sig)"], grid) - rest["hold"]
+    hold_difference = table["v(xchain.xdet.hold_rep)"] - table["v(xchain.xdet.hold_sig)"]
+    hold = sliding_envelope(time, hold_difference, grid) - rest["hold"]
     output = sliding_envelope(time, table["v(rep)"] - table["v(sig)"], grid) - rest["output"]
     baseband = sliding_envelope(time, table["v(bb_p)"] - table["v(bb_n)"], grid)
 
@@ -358,7 +357,8 @@ def characterise(folder, header, netlist, levels, vdd, point=None, jobs=2, step=
 
 
 def fit_folder(folder, levels, vdd, step=STEP):
-    columns = ["time", "v(rep)", "v(sig)", "v(xdet.hold_rep)", "v(xdet.hold_sig)", "v(bb_p)", "v(bb_n)"]
+    columns = ["time", "v(rep)", "v(sig)", "v(xchain.xdet.hold_rep)", "v(xchain.xdet.hold_sig)",
+               "v(bb_p)", "v(bb_n)"]
     table = measure.read_table(os.path.join(folder, "staircase.txt"), columns)
     rest, steady = staircase_levels(table, levels, step)
     parameters, errors = law.fit_law(levels, steady["output"])

@@ -139,10 +139,50 @@ def test_command_prints_frame_figure(tmp_path):
 def test_command_fails_when_logic_is_dead(tmp_path):
     time = np.linspace(0, 10.6e-6, 1061)
     zeros = np.zeros_like(time)
-    write_table(tmp_path / "wrong.txt", {"time": time, "v(wake)": zeros, "v(alive)": zeros})
+    write_table(tmp_path / "wrong.txt", {"time": time, "v(wake)": zeros, "v(alive)": zeros,
+                                         "v(rx)": zeros, "v(clk)": zeros})
     result = run_command(tmp_path, "wrong")
     assert result.returncode != 0
     assert "not running" in result.stderr
+
+
+def clock(time, delay, period=125e-9):
+    """0 to 1.2 V square wave whose rising edges fall at delay + k period."""
+    return np.where(((time - delay) % period) < period / 2, VDD, 0.0)
+
+
+def test_vote_margin_known_answer():
+    # rx rises at 1.03 us, so sample 0 is the edge at 1.07 us; vote 35 at 5.445 us
+    time = np.arange(0, 10.6e-6, 1e-9)
+    rx = step(time, 1.03e-6) - step(time, 5.2e-6)
+    margin = measure.vote_margin(time, rx, clock(time, 0.07e-6), 5.005e-6, 35)
+    assert margin == pytest.approx(0.245e-6, abs=2e-9)
+
+
+def test_vote_margin_shrinks_with_a_later_release():
+    time = np.arange(0, 10.6e-6, 1e-9)
+    early = step(time, 1.03e-6) - step(time, 5.2e-6)
+    late = step(time, 1.03e-6) - step(time, 5.4e-6)
+    clk = clock(time, 0.07e-6)
+    assert measure.vote_margin(time, early, clk, 5.005e-6, 35) - measure.vote_margin(
+        time, late, clk, 5.005e-6, 35) == pytest.approx(0.2e-6, abs=2e-9)
+
+
+def test_vote_margin_needs_rx_to_fall():
+    time = np.arange(0, 10.6e-6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.vote_margin(time, step(time, 1.03e-6), clock(time, 0.07e-6), 5.005e-6, 35)
+
+
+def test_command_prints_wrong_figures(tmp_path):
+    time = np.arange(0, 10.6e-6, 1e-9)
+    rx = step(time, 1.03e-6) - step(time, 5.2e-6)
+    write_table(tmp_path / "wrong.txt", {"time": time, "v(wake)": np.zeros_like(time),
+                                         "v(alive)": step(time, 0.4e-6), "v(rx)": rx,
+                                         "v(clk)": clock(time, 0.07e-6)})
+    result = run_command(tmp_path, "wrong")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split("\n")[:2] == ["wake = 0", "release_to_vote_ns = 245.00"]
 
 
 def test_command_prints_current_with_sign(tmp_path):

@@ -175,8 +175,8 @@ def staircase_table(levels, steady, step=characterise.STEP, ripple=5e-3):
         "time": time,
         "v(rep)": rep,
         "v(sig)": rep - difference - carrier,
-        "v(xdet.hold_rep)": rep,
-        "v(xdet.hold_sig)": rep - difference - 2 * carrier,
+        "v(xchain.xdet.hold_rep)": rep,
+        "v(xchain.xdet.hold_sig)": rep - difference - 2 * carrier,
         "v(bb_p)": 0.6 + 0.2 * np.tanh(10 * (difference - 5e-3) / 0.4),
         "v(bb_n)": 0.6 - 0.2 * np.tanh(10 * (difference - 5e-3) / 0.4),
     }
@@ -224,8 +224,8 @@ def test_dynamics_recover_time_constants():
     hold = law.detector_response(time, target, 0.0, TABLE["detector_slope_v"], 40e-9, 80e-9)
     output = law.lowpass_response(time, hold, 8e-9)
     rep = 0.9 + np.zeros_like(time)
-    table = {"time": time, "v(rep)": rep, "v(sig)": rep - output, "v(xdet.hold_rep)": rep,
-             "v(xdet.hold_sig)": rep - hold, "v(bb_p)": rep, "v(bb_n)": rep}
+    table = {"time": time, "v(rep)": rep, "v(sig)": rep - output, "v(xchain.xdet.hold_rep)": rep,
+             "v(xchain.xdet.hold_sig)": rep - hold, "v(bb_p)": rep, "v(bb_n)": rep}
     parameters = dict(TABLE, baseband_centre_v=6e-3)
     found = characterise.fit_dynamics(table, levels, {"hold": steady}, parameters)
     assert found["attack_tau_s"] == pytest.approx(40e-9, rel=0.1)
