@@ -100,6 +100,26 @@ def rising_edges(time, signal, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def falling_edges(time, signal, level):
+    """Times of every downward crossing of level."""
+    return rising_edges(time, -signal, -level)
+
+
+def start_edge(time, difference, rx, clk, level=0.6, after=1e-6, period=125e-9):
+    """Time from the start bit's crossing at the comparator input to the falling clock edge
+    that decided the first 1; fails unless that edge is the first one after the crossing."""
+    crossing = first_rise(time, difference, 0.0, after)
+    edges = falling_edges(time, clk, level)
+    edges = edges[edges > crossing]
+    if len(edges) == 0:
+        raise MeasureError(f"no falling clock edge after the crossing at {crossing:g} s")
+    rx_rise = first_rise(time, rx, level, after)
+    if not edges[0] < rx_rise < edges[0] + period / 2:
+        raise MeasureError(f"the first 1 was not decided at the first edge after the crossing "
+                           f"({edges[0]:g} s); rx rose at {rx_rise:g} s")
+    return float(edges[0] - crossing)
+
+
 def vote_margin(time, rx, clk, carrier_end, vote_sample, period=125e-9, level=0.6, after=1e-6):
     """Time from rx falling after the carrier to the first vote sample of the next bit.
 
@@ -205,13 +225,16 @@ def main(argv):
         check_alive(table["time"], table["v(alive)"], vdd, 10.5e-6)
         print(f"wake = {wake_flag(table['time'], table['v(wake)'], vdd, 9.5e-6, 10.5e-6)}")
     elif bench == "wrong":
-        table = read_table(path, ["time", "v(wake)", "v(alive)", "v(rx)", "v(clk)"])
-        check_alive(table["time"], table["v(alive)"], vdd, 10.5e-6)
-        print(f"wake = {any_high(table['time'], table['v(wake)'], vdd, 10.5e-6)}")
+        table = read_table(path, ["time", "v(wake)", "v(alive)", "v(rx)", "v(clk)", "v(xfe.bb_p)",
+                                  "v(xfe.bb_n)"])
+        time, rx, clk = table["time"], table["v(rx)"], table["v(clk)"]
+        check_alive(time, table["v(alive)"], vdd, 10.5e-6)
+        print(f"wake = {any_high(time, table['v(wake)'], vdd, 10.5e-6)}")
 
-        # bit 4 of 0xE0 is the first 0, voted from sample 35
-        margin = vote_margin(table["time"], table["v(rx)"], table["v(clk)"], 5.005e-6, 35)
-        print(f"release_to_vote_ns = {1e9 * margin:.2f}")
+        # first 1 at the earliest edge, then bit 4 of 0xE0, the first 0, voted from sample 35
+        difference = table["v(xfe.bb_p)"] - table["v(xfe.bb_n)"]
+        print(f"start_edge_ns = {1e9 * start_edge(time, difference, rx, clk):.2f}")
+        print(f"release_to_vote_ns = {1e9 * vote_margin(time, rx, clk, 5.005e-6, 35):.2f}")
 
     # detector output, ripple, release and a second carrier frequency
     elif bench == "detector":

@@ -8,12 +8,21 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 
 * clock through a source impedance, falling edges decide
-* The phase is set per run: a short first run finds where the baseband outputs cross at the
-* start bit, and the clock is then delayed so that a falling edge comes 3 ns later. The first 1
-* is then sampled as early as it can be at every corner, and bit 4's vote comes as soon after
-* the carrier stops as the correlator allows.
-.param clock_delay=82n
-vclock clock_source 0 pulse(0 {vdd} {clock_delay} 2n 2n 60.5n 125n)
+* The clock is held high from 0.85 us until the baseband outputs cross at the start bit, then
+* runs on with its first falling edge 3 ns after that crossing. The first 1 is then decided at
+* the earliest edge at every corner, and bit 4's vote comes as soon after the carrier stops as
+* the correlator allows. crossed latches at the crossing and stamp holds its time in us.
+.func ramp(x) {min(max(x, 0), 1)}
+.func square(t) {ramp(t/2n) - ramp((t - 62.5n)/2n)}
+.func wrap(t) {t - 125n*floor(t/125n)}
+bset 0 crossed i = (time > 1u && v(xfe.bb_p) > v(xfe.bb_n) && v(crossed) < 1) ? 1m : 0
+ccrossed crossed 0 1p
+rcrossed crossed 0 1e12
+bstamp 0 stamp i = (time > 0 && v(crossed) < 0.5) ? 1 : 0
+cstamp stamp 0 1u
+rstamp stamp 0 1e15
+bclock clock_source 0 v = {vdd}*(time < 0.85u ? square(wrap(time - 82n))
++ : v(crossed) < 0.5 ? 1 : square(wrap(time - 1e-6*v(stamp) + 60.5n)))
 rclock clock_source clk 1k
 
 * frame 0xE0: settle, start bit, 1110 0000
@@ -36,21 +45,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-
-* find the start bit's crossing at the comparator input
-save v(xfe.bb_p) v(xfe.bb_n)
-tran 50p 1.2u 0 100p
-meas tran start_cross when v(xfe.bb_p)=v(xfe.bb_n) rise=1 from=1u
-let delay = start_cross + 3n - 63.5n
-let delay = delay - 125n*floor(delay/125n)
-let delay_ns = delay*1e9
-echo "clock_delay_ns = $&delay_ns"
-alterparam clock_delay = $&delay
-reset
-
-* run the frame at that phase
-save v(wake) v(alive) v(rx) v(clk)
+save v(wake) v(alive) v(rx) v(clk) v(xfe.bb_p) v(xfe.bb_n)
 tran 50p 10.6u 0 100p
-wrdata wrong.txt v(wake) v(alive) v(rx) v(clk)
+wrdata wrong.txt v(wake) v(alive) v(rx) v(clk) v(xfe.bb_p) v(xfe.bb_n)
 .endc
 .end

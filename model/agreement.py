@@ -21,9 +21,16 @@ from law import FitError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CHARACTERISED = "-65:-15"
-COMPARED = "-45:-20"
 CHAIN_STEP = 0.3e-6
+CHAIN_RELEASE = 0.6e-6
 WAKE_DBM = -45.0
+
+# The row's levels lie mostly between the points of the fitted staircase (5 dB apart), so that
+# the comparison reads the law and not the fit's own residual. The levels below -45 dBm reach
+# the sensitivities that the spread bench finds, and are printed, not judged.
+COMPARED = [-45.0, -42.5, -37.5, -32.5, -27.5, -22.5, -20.0]
+BELOW = [-55.0, -52.5, -50.0, -47.5]
+MODEL_GRID = (-55.0, -20.0, 2.5)
 
 
 def level_name(level):
@@ -33,7 +40,7 @@ def level_name(level):
 
 
 def chain_deck(levels):
-    stop = characterise.REST + len(levels) * CHAIN_STEP
+    stop = characterise.REST + len(levels) * CHAIN_STEP + CHAIN_RELEASE
     return f"""Lithe-Wake whole chain transfer
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -71,12 +78,18 @@ def chain_levels(path, levels):
     """rep - sig per level of the whole-chain run, less its rest level, in V."""
     table = measure.read_table(path, ["time", "v(xfe.rep)", "v(xfe.sig)"])
     time = table["time"]
-    if time[-1] < characterise.REST + len(levels) * CHAIN_STEP * 0.999:
+    if time[-1] < (characterise.REST + len(levels) * CHAIN_STEP + CHAIN_RELEASE) * 0.999:
         raise MeasureError(f"{path}: the run stops at {time[-1]:g} s")
     difference = table["v(xfe.rep)"] - table["v(xfe.sig)"]
     rest = characterise.window_mean(time, difference, characterise.REST)
-    return np.array([characterise.window_mean(time, difference, end) - rest
-                     for _, end in characterise.step_times(levels, CHAIN_STEP)])
+    steps = np.array([characterise.window_mean(time, difference, end) - rest
+                      for _, end in characterise.step_times(levels, CHAIN_STEP)])
+    return steps, time, difference - rest
+
+
+def chain_release(time, difference, carrier_end, threshold):
+    """Time from the carrier's end until rep - sig, less its rest level, falls below threshold."""
+    return measure.first_crossing(time, difference, threshold, carrier_end, rising=False) - carrier_end
 
 
 def compile_model(folder, name, sources):
@@ -92,6 +105,23 @@ def run_vvp(program, arguments):
     if result.returncode != 0 or "FATAL" in result.stdout or "FATAL" in result.stderr:
         raise SimulationError(f"vvp {os.path.basename(program)}: {(result.stdout + result.stderr).strip()}")
     return result.stdout
+
+
+def parse_release(text, level):
+    """Model release time after a level, from the transfer bench's lines, in s."""
+    for line in text.splitlines():
+        if not line.startswith("release_dbm"):
+            continue
+        match = re.match(r"^release_dbm (\S+) release_ns (\S+)$", line.strip())
+        try:
+            if round(float(match.group(1)), 3) == round(level, 3):
+                release = 1e-9 * float(match.group(2))
+                if release < 0:
+                    raise MeasureError(f"the model did not release below the threshold after {level:g} dBm")
+                return release
+        except (AttributeError, ValueError):
+            raise MeasureError(f"garbled line from the transfer bench: {line.strip()}")
+    raise MeasureError(f"the model gave no release after {level:g} dBm")
 
 
 def parse_transfer(text, levels):
@@ -118,13 +148,13 @@ def parse_wake(text):
     return int(match.group(1))
 
 
-def model_transfer(folder, parameters_path, levels):
+def model_transfer(folder, parameters_path, grid):
+    """The transfer bench's printout over a grid of first, last and step in dBm."""
     program = compile_model(folder, "transfer", [os.path.join(HERE, "frontend.sv"),
                                                  os.path.join(HERE, "transfer_tb.sv")])
-    step = levels[1] - levels[0] if len(levels) > 1 else 1.0
-    text = run_vvp(program, [f"+parameters={parameters_path}", f"+first={levels[0]:g}",
-                             f"+last={levels[-1]:g}", f"+step={step:g}"])
-    return parse_transfer(text, levels)
+    first, last, step = grid
+    return run_vvp(program, [f"+parameters={parameters_path}", f"+first={first:g}",
+                             f"+last={last:g}", f"+step={step:g}"])
 
 
 def wake_program(folder):
@@ -148,14 +178,15 @@ def main(argv=None):
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     characterised = characterise.parse_levels(CHARACTERISED)
-    compared = characterise.parse_levels(COMPARED)
+    chained = sorted(BELOW + COMPARED)
 
     # Run the staircase and the whole chain side by side, then the threshold run
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    print(f"model: staircase {CHARACTERISED} dBm, threshold run and whole chain {COMPARED} dBm", flush=True)
+    print(f"model: staircase {CHARACTERISED} dBm, threshold run and whole chain at "
+          f"{', '.join(f'{level:g}' for level in chained)} dBm", flush=True)
     characterise.run_decks(args.jobs, [
         (folder, "staircase.sp", characterise.staircase_deck(header, netlist, characterised), "staircase.txt"),
-        (folder, "chain.sp", chain_deck(compared), "chain.txt"),
+        (folder, "chain.sp", chain_deck(chained), "chain.txt"),
         characterise.threshold_run(folder, header, netlist),
     ])
 
@@ -163,21 +194,33 @@ def main(argv=None):
     result = characterise.fit_folder(folder, characterised, vdd)
     parameters_path = os.path.join(folder, "model.par")
     print(f"model: wrote {parameters_path}", flush=True)
-    model_v = model_transfer(folder, parameters_path, compared)
-    chain_v = chain_levels(os.path.join(folder, "chain.txt"), compared)
+    text = model_transfer(folder, parameters_path, MODEL_GRID)
+    model_v = parse_transfer(text, chained)
+    chain_v, time, difference = chain_levels(os.path.join(folder, "chain.txt"), chained)
 
-    # Compare level by level
+    # Compare level by level, the row over -45 to -20 dBm and a printed figure from -55 dBm
     errors = law.error_db(model_v, chain_v)
-    worst, _ = law.worst_error_db(model_v, chain_v)
-    for level, model, chain, error in zip(compared, model_v, chain_v, errors):
+    for level, model, chain, error in zip(chained, model_v, chain_v, errors):
         name = level_name(level)
         print(f"chain_{name}dbm_mv = {1e3 * chain:.4f}")
         print(f"model_{name}dbm_mv = {1e3 * model:.4f}")
         print(f"error_{name}dbm_db = {error:.4f}")
+    row = [chained.index(level) for level in COMPARED]
+    worst, _ = law.worst_error_db(model_v[row], chain_v[row])
     print(f"transfer_error_db = {worst:.4f}")
-    print(f"threshold_mv = {1e3 * result['parameters']['threshold_v']:.4f}")
+    print(f"transfer_error_55dbm_db = {law.worst_error_db(model_v, chain_v)[0]:.4f}")
+    threshold = result["parameters"]["threshold_v"]
+    print(f"threshold_mv = {1e3 * threshold:.4f}")
     print(f"fit_error_db = {float(np.max(np.abs(result['fit_error_db']))):.4f}")
     print(f"lowest_level_dbm = {characterised[0]:g}")
+
+    # Release below the threshold after the last level, -20 dBm
+    carrier_end = characterise.step_times(chained, CHAIN_STEP)[-1][1]
+    chain_ns = 1e9 * chain_release(time, difference, carrier_end, threshold)
+    model_ns = 1e9 * parse_release(text, chained[-1])
+    print(f"release_chain_ns = {chain_ns:.2f}")
+    print(f"release_model_ns = {model_ns:.2f}")
+    print(f"release_error_ns = {model_ns - chain_ns:.2f}")
 
     # Frame 0xF5 at -45 dBm through the correlator
     print(f"wake_45dbm = {wakes(wake_program(folder), parameters_path, WAKE_DBM)}")

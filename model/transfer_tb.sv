@@ -14,7 +14,10 @@ module transfer_tb;
 
     always #62.5 clk = ~clk;
 
-    // Hold each level for 2 us, then report rep - sig at the baseband gate
+    real released_ns;
+
+    // Hold each level for 2 us, report rep - sig at the baseband gate, then the time it
+    // takes to fall below the threshold once the carrier stops (-1 if it never does)
     initial begin
         if (!$value$plusargs("first=%f", first) || !$value$plusargs("last=%f", last)
             || !$value$plusargs("step=%f", step))
@@ -27,7 +30,12 @@ module transfer_tb;
             #2000;
             $display("level_dbm %.3f output_mv %.6f", level, 1.0e3 * front.output_v);
             carrier = 1'b0;
-            #2000;
+            released_ns = -1.0;
+            for (int elapsed = 1; elapsed <= 2000; elapsed++) begin
+                #1;
+                if (released_ns < 0.0 && front.output_v < front.threshold_v) released_ns = elapsed;
+            end
+            $display("release_dbm %.3f release_ns %.1f", level, released_ns);
         end
         $finish;
     end

@@ -140,7 +140,8 @@ def test_command_fails_when_logic_is_dead(tmp_path):
     time = np.linspace(0, 10.6e-6, 1061)
     zeros = np.zeros_like(time)
     write_table(tmp_path / "wrong.txt", {"time": time, "v(wake)": zeros, "v(alive)": zeros,
-                                         "v(rx)": zeros, "v(clk)": zeros})
+                                         "v(rx)": zeros, "v(clk)": zeros, "v(xfe.bb_p)": zeros,
+                                         "v(xfe.bb_n)": zeros})
     result = run_command(tmp_path, "wrong")
     assert result.returncode != 0
     assert "not running" in result.stderr
@@ -174,15 +175,34 @@ def test_vote_margin_needs_rx_to_fall():
         measure.vote_margin(time, step(time, 1.03e-6), clock(time, 0.07e-6), 5.005e-6, 35)
 
 
+def test_start_edge_known_answer():
+    # falling edges at 1.0075 + k 0.125 us; the inputs cross at 1.0045 us and rx rises at 1.02 us
+    time = np.arange(0, 3e-6, 0.5e-9)
+    clk = clock(time, 0.07e-6)
+    difference = np.where(time > 1.0045e-6, 0.1, -0.1)
+    rx = step(time, 1.02e-6)
+    assert measure.start_edge(time, difference, rx, clk) == pytest.approx(3e-9, abs=1e-9)
+
+
+def test_start_edge_fails_one_clock_late():
+    time = np.arange(0, 3e-6, 0.5e-9)
+    clk = clock(time, 0.07e-6)
+    difference = np.where(time > 1.0045e-6, 0.1, -0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.start_edge(time, difference, step(time, 1.145e-6), clk)
+
+
 def test_command_prints_wrong_figures(tmp_path):
     time = np.arange(0, 10.6e-6, 1e-9)
     rx = step(time, 1.03e-6) - step(time, 5.2e-6)
+    difference = np.where(time > 1.0045e-6, 0.1, -0.1)
     write_table(tmp_path / "wrong.txt", {"time": time, "v(wake)": np.zeros_like(time),
                                          "v(alive)": step(time, 0.4e-6), "v(rx)": rx,
-                                         "v(clk)": clock(time, 0.07e-6)})
+                                         "v(clk)": clock(time, 0.07e-6), "v(xfe.bb_p)": difference,
+                                         "v(xfe.bb_n)": np.zeros_like(time)})
     result = run_command(tmp_path, "wrong")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.split("\n")[:2] == ["wake = 0", "release_to_vote_ns = 245.00"]
+    assert result.stdout.split("\n")[:3] == ["wake = 0", "start_edge_ns = 3.00", "release_to_vote_ns = 245.00"]
 
 
 def test_command_prints_current_with_sign(tmp_path):

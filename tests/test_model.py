@@ -263,7 +263,7 @@ def test_threshold_without_decision_fails():
 def test_chain_levels_known_answer(tmp_path):
     levels = [-45, -40, -35]
     steady = np.array([17e-3, 45e-3, 90e-3])
-    stop = characterise.REST + len(levels) * agreement.CHAIN_STEP
+    stop = characterise.REST + len(levels) * agreement.CHAIN_STEP + agreement.CHAIN_RELEASE
     time = np.arange(0, stop + 1e-9, 20e-12)
     difference = np.zeros_like(time)
     for (start, end), value in zip(characterise.step_times(levels, agreement.CHAIN_STEP), steady):
@@ -271,11 +271,34 @@ def test_chain_levels_known_answer(tmp_path):
         difference[inside] = value + 4e-3 * np.sin(2 * np.pi * characterise.CARRIER * time[inside])
     path = tmp_path / "chain.txt"
     write_table(path, {"time": time, "v(xfe.rep)": 1.0 + difference, "v(xfe.sig)": np.ones_like(time)})
-    assert agreement.chain_levels(path, levels) == pytest.approx(steady, rel=1e-3)
+    found, _, _ = agreement.chain_levels(path, levels)
+    assert found == pytest.approx(steady, rel=1e-3)
     write_table(path, {"time": time[:1000], "v(xfe.rep)": 1.0 + difference[:1000],
                        "v(xfe.sig)": np.ones(1000)})
     with pytest.raises(MeasureError):
         agreement.chain_levels(path, levels)
+
+
+def test_chain_release_known_answer():
+    # 0.3 V falling at 1.5 V/us from 2 us crosses 6 mV at 2.196 us
+    time = np.arange(0, 3e-6, 1e-9)
+    difference = np.where(time < 2e-6, 0.3, np.clip(0.3 - 1.5e6 * (time - 2e-6), 0.0, None))
+    assert agreement.chain_release(time, difference, 2e-6, 6e-3) == pytest.approx(0.196e-6, abs=2e-9)
+    higher = np.where(time < 2e-6, 0.6, np.clip(0.6 - 1.5e6 * (time - 2e-6), 0.0, None))
+    assert agreement.chain_release(time, higher, 2e-6, 6e-3) == pytest.approx(0.396e-6, abs=2e-9)
+    with pytest.raises(MeasureError):
+        agreement.chain_release(time, np.full_like(time, 0.3), 2e-6, 6e-3)
+
+
+def test_parse_release():
+    text = "level_dbm -20.000 output_mv 300\nrelease_dbm -20.000 release_ns 212.0\n"
+    assert agreement.parse_release(text, -20.0) == pytest.approx(212e-9)
+    with pytest.raises(MeasureError):
+        agreement.parse_release(text, -25.0)
+    with pytest.raises(MeasureError):
+        agreement.parse_release("release_dbm -20.000 release_ns -1.0\n", -20.0)
+    with pytest.raises(MeasureError):
+        agreement.parse_release("release_dbm -20.000 release_ns x\n", -20.0)
 
 
 def test_parse_transfer_and_wake():

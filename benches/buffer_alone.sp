@@ -1,0 +1,32 @@
+Lithe-Wake buffer loss into the detector's input load
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/detector.spice
+.include $ROOT/spice/baseband.spice
+.include $ROOT/spice/comparator.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+xbias iref ib_lna ib_buf ib_det ib_bb ib_th vdd 0 bias
+
+* small signal behind the lna's load, at its level and output resistance
+rlna vdd lna_out 1.6k
+vsmall lna_out buf_in dc 0 ac 1
+
+* buffer into the detector, the baseband and the comparator with its clock held low
+xbuf buf_in buf_out ib_buf vdd 0 buffer
+xdet buf_out sig rep ib_det vdd 0 detector
+xbb rep sig bb_p bb_n ib_bb ib_th vdd 0 baseband
+xcmp bb_p bb_n clk rx vdd 0 comparator
+vclock clk 0 0
+
+.control
+set num_threads=1
+op
+let buf_out_mv = v(buf_out)*1e3
+echo "buf_out_mv = $&buf_out_mv"
+ac lin 3 867e6 869e6
+let loss = -db(v(buf_out)/v(buf_in))
+meas ac loss_db find loss at=868e6
+.endc
+.end
