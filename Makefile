@@ -7,7 +7,7 @@ CONFIG := signoff/lithe_wake.toml
 CORNER ?= tt
 BENCH ?= frame
 
-.PHONY: all setup tools cosim layout pictures plots frame sim flow model crossings comparator-offset ripple wrong-all unit logic signoff test clean
+.PHONY: all setup tools cosim layout pictures plots frame sim flow model crossings threshold-corners comparator-offset ripple wrong-all unit logic signoff test clean
 
 all: cosim
 
@@ -61,6 +61,10 @@ model: layout
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: cosim layout
 	corners/run_crossings
+
+# threshold with 30 mismatch samples at slow, fast, two crossings and iref +/-10 %, outside CI
+threshold-corners: cosim layout
+	corners/run_threshold
 
 # comparator trip point by mismatch group, 30 seeds at tt (a few minutes)
 comparator-offset:

@@ -211,7 +211,7 @@ def detector_figures(path, offtone_path):
 
 def main(argv):
     if len(argv) != 2:
-        raise MeasureError("usage: measure.py frame|wrong|detector|offset|current")
+        raise MeasureError("usage: measure.py frame|wrong|wrong_all|detector|offset|current")
     bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
@@ -235,6 +235,16 @@ def main(argv):
         difference = table["v(xfe.bb_p)"] - table["v(xfe.bb_n)"]
         print(f"start_edge_ns = {1e9 * start_edge(time, difference, rx, clk):.2f}")
         print(f"release_to_vote_ns = {1e9 * vote_margin(time, rx, clk, 5.005e-6, 35):.2f}")
+
+    # any one-bit-wrong frame, phased as the wrong bench
+    elif bench == "wrong_all":
+        table = read_table(path, ["time", "v(wake)", "v(alive)", "v(rx)", "v(clk)", "v(xfe.bb_p)",
+                                  "v(xfe.bb_n)"])
+        time, rx, clk = table["time"], table["v(rx)"], table["v(clk)"]
+        check_alive(time, table["v(alive)"], vdd, 10.5e-6)
+        print(f"wake = {any_high(time, table['v(wake)'], vdd, 10.5e-6)}")
+        difference = table["v(xfe.bb_p)"] - table["v(xfe.bb_n)"]
+        print(f"start_edge_ns = {1e9 * start_edge(time, difference, rx, clk):.2f}")
 
     # detector output, ripple, release and a second carrier frequency
     elif bench == "detector":

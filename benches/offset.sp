@@ -2,9 +2,10 @@ Lithe-Wake slicing threshold at the detector output
 .include $ROOT/benches/rfsource.inc
 .include $ROOT/spice/frontend.spice
 
-* supply and reference
+* supply and reference; make threshold-corners moves the reference by 10 %
+.param iref_current=10u
 vdd vdd 0 {vdd}
-iref vdd iref 10u
+iref vdd iref {iref_current}
 
 * clock through a source impedance
 vclock clock_source 0 pulse(0 {vdd} 0 2n 2n 60.5n 125n)

@@ -7,23 +7,8 @@ Lithe-Wake frame 0xE0 at -20 dBm against address 0xF0
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 
-* clock through a source impedance, falling edges decide
-* The clock is held high from 0.85 us until the baseband outputs cross at the start bit, then
-* runs on with its first falling edge 3 ns after that crossing. The first 1 is then decided at
-* the earliest edge at every corner, and bit 4's vote comes as soon after the carrier stops as
-* the correlator allows. crossed latches at the crossing and stamp holds its time in us.
-.func ramp(x) {min(max(x, 0), 1)}
-.func square(t) {ramp(t/2n) - ramp((t - 62.5n)/2n)}
-.func wrap(t) {t - 125n*floor(t/125n)}
-bset 0 crossed i = (time > 1u && v(xfe.bb_p) > v(xfe.bb_n) && v(crossed) < 1) ? 1m : 0
-ccrossed crossed 0 1p
-rcrossed crossed 0 1e12
-bstamp 0 stamp i = (time > 0 && v(crossed) < 0.5) ? 1 : 0
-cstamp stamp 0 1u
-rstamp stamp 0 1e15
-bclock clock_source 0 v = {vdd}*(time < 0.85u ? square(wrap(time - 82n))
-+ : v(crossed) < 0.5 ? 1 : square(wrap(time - 1e-6*v(stamp) + 60.5n)))
-rclock clock_source clk 1k
+* clock through a source impedance, phased on the start bit
+.include $ROOT/benches/start_clock.inc
 
 * frame 0xE0: settle, start bit, 1110 0000
 venv env 0 pwl(0 0 1u 0 1.005u 1 5u 1 5.005u 0)

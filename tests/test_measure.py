@@ -205,6 +205,19 @@ def test_command_prints_wrong_figures(tmp_path):
     assert result.stdout.split("\n")[:3] == ["wake = 0", "start_edge_ns = 3.00", "release_to_vote_ns = 245.00"]
 
 
+def test_command_prints_wrong_all_figures(tmp_path):
+    time = np.arange(0, 10.6e-6, 1e-9)
+    rx = step(time, 1.03e-6) - step(time, 5.2e-6)
+    difference = np.where(time > 1.0045e-6, 0.1, -0.1)
+    write_table(tmp_path / "wrong_all.txt", {"time": time, "v(wake)": step(time, 9.9e-6),
+                                             "v(alive)": step(time, 0.4e-6), "v(rx)": rx,
+                                             "v(clk)": clock(time, 0.07e-6), "v(xfe.bb_p)": difference,
+                                             "v(xfe.bb_n)": np.zeros_like(time)})
+    result = run_command(tmp_path, "wrong_all")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split("\n")[:2] == ["wake = 1", "start_edge_ns = 3.00"]
+
+
 def test_command_prints_current_with_sign(tmp_path):
     time = np.linspace(0, 3.5e-6, 351)
     write_table(tmp_path / "current.txt", {"time": time, "i(vdd)": np.full_like(time, -0.8e-3)})

@@ -19,11 +19,8 @@ Lithe-Wake one-bit-wrong frame of 0xF5 at -20 dBm
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 
-* clock through a source impedance, falling edges decide
-* Delay the clock by 82 ns, as the wrong bench does, so that a falling edge comes just after the
-* baseband outputs cross at the start bit and every vote sits as early in its bit as it can.
-vclock clock_source 0 pulse(0 {vdd} 82n 2n 2n 60.5n 125n)
-rclock clock_source clk 1k
+* clock through a source impedance, phased on the start bit as in the wrong bench
+.include $ROOT/benches/start_clock.inc
 
 * settle, start bit and the eight address bits
 venv env 0 pwl(0 0 1u 0 1.005u 1 2u 1 2.005u {b7} 3u {b7} 3.005u {b6} 4u {b6} 4.005u {b5} 5u {b5}
@@ -41,14 +38,17 @@ xcorrelator clk rst_n rx clear vdd vdd vdd vdd 0 vdd 0 vdd wake alive vdd 0 corr
 vframe sent 0 {frame}
 rframe sent 0 1meg
 
+* Integrate as the frame benches do (design notes).
+.option method=trap reltol=1e-3
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(wake) v(alive) v(rx) v(clk) v(env) v(sent)
+save v(wake) v(alive) v(rx) v(clk) v(env) v(sent) v(xfe.bb_p) v(xfe.bb_n)
 tran 50p 10.6u 0 100p
-wrdata wrong.txt v(wake) v(alive) v(rx) v(clk) v(env)
+wrdata wrong_all.txt v(wake) v(alive) v(rx) v(clk) v(env) v(xfe.bb_p) v(xfe.bb_n)
 let sent = v(sent)[0]
 print sent
 .endc
