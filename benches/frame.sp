@@ -8,7 +8,8 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 
 * clock through a source impedance, falling edges decide
-vclock clock_source 0 pulse(0 {vdd} 0 2n 2n 60.5n 125n)
+.param clock_period=125n
+vclock clock_source 0 pulse(0 {vdd} 0 2n 2n {clock_period/2 - 2n} {clock_period})
 rclock clock_source clk 1k
 
 * frame 0xF5: settle, start bit, 1111 0101

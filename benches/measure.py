@@ -235,6 +235,8 @@ def main(argv):
         difference = table["v(xfe.bb_p)"] - table["v(xfe.bb_n)"]
         print(f"start_edge_ns = {1e9 * start_edge(time, difference, rx, clk):.2f}")
         print(f"release_to_vote_ns = {1e9 * vote_margin(time, rx, clk, 5.005e-6, 35):.2f}")
+        rx_release = first_crossing(time, rx, 0.6, 5.005e-6, rising=False) - 5.005e-6
+        print(f"rx_release_ns = {1e9 * rx_release:.2f}")
 
     # any one-bit-wrong frame, phased as the wrong bench
     elif bench == "wrong_all":

@@ -163,8 +163,9 @@ def wake_program(folder):
                                           os.path.join(HERE, "wake_tb.sv")])
 
 
-def wakes(program, parameters_path, dbm):
-    return parse_wake(run_vvp(program, [f"+parameters={parameters_path}", f"+dbm={dbm:.4f}"]))
+def wakes(program, parameters_path, dbm, period_ns=125.0):
+    return parse_wake(run_vvp(program, [f"+parameters={parameters_path}", f"+dbm={dbm:.4f}",
+                                        f"+period={period_ns:g}"]))
 
 
 def main(argv=None):
@@ -223,7 +224,12 @@ def main(argv=None):
     print(f"release_error_ns = {model_ns - chain_ns:.2f}")
 
     # Frame 0xF5 at -45 dBm through the correlator
-    print(f"wake_45dbm = {wakes(wake_program(folder), parameters_path, WAKE_DBM)}")
+    program = wake_program(folder)
+    print(f"wake_45dbm = {wakes(program, parameters_path, WAKE_DBM)}")
+
+    # Frame 0xF5 at -40 dBm with the clock 5 % fast and 5 % slow
+    for name, period_ns in (("fast", 125.0 / 1.05), ("slow", 125.0 * 1.05)):
+        print(f"wake_clock_{name} = {wakes(program, parameters_path, -40.0, period_ns)}")
 
 
 if __name__ == "__main__":

@@ -18,12 +18,15 @@ module wake_tb;
                          .wake(wake));
 
     // clock as the frame bench drives it: high from 1 ns, falling at 63.5 ns, 125 ns period
+    // unless +period=NS sets another
+    real period = 125.0;
     initial begin
+        if ($value$plusargs("period=%f", period) && !(period > 0.0)) $fatal(1, "wake_tb: bad period");
         #1;
         forever begin
             clk = 1'b1;
-            #62.5 clk = 1'b0;
-            #62.5;
+            #(period / 2) clk = 1'b0;
+            #(period / 2);
         end
     end
 
@@ -33,8 +36,8 @@ module wake_tb;
     // rx must be known from the first decision on
     always @(posedge clk) if (rst_n && $isunknown(rx)) $fatal(1, "wake_tb: rx unknown at %t", $realtime);
 
-    // wake must stay low until 9.5 us
-    always @(posedge wake) if ($realtime < 9500) early = 1'b1;
+    // wake must stay low until 9.5 us, scaled with the clock period
+    always @(posedge wake) if ($realtime < 9500 * period / 125.0) early = 1'b1;
 
     // frame: settle to 1 us, start bit, then the address MSB first at 1 Mb/s
     initial begin

@@ -202,7 +202,8 @@ def test_command_prints_wrong_figures(tmp_path):
                                          "v(xfe.bb_n)": np.zeros_like(time)})
     result = run_command(tmp_path, "wrong")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.split("\n")[:3] == ["wake = 0", "start_edge_ns = 3.00", "release_to_vote_ns = 245.00"]
+    assert result.stdout.split("\n")[:4] == ["wake = 0", "start_edge_ns = 3.00", "release_to_vote_ns = 245.00",
+                                             "rx_release_ns = 195.00"]
 
 
 def test_command_prints_wrong_all_figures(tmp_path):
