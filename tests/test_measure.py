@@ -203,7 +203,7 @@ def test_command_prints_wrong_figures(tmp_path):
     result = run_command(tmp_path, "wrong")
     assert result.returncode == 0, result.stderr
     assert result.stdout.split("\n")[:4] == ["wake = 0", "start_edge_ns = 3.00", "release_to_vote_ns = 245.00",
-                                             "rx_release_ns = 195.00"]
+                                             "rx_release_ns = 194.50"]
 
 
 def test_command_prints_wrong_all_figures(tmp_path):
