@@ -244,6 +244,14 @@ Pulses on rx came back with a real source
   the block deck (1.32 V, 49 kohm source, no mismatch) then shows one clean edge per crossing and
   no pulse at -40, 27 and 105 C. The trip voltage itself was not measured.
 
+Output inverters described the wrong way round
+  The entry above describes the first comparator, whose latch outputs were precharged high and
+  dipped together. The comparator that replaced it (see "Comparator offset found device by
+  device") resets its latch outputs to vss, and both rise together to about 0.45 V before they
+  split. Its output inverters are therefore a weak long NMOS (0.22 um by 1 um) against a strong
+  PMOS (1 um by 0.13 um), which trip high, above that common rise. The netlist has always had
+  these sizes; only this note had them the other way round.
+
 Layout
 ------
 
@@ -274,6 +282,40 @@ Detector alone reads low against the chain at slow
   whole chain gives 28.5 mV at slow. Cause: not found. Running the comparator clock made no
   difference (23.85 mV). The 91.7 mV came from the extremes of a run with a 100 ps step and may
   understate the chain's negative peak. No fix: the block row is the lower of the two.
+
+Wrong-address bench one clock late at slow
+  Seen: with the clock delayed a fixed 82 ns, the baseband outputs crossed at the start bit at
+  1.031 us at slow (schematic), after the falling edge near 1.021 us. The first 1 was decided one
+  clock later, so every vote was tested 125 ns later than the worst case at that corner. Cause:
+  the 82 ns delay was set from the crossing at tt and fast. A first fix ran the chain to 1.2 us,
+  set the delay from the crossing and ran the frame after a ``reset``, but the co-simulated
+  correlator cannot run twice in one ngspice process ("This VVP simulation has already run and
+  can not be reused"). Fix: the bench's clock is held high from 0.85 us until the crossing and
+  then runs with its first falling edge 3 ns after it (``benches/start_clock.inc``). The bench
+  checks that the first 1 came at that edge and prints the time from ``rx`` falling to bit 4's
+  first vote, 179 ns at slow (schematic).
+
+Contacts of the lna's ground ring too close at its corners
+  Seen: DRC of the lna with its new ground ring failed Cnt.b (contact space) at the ring's joints
+  and M1.b at its inner corners. Cause: ptap bars 0.7 um wide take two rows of contacts, 0.17 um
+  from the next bar's first row, and the bars' own Metal1 is inset, which left notches at the
+  joints. Fix: 0.6 um bars, which take one row each (0.45 um apart at a joint), under one Metal1
+  ring drawn over all four.
+
+Amplifier output shorted to the cascode gate
+  Seen: LVS of the redrawn lna joined ``out`` and ``cas``. Cause: the output went up to the top
+  edge on Metal2 and crossed the Metal2 line that joins the cascode diodes to their MIM. Fix: the
+  output runs on Metal3.
+
+Source dummies left floating
+  Seen: LVS of the detector found an extra PMOS with a floating gate and source. Cause: the new
+  dummy at the left end of the source row lay past the end of the vdd rail. Fix: the rail starts
+  at the dummy's edge.
+
+Follower's outer sources open
+  Seen: LVS of the buffer found two extra source nets on the follower. Cause: the output bar
+  spanned the sink's drains only, and the follower is wider by one finger on each side. Fix: the
+  bar spans the follower's outer strips as well.
 
 Correlator
 ----------
