@@ -283,18 +283,6 @@ Detector alone reads low against the chain at slow
   difference (23.85 mV). The 91.7 mV came from the extremes of a run with a 100 ps step and may
   understate the chain's negative peak. No fix: the block row is the lower of the two.
 
-Wrong-address bench one clock late at slow
-  Seen: with the clock delayed a fixed 82 ns, the baseband outputs crossed at the start bit at
-  1.031 us at slow (schematic), after the falling edge near 1.021 us. The first 1 was decided one
-  clock later, so every vote was tested 125 ns later than the worst case at that corner. Cause:
-  the 82 ns delay was set from the crossing at tt and fast. A first fix ran the chain to 1.2 us,
-  set the delay from the crossing and ran the frame after a ``reset``, but the co-simulated
-  correlator cannot run twice in one ngspice process ("This VVP simulation has already run and
-  can not be reused"). Fix: the bench's clock is held high from 0.85 us until the crossing and
-  then runs with its first falling edge 3 ns after it (``benches/start_clock.inc``). The bench
-  checks that the first 1 came at that edge and prints the time from ``rx`` falling to bit 4's
-  first vote, 179 ns at slow (schematic).
-
 Contacts of the lna's ground ring too close at its corners
   Seen: DRC of the lna with its new ground ring failed Cnt.b (contact space) at the ring's joints
   and M1.b at its inner corners. Cause: ptap bars 0.7 um wide take two rows of contacts, 0.17 um
@@ -436,3 +424,15 @@ Correlator testbench could not characterise the model
 Characterisation deck could not find its header
   Seen: ngspice could not find the included header from the characterisation's run folder.
   Cause: the deck named it by a path relative to the project's root. Fix: absolute paths.
+
+Wrong-address bench one clock late at slow
+  Seen: with the clock delayed a fixed 82 ns, the baseband outputs crossed at the start bit at
+  1.031 us at slow (schematic), after the falling edge near 1.021 us. The first 1 was decided one
+  clock later, so every vote was tested 125 ns later than the worst case at that corner. Cause:
+  the 82 ns delay was set from the crossing at tt and fast. A first fix ran the chain to 1.2 us,
+  set the delay from the crossing and ran the frame after a ``reset``, but the co-simulated
+  correlator cannot run twice in one ngspice process ("This VVP simulation has already run and
+  can not be reused"). Fix: the bench's clock is held high from 0.85 us until the crossing and
+  then runs with its first falling edge 3 ns after it (``benches/start_clock.inc``). The bench
+  checks that the first 1 came at that edge and prints the time from ``rx`` falling to bit 4's
+  first vote, 179 ns at slow (schematic).
