@@ -1,8 +1,8 @@
 * Lithe-Wake bias
 .subckt bias iref ib_lna ib_buf ib_det ib_bb ib_th vdd vss
 
-* Every NMOS on ref_g has 40 um fingers: the kit's NMOS threshold falls with finger width
-* (about 35 mV from 8 to 40 um at 4 um channels), so copies only keep their ratio at equal fingers.
+* Every NMOS on ref_g has 40 um fingers, because the kit's NMOS threshold falls with finger width
+* (about 40 mV from 8 to 40 um at 4 um channels) and copies keep their ratio only at equal fingers.
 
 * reference diode stack
 xn_ref ref_g ref_g vss vss sg13_lv_nmos w=80u l=4u ng=2    ; 4 um channels halve the copy sigma of 2 um
@@ -17,7 +17,7 @@ xn_ptat5 ptat_c ref_g ptat_s vss sg13_lv_nmos w=80u l=4u ng=2
 xn_ptat6 ptat_c ref_g ptat_s vss sg13_lv_nmos w=80u l=4u ng=2
 xn_ptat7 ptat_c ref_g ptat_s vss sg13_lv_nmos w=80u l=4u ng=2
 xn_ptat8 ptat_c ref_g ptat_s vss sg13_lv_nmos w=80u l=4u ng=2
-xr_ptat ptat_s vss vss rppd w=2u l=57u b=0    ; about 7.4 kohm puts the PTAT branch near 10 uA at 27 C with the units' Vds below; 2 um wide for matching
+xr_ptat ptat_s vss vss rppd w=2u l=57u b=0    ; about 7.4 kohm, 9.7 uA at 27 C with the units' Vds set below; 2 um wide for matching
 xn_ptat_cas ptat_d iref ptat_c vss sg13_lv_nmos w=160u l=2u ng=2    ; four times xn_ref_cas at 80 um fingers leaves the units 113 mV of Vds at ff, 105 C, 1.08 V
 
 * PTAT PMOS mirror, 8 um fingers
@@ -38,7 +38,7 @@ xn_det_mid det_m1 ref_g det_m2 vss sg13_lv_nmos w=40u l=4u ng=1
 xn_det_lo det_m2 ref_g vss vss sg13_lv_nmos w=40u l=4u ng=1
 
 * constant PMOS mirror, 10 and 12 um fingers
-* The kit's PMOS current per width jumps above 20 um fingers, so no PMOS finger is wider than 12 um.
+* The kit's PMOS current per width jumps above about 20 um fingers, so no PMOS finger is wider than 12 um.
 xp_const const_d const_d vdd vdd sg13_lv_pmos w=40u l=4u ng=4    ; diode for the 20 uA constant branch
 xp_lna_const ib_lna const_d vdd vdd sg13_lv_pmos w=12u l=4u ng=1   ; 6 uA constant part of the lna reference keeps the lna current at slow
 xp_th ib_th const_d th_m vdd sg13_lv_pmos w=12u l=4u ng=1         ; two in series copy 3 uA into the threshold mirror at four times the area
