@@ -5,46 +5,70 @@
 * first stage: amplify the envelope
 * The drains are crossed so that o1p rises with inp - inn. At 200 um2 a 2 um channel gives
 * about 40 mV more Vgs at slow than 0.5 um, and that Vgs is the whole Vds headroom of the pair.
-xpairp o1n inp tail vss sg13_lv_nmos w=100u l=2u ng=10 ; 200 um2 for 0.3 mV pair sigma, 0.3 pF gate
-xpairn o1p inn tail vss sg13_lv_nmos w=100u l=2u ng=10 ; same as xpairp
+* Each side is four 50 um2 units, drawn ABBA over BAAB.
+xpairp_a o1n inp tail vss sg13_lv_nmos w=25u l=2u ng=1 ; 4 x 50 um2 a side for 0.3 mV pair sigma, 0.3 pF gate
+xpairp_b o1n inp tail vss sg13_lv_nmos w=25u l=2u ng=1
+xpairp_c o1n inp tail vss sg13_lv_nmos w=25u l=2u ng=1
+xpairp_d o1n inp tail vss sg13_lv_nmos w=25u l=2u ng=1
+xpairn_a o1p inn tail vss sg13_lv_nmos w=25u l=2u ng=1 ; same as xpairp
+xpairn_b o1p inn tail vss sg13_lv_nmos w=25u l=2u ng=1
+xpairn_c o1p inn tail vss sg13_lv_nmos w=25u l=2u ng=1
+xpairn_d o1p inn tail vss sg13_lv_nmos w=25u l=2u ng=1
 
-* first stage loads
-xloadp vdd o1p vss rppd w=1u l=18u b=9 ; 49 kohm, leaves 10 mV over 4 UT + 50 mV of pair Vds at slow
-xloadn vdd o1n vss rppd w=1u l=18u b=9 ; same as xloadp
+* first stage loads, each two halves in series, drawn ABBA
+xloadp_a vdd loadp vss rppd w=1u l=8.43u b=9 ; two halves of 24.5 kohm, 49 kohm leaves 10 mV over 4 UT + 50 mV of pair Vds at slow
+xloadp_b loadp o1p vss rppd w=1u l=8.43u b=9
+xloadn_a vdd loadn vss rppd w=1u l=8.43u b=9 ; same as xloadp
+xloadn_b loadn o1n vss rppd w=1u l=8.43u b=9
 
 * mirror the PTAT tail into both stages
-xtaild ib ib vss vss sg13_lv_nmos w=4u l=16u ng=4 ; 64 um2 for 0.4 % copy sigma, ib pin 0.66 V at slow
-xtail tail ib vss vss sg13_lv_nmos w=4u l=16u ng=4 ; 1:1, 5 uA at 27 C
-xtail2 tail2 ib vss vss sg13_lv_nmos w=4u l=16u ng=4 ; 1:1, 5 uA for the second stage
+* A 16 um channel keeps the copies off the tail node's voltage; each is two 8 um devices in
+* series, inside the model's 10 um range.
+xtaild_a ib ib taild vss sg13_lv_nmos w=4u l=8u ng=1 ; 64 um2 for 0.4 % copy sigma
+xtaild_b taild ib vss vss sg13_lv_nmos w=4u l=8u ng=1
+xtail_a tail ib tailm vss sg13_lv_nmos w=4u l=8u ng=1 ; 1:1, 5 uA at 27 C
+xtail_b tailm ib vss vss sg13_lv_nmos w=4u l=8u ng=1
+xtail2_a tail2 ib tail2m vss sg13_lv_nmos w=4u l=8u ng=1 ; 1:1, 5 uA for the second stage
+xtail2_b tail2m ib vss vss sg13_lv_nmos w=4u l=8u ng=1
 
-* sink the threshold current from o1p
-xthd ith ith vss vss sg13_lv_nmos w=19u l=40u ng=38 ; 760 um2; 40 um channels for the overdrive that keeps the copy sigma low
-xth o1p ith vss vss sg13_lv_nmos w=4.5u l=40u ng=9 ; 9 of 38 fingers, 0.76 uA at 27 C
+* sink the threshold current from o1p: one column of two 10 um units against four in the diode
+* The mismatch of a strong-inversion copy falls with channel length alone, and 20 um keeps its
+* share of the threshold sigma near 0.1 mV.
+xthd1_a ith ith thd1 vss sg13_lv_nmos w=4u l=10u ng=1 ; 20 um channels, 320 um2 of diode
+xthd1_b thd1 ith vss vss sg13_lv_nmos w=4u l=10u ng=1
+xthd2_a ith ith thd2 vss sg13_lv_nmos w=4u l=10u ng=1
+xthd2_b thd2 ith vss vss sg13_lv_nmos w=4u l=10u ng=1
+xthd3_a ith ith thd3 vss sg13_lv_nmos w=4u l=10u ng=1
+xthd3_b thd3 ith vss vss sg13_lv_nmos w=4u l=10u ng=1
+xthd4_a ith ith thd4 vss sg13_lv_nmos w=4u l=10u ng=1
+xthd4_b thd4 ith vss vss sg13_lv_nmos w=4u l=10u ng=1
+xth_a o1p ith thm vss sg13_lv_nmos w=3.5u l=10u ng=1 ; 3.5/16 of the diode, 0.70 uA at 27 C, set from simulation with the PTAT part for a flat 6 mV
+xth_b thm ith vss vss sg13_lv_nmos w=3.5u l=10u ng=1
 
 * sink a PTAT part from o1n, so the threshold current falls as the pair's gm/I falls
 * The tail rises 1.33 times from -40 to 105 C, less than absolute temperature, so a constant
 * threshold current alone gives a threshold that rises 1.2 times over that range.
-xthn1 o1n ib thn1 vss sg13_lv_nmos w=1u l=16u ng=1 ; four tail fingers in series copy a quarter finger, 0.31 uA at 27 C
-xthn2 thn1 ib thn2 vss sg13_lv_nmos w=1u l=16u ng=1
-xthn3 thn2 ib thn3 vss sg13_lv_nmos w=1u l=16u ng=1
-xthn4 thn3 ib vss vss sg13_lv_nmos w=1u l=16u ng=1
+xthn1 o1n ib thn1 vss sg13_lv_nmos w=0.82u l=10u ng=1 ; six in series, 0.25 uA at 27 C, width set from simulation
+xthn2 thn1 ib thn2 vss sg13_lv_nmos w=0.82u l=10u ng=1
+xthn3 thn2 ib thn3 vss sg13_lv_nmos w=0.82u l=10u ng=1
+xthn4 thn3 ib thn4 vss sg13_lv_nmos w=0.82u l=10u ng=1
+xthn5 thn4 ib thn5 vss sg13_lv_nmos w=0.82u l=10u ng=1
+xthn6 thn5 ib vss vss sg13_lv_nmos w=0.82u l=10u ng=1
 
 * second stage: limiting gain of about 5, so the comparator's offset counts about 18 times less
-* at the detector output; the drains are crossed as in the first stage
-xpair2p outn o1p tail2 vss sg13_lv_nmos w=25u l=2u ng=5 ; 50 um2, 0.55 mV sigma, 0.15 mV at the detector
-xpair2n outp o1n tail2 vss sg13_lv_nmos w=25u l=2u ng=5 ; same as xpair2p
-xload2p vdd outp vss rppd w=1u l=24u b=12 ; 84 kohm, 200 mV below vdd keeps the comparator pair on at slow
-xload2n vdd outn vss rppd w=1u l=24u b=12 ; same as xload2p
+* at the detector output; the drains are crossed as in the first stage, units drawn AB over BA
+xpair2p_a outn o1p tail2 vss sg13_lv_nmos w=12.5u l=2u ng=1 ; 2 x 25 um2 a side, 0.55 mV sigma, 0.15 mV at the detector
+xpair2p_b outn o1p tail2 vss sg13_lv_nmos w=12.5u l=2u ng=1
+xpair2n_a outp o1n tail2 vss sg13_lv_nmos w=12.5u l=2u ng=1 ; same as xpair2p
+xpair2n_b outp o1n tail2 vss sg13_lv_nmos w=12.5u l=2u ng=1
+
+* second stage loads, two halves in series each, drawn ABBA
+xload2p_a vdd load2p vss rppd w=1u l=15.22u b=9 ; two halves of 42 kohm, 84 kohm keeps the comparator pair on at slow
+xload2p_b load2p outp vss rppd w=1u l=15.22u b=9
+xload2n_a vdd load2n vss rppd w=1u l=15.22u b=9 ; same as xload2p
+xload2n_b load2n outn vss rppd w=1u l=15.22u b=9
 
 * hold the comparator inputs against its kickback; 84 kohm with 0.27 pF is a 23 ns pole
 xholdp outp vss cap_cmim w=12u l=12u ; 0.22 pF, holds the comparator's kick to about 30 mV at tt
 xholdn outn vss cap_cmim w=12u l=12u ; same as xholdp
-
-* add wiring estimates
-xwireinp inp vss cparasitic c=5f
-xwireinn inn vss cparasitic c=5f
-xwireo1p o1p vss cparasitic c=5f
-xwireo1n o1n vss cparasitic c=5f
-xwireoutp outp vss cparasitic c=5f
-xwireoutn outn vss cparasitic c=5f
 .ends baseband

@@ -1,0 +1,61 @@
+Lithe-Wake baseband gain and nominal threshold
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/comparator.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+xbias iref ib_lna ib_buf ib_det ib_bb ib_th vdd 0 bias
+
+* detector outputs at rest, behind the detector's 21 kohm output resistors
+* The rest level sits 0.242 V below vdd, as in a tt operating point of the chain (0.958 V at
+* 1.2 V); tying it to vdd keeps the pair's headroom close to the chain's at the other corners.
+vrest rest 0 {vdd - 0.242}
+vdiff diff 0 dc 0 ac 1
+ep srcp rest diff 0 0.5
+en srcn rest diff 0 -0.5
+rsrcp srcp inp 21k
+rsrcn srcn inn 21k
+
+* baseband into the comparator, clock held low, with the front end's wire estimates
+xbb inp inn outp outn ib_bb ib_th vdd 0 baseband
+xcmp outp outn clk rx vdd 0 comparator
+vclock clk 0 0
+xw_bb_p outp 0 cparasitic c=10f
+xw_bb_n outn 0 cparasitic c=10f
+
+.control
+set num_threads=1
+
+* sweep the input difference and find where the outputs cross
+dc vdiff -20m 30m 0.05m
+let outd = v(outp) - v(outn)
+let crossed = 0
+let cross_v = 1
+meas dc cross_v when outd=0 cross=1
+if cross_v > -0.02
+  if cross_v < 0.03
+    let crossed = 1
+  end
+end
+if crossed = 0
+  echo "baseband_alone: the outputs do not cross within -20 to 30 mV"
+  quit 1
+end
+let threshold_mv = 1e3*cross_v
+echo "threshold_mv = $&threshold_mv"
+
+* gain of the whole cell and of the first stage at the crossing
+alter vdiff dc = $&cross_v
+ac lin 1 1k 1k
+let gain = mag(v(outp) - v(outn))
+let gain1 = mag(v(xbb.o1p) - v(xbb.o1n))
+echo "gain = $&gain"
+echo "gain1 = $&gain1"
+
+* pair headroom on the threshold side
+op
+let pair_vds_mv = 1e3*(v(xbb.o1p) - v(xbb.tail))
+echo "pair_vds_mv = $&pair_vds_mv"
+.endc
+.end
