@@ -42,8 +42,8 @@ xthd3_a ith ith thd3 vss sg13_lv_nmos w=4u l=10u ng=1
 xthd3_b thd3 ith vss vss sg13_lv_nmos w=4u l=10u ng=1
 xthd4_a ith ith thd4 vss sg13_lv_nmos w=4u l=10u ng=1
 xthd4_b thd4 ith vss vss sg13_lv_nmos w=4u l=10u ng=1
-xth_a o1p ith thm vss sg13_lv_nmos w=3.5u l=10u ng=1 ; 3.5/16 of the diode, 0.70 uA at 27 C, set from simulation with the PTAT part for a flat 6 mV
-xth_b thm ith vss vss sg13_lv_nmos w=3.5u l=10u ng=1
+xth_a o1p ith thm vss sg13_lv_nmos w=3.45u l=10u ng=1 ; 3.45/16 of the diode, 0.69 uA at 27 C, set from simulation with the PTAT part for a flat 6 mV
+xth_b thm ith vss vss sg13_lv_nmos w=3.45u l=10u ng=1
 
 * sink a PTAT part from o1n, so the threshold current falls as the pair's gm/I falls
 * The tail rises 1.33 times from -40 to 105 C, less than absolute temperature, so a constant
