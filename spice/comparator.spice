@@ -19,8 +19,8 @@ xtail tail ev stop1 vss sg13_lv_nmos w=1u l=0.13u ; switch, small so that ev cou
 xstop1 stop1 opb stop2 vss sg13_lv_nmos w=1u l=0.13u ; opens once the latch has decided, so the tail never collapses (136 mV kick on the inputs)
 xstop2 stop2 onb tsrc vss sg13_lv_nmos w=1u l=0.13u ; same as xstop1, other side
 xtail1 tsrc vdd vss vss sg13_lv_nmos w=0.5u l=8u ; current limit, holds the pair near weak inversion for high gm/I
-xinp di1 inp tail vss sg13_lv_nmos w=16u l=1u ng=4 ; 16 um2, 1.1 mV of the 1.3 mV offset sigma
-xinn di2 inn tail vss sg13_lv_nmos w=16u l=1u ng=4 ; same as xinp
+xinp di1 inp tail vss sg13_lv_nmos w=16u l=1u ng=2 ; 16 um2, 1.1 mV of the 1.3 mV offset sigma; two 8 um fingers, since extraction writes one device per finger
+xinn di2 inn tail vss sg13_lv_nmos w=16u l=1u ng=2 ; same as xinp
 xrst3 di1 ev vdd vdd sg13_lv_pmos w=1u l=0.13u ; precharge di1 to vdd
 xrst4 di2 ev vdd vdd sg13_lv_pmos w=1u l=0.13u ; same as xrst3
 
@@ -62,15 +62,4 @@ xdmp qdm qb vdd vdd sg13_lv_pmos w=1u l=0.13u ; dummy stage on qb, equal load to
 xrxn2 rx rxb vss vss sg13_lv_nmos w=1u l=0.13u ; drives the rx pin and the correlator input
 xrxp2 rx rxb vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice the NMOS
 
-* wiring estimates
-xwdi1 di1 vss cparasitic c=3f
-xwdi2 di2 vss cparasitic c=3f
-xwtail tail vss cparasitic c=3f
-xwpi1 pi1 vss cparasitic c=2f
-xwpi2 pi2 vss cparasitic c=2f
-xwop op vss cparasitic c=2f
-xwon on vss cparasitic c=2f
-xwev ev vss cparasitic c=5f
-xwck2 ck2 vss cparasitic c=5f
-xwrx rx vss cparasitic c=10f
 .ends comparator

@@ -1,0 +1,392 @@
+# Lithe-Wake comparator layout
+
+import klayout.db as db
+
+import kit
+
+GAP = 1.0
+LANE = 0.8
+STUB = 0.75
+TRUNK = 1.0
+LANE_END = 1.0
+
+# left and right halves use the same nets but these
+MIRROR = {"inp": "inn", "di1": "di2", "pi1": "pi2", "op": "on", "opb": "onb", "q": "qb",
+          "nab1": "nab2", "rxb": "qdm", "stop1": "stop1", "stop2": "stop2"}
+MIRROR.update({value: key for key, value in MIRROR.items() if key != value})
+
+
+class Part:
+    """A kit device in its own frame: gate strap and odd strips up, even strips down."""
+
+    def __init__(self, sheet, name, gate=None, even=None, odd=None, flip=False):
+        self.sheet = sheet
+        self.name = name
+        self.gate, self.even, self.odd = gate, even, odd
+        self.flip = flip
+        kind, params = kit.parse(sheet.size(name))
+        self.variant = sheet.layout.create_cell(kind, "SG13_dev", params)
+        local = kit.Device(sheet.layout, self.variant, db.DTrans())
+        self.tap = kind in ("ptap1", "ntap1")
+        body = db.DBox()
+        for box in local.boxes("Activ"):
+            body += box
+        self.body = body
+        self.nwell = local.boxes("NWell")
+        if self.tap:
+            self.left, self.right = body.left, body.right
+            self.bottom, self.top = body.bottom, body.top
+        else:
+            self.strips = local.strips
+            self.fingers = local.fingers
+            self.left, self.right = body.left - 0.46, body.right + 0.05
+            self.bottom, self.top = body.bottom - 0.75, body.top + 1.05
+
+    @property
+    def width(self):
+        return self.right - self.left
+
+    def reach(self):
+        """Extent above and below the body centre once flipped."""
+        centre = self.body.center().y
+        up, down = self.top - centre, centre - self.bottom
+        return (down, up) if self.flip else (up, down)
+
+    def put(self, x, y, mirror):
+        """Set the transform: extent's left edge at x (inner edge when mirrored), body centre at y."""
+        centre = self.body.center().y
+        origin_x = x + self.right if mirror else x - self.left
+        origin_y = y + centre if self.flip else y - centre
+        rotation, reflect = {(False, False): (0, False), (False, True): (0, True),
+                             (True, False): (2, True), (True, True): (2, False)}[(mirror, self.flip)]
+        self.trans = db.DTrans(rotation, reflect, origin_x, origin_y)
+
+    def box(self, layer, x1, y1, x2, y2):
+        box = db.DBox(x1, y1, x2, y2).transformed(self.trans)
+        self.sheet.box(layer, box.left, box.bottom, box.right, box.top)
+
+    def via(self, bottom, top, x, y):
+        point = self.trans * db.DPoint(x, y)
+        self.sheet.via(bottom, top, point.x, point.y)
+
+    def pin(self, net, x, y, direction):
+        point = self.trans * db.DPoint(x, y)
+        return net, point.x, point.y, -direction if self.flip else direction
+
+    def wells(self):
+        return [box.transformed(self.trans) for box in self.nwell]
+
+    def wire(self, draw=True):
+        """Draw the part, strap its gate and join its strips; return the pins, each with the way
+        (up 1, down -1) to its channel."""
+        body = self.body
+        if draw:
+            self.sheet.cell.insert(db.DCellInstArray(self.variant.cell_index(), self.trans))
+            if self.name in self.sheet.sizes:
+                self.sheet.placed.add(self.name)
+        if self.tap:
+            centre = body.center()
+            if draw:
+                self.via("Metal1", "Metal2", centre.x, centre.y)
+            return [self.pin(self.gate, centre.x, centre.y, -1)]
+
+        gate_x, gate_y = body.left - 0.26, body.top + 0.30
+        odd, even = self.strips[1::2], self.strips[0::2]
+        odd_x = odd[len(odd) // 2].center().x
+        even_x = even[len(even) // 2].center().x
+        if draw:
+            # strap the gate fingers above the body
+            self.box("GatPoly", gate_x - 0.15, body.top + 0.10, self.fingers[-1].right, body.top + 0.50)
+            self.via("GatPoly", "Metal1", gate_x, gate_y)
+            self.box("Metal1", gate_x - 0.13, gate_y - 0.2, gate_x + 0.13, gate_y + 0.2)
+            self.via("Metal1", "Metal2", gate_x, gate_y)
+
+            # join odd strips above the strap, even strips below the body
+            for strip in odd:
+                self.box("Metal1", strip.left, strip.bottom, strip.right, body.top + 1.0)
+            self.box("Metal1", odd[0].left, body.top + 0.70, odd[-1].right, body.top + 1.0)
+            self.via("Metal1", "Metal2", odd_x, body.top + 0.85)
+            for strip in even:
+                self.box("Metal1", strip.left, body.bottom - 0.70, strip.right, strip.top)
+            self.box("Metal1", even[0].left, body.bottom - 0.70, even[-1].right, body.bottom - 0.40)
+            self.via("Metal1", "Metal2", even_x, body.bottom - 0.55)
+        return [self.pin(self.gate, gate_x, gate_y, 1), self.pin(self.odd, odd_x, body.top + 0.85, 1),
+                self.pin(self.even, even_x, body.bottom - 0.55, -1)]
+
+
+def mirrored(nets):
+    return tuple(MIRROR.get(net, net) for net in nets)
+
+
+def rows(sheet):
+    """Rows from the bottom: kind, centre parts, left and right pairs from the centre out (taps last),
+    left-only parts."""
+    def part(name, gate, even, odd, flip):
+        return Part(sheet, name, gate, even, odd, flip)
+
+    def pair(left, right, gate, even, odd, flip):
+        right_nets = mirrored((gate, even, odd))
+        return part(left, gate, even, odd, flip), part(right, *right_nets, flip)
+
+    def dummy(size, flip):
+        return (Part(sheet, size, "vss", "vss", "vss", flip), Part(sheet, size, "vss", "vss", "vss", flip))
+
+    def taps(kind, net, flip):
+        return (Part(sheet, kind, net, flip=flip), Part(sheet, kind, net, flip=flip))
+
+    return [
+        # preamplifier pair between dummies, tail switches in the middle
+        ("nmos", [part("xtail", "ev", "stop1", "tail", True)],
+         [(part("xstop1", "opb", "stop2", "stop1", False), part("xstop2", "onb", "stop2", "tsrc", False)),
+          pair("xinp", "xinn", "inp", "di1", "tail", True),
+          dummy("nmos w=8u l=1u ng=1", True),
+          taps("tap", "vss", False)], []),
+
+        # latch input pair, precharge, cross-coupled PMOS and the output inverter PMOS
+        ("pmos", [part("xtail2", "ck2", "ptail", "vdd", True)],
+         [pair("xin2p", "xin2n", "di1", "ptail", "pi1", True),
+          pair("xlatp1", "xlatp2", "on", "pi1", "op", False),
+          pair("xrst3", "xrst4", "ev", "vdd", "di1", True),
+          pair("xbpp1", "xbop1", "op", "vdd", "opb", False),
+          taps("well_tap", "vdd", False)], []),
+
+        # latch NMOS, resets and the first output inverter NMOS
+        ("nmos", [part("xtail1", "vdd", "vss", "tsrc", True)],
+         [pair("xlatn1", "xlatn2", "on", "vss", "op", True),
+          pair("xrst1", "xrst2", "ck2", "vss", "op", True),
+          pair("xrst5", "xrst6", "ck2", "vss", "pi1", True),
+          pair("xbpn1", "xbon1", "op", "vss", "opb", True),
+          taps("tap", "vss", False)], []),
+
+        # SR latch PMOS, rx stages and the clock inverters
+        ("pmos", [part("xckp2", "ck1", "vdd", "ck2", False), part("xckp1", "clk", "vdd", "ck1", False),
+                  part("xckp3", "ck2", "vdd", "ev", False)],
+         [pair("xpa1", "xpb1", "opb", "vdd", "q", False),
+          pair("xpa2", "xpb2", "qb", "vdd", "q", False),
+          (part("xrxp1", "q", "vdd", "rxb", False), part("xdmp", "qb", "vdd", "qdm", False)),
+          taps("well_tap", "vdd", True)], [part("xrxp2", "rxb", "vdd", "rx", False)]),
+
+        ("nmos", [part("xckn2", "ck1", "vss", "ck2", True), part("xckn1", "clk", "vss", "ck1", True),
+                  part("xckn3", "ck2", "vss", "ev", True)],
+         [pair("xna1", "xnb1", "opb", "nab1", "q", True),
+          pair("xna2", "xnb2", "qb", "nab1", "vss", True),
+          (part("xrxn1", "q", "vss", "rxb", True), part("xdmn", "qb", "vss", "qdm", True)),
+          taps("tap", "vss", True)], [part("xrxn2", "rxb", "vss", "rx", True)]),
+    ]
+
+
+def lanes(channel_nets, below):
+    """Lane of each net in one channel: lowest first, left-edge packing, a net whose stub rises
+    beside another net's falling stub kept below it."""
+    unplaced = dict(channel_nets)
+    lane_of = {}
+    lane = 0
+    while unplaced:
+        ready = [net for net in unplaced if all(other in lane_of for other in below.get(net, ()))]
+        if not ready:
+            raise RuntimeError(f"cyclic lane order among {sorted(unplaced)}")
+        ready.sort(key=lambda net: unplaced[net][0])
+        end = None
+        for net in ready:
+            left, right = unplaced[net]
+            if end is None or left > end + LANE_END:
+                lane_of[net] = lane
+                end = right
+                del unplaced[net]
+        lane += 1
+    return lane_of, lane
+
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def trunk_place(wanted, taken, span, pair=False):
+    """Nearest free trunk position to wanted (and its mirror image when pair is set)."""
+    wanted = snap(wanted)
+    for step in range(200):
+        x = wanted + (step + 1) // 2 * 0.5 * (1 if step % 2 else -1)
+        spots = (x, -x) if pair else (x,)
+        if pair and abs(x) < TRUNK:
+            continue
+        if all(abs(spot - other) >= TRUNK or span[1] < low or span[0] > high
+               for spot in spots for other, low, high in taken):
+            return x
+    raise RuntimeError(f"no trunk position near {wanted}")
+
+
+def draw():
+    sheet = kit.Sheet("comparator")
+    layout = rows(sheet)
+
+    # place each row's parts in x, symmetric about the centre line
+    placed = []
+    half = 0.0
+    for kind, centre, pairs, extra in layout:
+        width = sum(part.width for part in centre) + GAP * (len(centre) - 1)
+        x = -width / 2
+        columns = []
+        for part in centre:
+            columns.append((part, x, False))
+            x += part.width + GAP
+        inner = width / 2 + GAP
+        for left, right in pairs[:-1]:
+            columns.append((left, -inner - left.width, False))
+            columns.append((right, inner, True))
+            inner += max(left.width, right.width) + GAP
+        for part in extra:
+            columns.append((part, -inner - part.width, False))
+            inner += part.width + GAP
+        left, right = pairs[-1]
+        inner = max(inner, half)
+        columns.append((left, -inner - left.width, False))
+        columns.append((right, inner, True))
+        inner += left.width + GAP
+        half = max(half, inner)
+        placed.append((kind, columns))
+
+    # find each pin's channel: channel k lies below row k
+    pins = []
+    for index, (kind, columns) in enumerate(placed):
+        for part, x, mirror in columns:
+            part.put(x, 0.0, mirror)
+            for net, px, _, direction in part.wire(draw=False):
+                pins.append((net, px, index + 1 if direction > 0 else index, direction))
+    count = len(placed) + 1
+    channels = {}
+    for net, px, channel, direction in pins:
+        channels.setdefault(net, set()).add(channel)
+
+    # run supplies at both sides, the clock to the top edge, other nets on trunks between channels
+    edge = half + 0.5
+    trunks = {"vdd": [-edge, edge], "vss": [-edge - TRUNK, edge + TRUNK]}
+    spans = {"vdd": (min(channels["vdd"]), count), "vss": (-1, max(channels["vss"]))}
+    taken = [(x, -1, count) for net in trunks for x in trunks[net]]
+    clock = [px for net, px, _, _ in pins if net == "clk"]
+    spans["clk"] = (min(channels["clk"]), count)
+    trunks["clk"] = [trunk_place(sum(clock) / len(clock), taken, spans["clk"])]
+    taken.append((trunks["clk"][0], *spans["clk"]))
+    for net in sorted(channels):
+        if net in trunks or len(channels[net]) < 2:
+            continue
+        partner = MIRROR.get(net, net)
+        span = (min(channels[net]), max(channels[net]))
+        xs = [px for name, px, _, _ in pins if name == net]
+        wanted = sum(xs) / len(xs)
+        if partner != net and partner in trunks:
+            continue
+        if partner != net and channels.get(partner) == channels[net]:
+            x = trunk_place(abs(wanted) * (1 if wanted > 0 else -1), taken, span, pair=True)
+            trunks[net], trunks[partner] = [x], [-x]
+            spans[net] = spans[partner] = span
+            taken += [(x, *span), (-x, *span)]
+        else:
+            x = trunk_place(wanted, taken, span)
+            trunks[net], spans[net] = [x], span
+            taken.append((x, *span))
+
+    # span each net's lane in each channel over its stubs, trunks and port edge
+    left_edge, right_edge = -edge - TRUNK - 0.1, edge + TRUNK + 0.1
+    ports = {"inp": left_edge, "rx": left_edge, "inn": right_edge}
+    order = []
+    for channel in range(count):
+        extents = {}
+        for net, px, where, _ in pins:
+            if where == channel:
+                low, high = extents.get(net, (px, px))
+                extents[net] = (min(low, px), max(high, px))
+        for net in list(extents):
+            low, high = extents[net]
+            for x in trunks.get(net, []):
+                low, high = min(low, x), max(high, x)
+            if net in ports:
+                low, high = min(low, ports[net]), max(high, ports[net])
+            extents[net] = (low, high)
+        below = {}
+        for net, px, where, direction in pins:
+            if where != channel or direction < 0:
+                continue
+            for other, ox, other_where, other_direction in pins:
+                if other_where == channel and other_direction < 0 and other != net and abs(px - ox) < STUB:
+                    below.setdefault(other, set()).add(net)
+        lane_of, used = lanes(extents, below)
+        order.append((extents, lane_of, used))
+
+    # stack channels and rows from the bottom
+    y = 0.0
+    lane_y = []
+    row_y = []
+    for index in range(count):
+        extents, lane_of, used = order[index]
+        lane_y.append({net: y + LANE * (lane + 1) for net, lane in lane_of.items()})
+        y += LANE * (used + 1)
+        if index < len(placed):
+            columns = placed[index][1]
+            down = max(part.reach()[1] for part, _, _ in columns)
+            up = max(part.reach()[0] for part, _, _ in columns)
+            row_y.append(snap(y + 0.4 + down))
+            y += 0.8 + down + up
+    top = y
+
+    # draw the parts and their wells
+    stubs = {}
+    for index, (kind, columns) in enumerate(placed):
+        wells = db.DBox()
+        for part, x, mirror in columns:
+            part.put(x, row_y[index], mirror)
+            for net, px, py, direction in part.wire():
+                channel = index + 1 if direction > 0 else index
+                stubs.setdefault((channel, net), []).append((px, py))
+            for box in part.wells():
+                wells += box
+        if kind == "pmos":
+            sheet.box("NWell", wells.left, wells.bottom, wells.right, wells.top)
+
+    # drop each stub to its lane, one via for stubs of a net that lie close together
+    for (channel, net), points in stubs.items():
+        ly = lane_y[channel][net]
+        points.sort()
+        for px, py in points:
+            sheet.box("Metal2", px - 0.1, min(py, ly) - 0.1, px + 0.1, max(py, ly) + 0.1)
+        clusters = [[points[0]]]
+        for point in points[1:]:
+            if point[0] - clusters[-1][-1][0] < STUB:
+                clusters[-1].append(point)
+            else:
+                clusters.append([point])
+        for cluster in clusters:
+            sheet.via("Metal2", "Metal3", cluster[0][0], ly)
+            for (x1, y1), (x2, y2) in zip(cluster, cluster[1:]):
+                low = max(min(y1, ly), min(y2, ly))
+                high = min(max(y1, ly), max(y2, ly))
+                sheet.box("Metal2", x1 - 0.1, min(low, ly - 0.1), x2 + 0.1, max(high, ly + 0.1))
+
+    # draw lanes and trunks
+    for channel, (extents, lane_of, used) in enumerate(order):
+        for net, (low, high) in extents.items():
+            ly = lane_y[channel][net]
+            sheet.box("Metal3", low - 0.1, ly - 0.1, high + 0.1, ly + 0.1)
+            for x in trunks.get(net, []):
+                sheet.via("Metal3", "Metal4", x, ly)
+    for net, xs in trunks.items():
+        low, high = spans[net]
+        bottom = 0.0 if low < 0 else lane_y[low][net]
+        upper = top if high >= count else lane_y[high][net]
+        for x in xs:
+            sheet.box("Metal4", x - 0.1, bottom, x + 0.1, upper)
+
+    # label the ports: inp, inn and rx on Metal3 lanes, clk, vdd and vss on Metal4 trunks
+    for net, x in ports.items():
+        channel = min(channels[net])
+        ly = lane_y[channel][net]
+        start = x if x < 0 else x - 0.5
+        sheet.label(net, "Metal3", start, ly - 0.1, start + 0.5, ly + 0.1)
+    sheet.label("clk", "Metal4", trunks["clk"][0] - 0.1, top - 0.5, trunks["clk"][0] + 0.1, top)
+    sheet.label("vdd", "Metal4", -edge - 0.1, top - 0.5, -edge + 0.1, top)
+    sheet.label("vss", "Metal4", -edge - TRUNK - 0.1, 0.0, -edge - TRUNK + 0.1, 0.5)
+    return sheet
+
+
+if __name__ == "__main__":
+    kit.main(draw)
