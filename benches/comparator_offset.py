@@ -14,6 +14,7 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "spice", "comparator.spice")
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 
 # Matched groups of the comparator, by instance name. Every mismatched device of the netlist
@@ -70,14 +71,84 @@ def devices(netlist):
     return found
 
 
-def group_members(netlist):
-    """Devices of each group present in the netlist; fails on a device in no group."""
+def value(text):
+    """A SPICE number with an optional scale suffix, such as 0.5u or 2.72p."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    text = text.lower()
+    try:
+        if text and text[-1] in scales:
+            return float(text[:-1]) * scales[text[-1]]
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"not a number: {text}") from None
+
+
+def mos_signatures(netlist):
+    """Instance name to (model, gate, drain and source, bulk, finger width in nm, length in nm)
+    for every MOS in the comparator subcircuit."""
+    found = {}
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "comparator":
+            inside = True
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or len(words) < 6 or words[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            continue
+        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        if "w" not in params or "l" not in params:
+            raise MeasureError(f"{words[0]}: no w or l")
+        fingers = int(params.get("ng", "1"))
+        drain, gate, source, bulk = words[1:5]
+        found[words[0].lower()] = (words[5], gate, frozenset((drain, source)), bulk,
+                                   round(value(params["w"]) / fingers * 1e9), round(value(params["l"]) * 1e9))
+    return found
+
+
+def extracted_names(netlist, schematic):
+    """Schematic instance for each MOS of an extracted netlist, matched by model, nets and finger
+    size; None for a dummy whose terminals are all one net."""
+    by_signature = {}
+    for name, signature in mos_signatures(schematic).items():
+        by_signature.setdefault(signature, []).append(name)
+    names = {}
+    for name, signature in mos_signatures(netlist).items():
+        model, gate, ends, bulk, _, _ = signature
+        candidates = by_signature.get(signature, [])
+        if not candidates and ends == frozenset([gate]) and gate == bulk:
+            names[name] = None
+            continue
+        if len(candidates) != 1:
+            raise MeasureError(f"{name}: {len(candidates)} schematic devices have its nets and size")
+        names[name] = candidates[0]
+    return names
+
+
+def group_members(netlist, schematic=None):
+    """Devices of each group present in the netlist; fails on a device in no group.
+
+    An extracted netlist's devices are named through the schematic. Shorted dummies join only
+    the group "all".
+    """
     names = [name for name, _ in devices(netlist)]
     known = {name for members in GROUPS.values() for name in members}
-    loose = [name for name in names if name not in known]
+    if schematic is not None and any(name not in known for name in names):
+        source = extracted_names(netlist, schematic)
+        missing = [name for name in names if name not in source]
+        if missing:
+            raise MeasureError(f"devices that are no MOS of the schematic: {', '.join(missing)}")
+    else:
+        source = {name: name for name in names}
+    loose = [name for name in names if source[name] is not None and source[name] not in known]
     if loose:
         raise MeasureError(f"devices in no group: {', '.join(loose)}")
-    members = {group: [name for name in GROUPS[group] if name in names] for group in GROUPS}
+    members = {group: [name for member in GROUPS[group] for name in names if source[name] == member]
+               for group in GROUPS}
     members = {group: names_ for group, names_ in members.items() if names_}
     members["all"] = names
     return members
@@ -274,7 +345,9 @@ def run_one(folder, netlist, seed, options):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="comparator trip point by mismatch group")
-    parser.add_argument("--netlist", default=os.path.join(ROOT, "spice", "comparator.spice"))
+    parser.add_argument("--netlist", default=os.environ.get("COMPARATOR_NETLIST", SCHEMATIC),
+                        help="the cell to run, such as build/extracted/comparator.spice")
+    parser.add_argument("--schematic", default=SCHEMATIC, help="names an extracted netlist's devices")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "comparator_offset"))
     parser.add_argument("--samples", type=int, default=30, help="seeds 1 to N; 0 runs one sample without mismatch")
     parser.add_argument("--groups", default=None, help="comma-separated groups, default all")
@@ -291,7 +364,9 @@ def main(argv):
 
     with open(options.netlist) as handle:
         netlist = handle.read()
-    members = group_members(netlist)
+    with open(options.schematic) as handle:
+        schematic = handle.read()
+    members = group_members(netlist, schematic)
     if options.samples == 0:
         runs = {"nominal": ([], [0])}
     else:

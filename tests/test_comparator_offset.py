@@ -168,3 +168,59 @@ def test_device_in_no_group_fails():
         study.group_members(NETLIST.replace("xlatn2", "xstray"))
     with pytest.raises(measure.MeasureError):
         study.group_members("* empty\n.subckt other a b\n.ends other\n")
+
+
+# extracted netlists
+EXTRACTED = """* comparator, extracted by Magic
+.subckt comparator inp inn clk rx vdd vss
+X0 di1 inp tail vss sg13_lv_nmos ad=1.52p pd=8.38u as=2.72p ps=16.68u w=3u l=1u pre_layout=0
+X1 tail inp di1 vss sg13_lv_nmos ad=1.52p pd=8.38u as=2.72p ps=16.68u w=3u l=1u pre_layout=0
+X2 tail inn di2 vss sg13_lv_nmos ad=1.52p pd=8.38u as=2.72p ps=16.68u w=6u l=1u pre_layout=0
+X3 di1 op on vss sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=2u l=0.5u pre_layout=0
+X4 di2 on op vss sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=2u l=0.5u pre_layout=0
+X5 vss vss vss vss sg13_lv_nmos ad=2.72p pd=16.68u as=0 ps=0 w=3u l=1u pre_layout=0
+Cw0 di1 vss 1.2e-15
+.ends comparator
+"""
+
+SCHEMATIC = NETLIST.replace("xinp di1 inp tail vss sg13_lv_nmos w=6u l=1u",
+                            "xinp di1 inp tail vss sg13_lv_nmos w=6u l=1u ng=2")
+
+
+def test_spice_values():
+    assert study.value("0.5u") == pytest.approx(0.5e-6)
+    assert study.value("2.72p") == pytest.approx(2.72e-12)
+    assert study.value("16") == pytest.approx(16.0)
+    with pytest.raises(measure.MeasureError):
+        study.value("8x")
+
+
+def test_extracted_fingers_take_their_schematic_names():
+    names = study.extracted_names(EXTRACTED, SCHEMATIC)
+    assert names == {"x0": "xinp", "x1": "xinp", "x2": "xinn", "x3": "xlatn1", "x4": "xlatn2", "x5": None}
+
+
+def test_extracted_groups():
+    members = study.group_members(EXTRACTED, SCHEMATIC)
+    assert members["input pair"] == ["x0", "x1", "x2"]
+    assert members["latch nmos"] == ["x3", "x4"]
+    assert members["all"] == ["x0", "x1", "x2", "x3", "x4", "x5"]
+
+
+def test_extracted_device_not_in_schematic_fails():
+    # a finger of the wrong width, and a device on a net the schematic does not give it
+    with pytest.raises(measure.MeasureError):
+        study.group_members(EXTRACTED.replace("w=6u l=1u pre", "w=5u l=1u pre"), SCHEMATIC)
+    with pytest.raises(measure.MeasureError):
+        study.group_members(EXTRACTED.replace("X3 di1 op on", "X3 di1 op tail"), SCHEMATIC)
+    with pytest.raises(measure.MeasureError):
+        study.group_members(EXTRACTED.replace(" l=0.5u pre", " pre"), SCHEMATIC)
+
+
+def test_extracted_copy_keeps_mismatch_on_the_group():
+    members = study.group_members(EXTRACTED, SCHEMATIC)
+    copy = study.matched_copy(EXTRACTED, set(members["input pair"]))
+    lines = {line.split()[0]: line for line in copy.splitlines() if line.startswith(("X", "C"))}
+    assert "mm_ok=0" not in lines["X0"] and "mm_ok=0" not in lines["X2"]
+    assert lines["X3"].endswith("mm_ok=0") and lines["X5"].endswith("mm_ok=0")
+    assert "mm_ok=0" not in lines["Cw0"]
