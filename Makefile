@@ -29,7 +29,7 @@ build/cosim/correlator.vvp: rtl/correlator.sv rtl/correlator_cosim.sv
 	iverilog -g2012 -s correlator_cosim -o $@ $^
 
 # drawn cells, each from its own script and the kit's PCells
-DRAWN := lna buffer detector
+DRAWN := bias lna buffer detector baseband comparator
 
 layout:
 	@for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py build/layout || exit 1; done
