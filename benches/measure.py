@@ -224,29 +224,22 @@ def main(argv):
         table = read_table(path, ["time", "v(wake)", "v(alive)"])
         check_alive(table["time"], table["v(alive)"], vdd, 10.5e-6)
         print(f"wake = {wake_flag(table['time'], table['v(wake)'], vdd, 9.5e-6, 10.5e-6)}")
-    elif bench == "wrong":
+    elif bench in ("wrong", "wrong_all"):
         table = read_table(path, ["time", "v(wake)", "v(alive)", "v(rx)", "v(clk)", "v(xfe.bb_p)",
                                   "v(xfe.bb_n)"])
         time, rx, clk = table["time"], table["v(rx)"], table["v(clk)"]
         check_alive(time, table["v(alive)"], vdd, 10.5e-6)
         print(f"wake = {any_high(time, table['v(wake)'], vdd, 10.5e-6)}")
 
-        # first 1 at the earliest edge, then bit 4 of 0xE0, the first 0, voted from sample 35
+        # first 1 at the earliest edge
         difference = table["v(xfe.bb_p)"] - table["v(xfe.bb_n)"]
         print(f"start_edge_ns = {1e9 * start_edge(time, difference, rx, clk):.2f}")
-        print(f"release_to_vote_ns = {1e9 * vote_margin(time, rx, clk, 5.005e-6, 35):.2f}")
-        rx_release = first_crossing(time, rx, 0.6, 5.005e-6, rising=False) - 5.005e-6
-        print(f"rx_release_ns = {1e9 * rx_release:.2f}")
 
-    # any one-bit-wrong frame, phased as the wrong bench
-    elif bench == "wrong_all":
-        table = read_table(path, ["time", "v(wake)", "v(alive)", "v(rx)", "v(clk)", "v(xfe.bb_p)",
-                                  "v(xfe.bb_n)"])
-        time, rx, clk = table["time"], table["v(rx)"], table["v(clk)"]
-        check_alive(time, table["v(alive)"], vdd, 10.5e-6)
-        print(f"wake = {any_high(time, table['v(wake)'], vdd, 10.5e-6)}")
-        difference = table["v(xfe.bb_p)"] - table["v(xfe.bb_n)"]
-        print(f"start_edge_ns = {1e9 * start_edge(time, difference, rx, clk):.2f}")
+        # frame 0xE0: bit 4, the first 0, is voted from sample 35
+        if bench == "wrong":
+            print(f"release_to_vote_ns = {1e9 * vote_margin(time, rx, clk, 5.005e-6, 35):.2f}")
+            rx_release = first_crossing(time, rx, 0.6, 5.005e-6, rising=False) - 5.005e-6
+            print(f"rx_release_ns = {1e9 * rx_release:.2f}")
 
     # detector output, ripple, release and a second carrier frequency
     elif bench == "detector":
