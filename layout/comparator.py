@@ -16,6 +16,12 @@ MIRROR = {"inp": "inn", "di1": "di2", "pi1": "pi2", "op": "on", "opb": "onb", "q
 MIRROR.update({value: key for key, value in MIRROR.items() if key != value})
 
 
+# The latch outputs cross over in the channel above the latch PMOS. Their lanes lie side by
+# side between the supplies, so that each sees the same neighbours; ck2 next to one of them
+# gave 1.3 fF more clock coupling on that side and 2 mV of offset.
+LANE_ORDER = {2: ["vdd", "op", "on", "vss"]}
+
+
 class Part:
     """A kit device in its own frame: gate strap and odd strips up, even strips down."""
 
@@ -177,25 +183,42 @@ def rows(sheet):
 
 def lanes(channel_nets, below):
     """Lane of each net in one channel: lowest first, left-edge packing, a net whose stub rises
-    beside another net's falling stub kept below it."""
-    unplaced = dict(channel_nets)
+    beside another net's falling stub kept below it. Mirror nets that do not overlap share a
+    lane, so the lanes stay symmetric about the centre line."""
+    units = {}
+    for net, (left, right) in channel_nets.items():
+        partner = MIRROR.get(net, net)
+        if partner != net and partner in channel_nets and net not in below.get(partner, ()) \
+                and partner not in below.get(net, ()):
+            other = channel_nets[partner]
+            if right + LANE_END < other[0] or other[1] + LANE_END < left:
+                key = tuple(sorted((net, partner)))
+                units[key] = (min(left, other[0]), max(right, other[1]))
+                continue
+        units[(net,)] = (left, right)
+    unit_of = {net: key for key in units for net in key}
+    after = {key: {unit_of[other] for net in key for other in below.get(net, ())} for key in units}
+
     lane_of = {}
+    placed = set()
     lane = 0
-    while unplaced:
-        ready = [net for net in unplaced if all(other in lane_of for other in below.get(net, ()))]
+    while len(placed) < len(units):
+        ready = [key for key in units if key not in placed and after[key] <= placed]
         if not ready:
-            raise RuntimeError(f"cyclic lane order among {sorted(unplaced)}")
-        ready.sort(key=lambda net: unplaced[net][0])
+            raise RuntimeError(f"cyclic lane order among {sorted(set(units) - placed)}")
+        ready.sort(key=lambda key: units[key][0])
         end = None
-        for net in ready:
-            left, right = unplaced[net]
+        done = []
+        for key in ready:
+            left, right = units[key]
             if end is None or left > end + LANE_END:
-                lane_of[net] = lane
+                for net in key:
+                    lane_of[net] = lane
                 end = right
-                del unplaced[net]
+                done.append(key)
+        placed.update(done)
         lane += 1
     return lane_of, lane
-
 
 
 def snap(value):
@@ -276,7 +299,11 @@ def draw():
         wanted = sum(xs) / len(xs)
         if partner != net and partner in trunks:
             continue
-        if partner != net and channels.get(partner) == channels[net]:
+        if net in ("ev", "ck2"):
+            x = trunk_place(abs(wanted) + TRUNK, taken, span, pair=True)
+            trunks[net], spans[net] = [x, -x], span
+            taken += [(x, *span), (-x, *span)]
+        elif partner != net and channels.get(partner) == channels[net]:
             x = trunk_place(abs(wanted) * (1 if wanted > 0 else -1), taken, span, pair=True)
             trunks[net], trunks[partner] = [x], [-x]
             spans[net] = spans[partner] = span
@@ -310,6 +337,12 @@ def draw():
             for other, ox, other_where, other_direction in pins:
                 if other_where == channel and other_direction < 0 and other != net and abs(px - ox) < STUB:
                     below.setdefault(other, set()).add(net)
+        chain = LANE_ORDER.get(channel, [])
+        for lower, upper in zip(chain, chain[1:]):
+            below.setdefault(upper, set()).add(lower)
+        for net in extents:
+            if chain and net not in chain:
+                below.setdefault(net, set()).add(chain[-1])
         lane_of, used = lanes(extents, below)
         order.append((extents, lane_of, used))
 
