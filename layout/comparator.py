@@ -10,11 +10,10 @@ STUB = 0.75
 TRUNK = 1.0
 LANE_END = 1.0
 
-# left and right halves use the same nets but these
+# nets of the right half that differ from the left half's
 MIRROR = {"inp": "inn", "di1": "di2", "pi1": "pi2", "op": "on", "opb": "onb", "q": "qb",
           "nab1": "nab2", "rxb": "qdm", "stop1": "stop1", "stop2": "stop2"}
-MIRROR.update({value: key for key, value in MIRROR.items() if key != value})
-
+MIRROR.update({value: key for key, value in MIRROR.items()})
 
 # The latch outputs cross over in the channel above the latch PMOS. Their lanes lie side by
 # side between the supplies, so that each sees the same neighbours; ck2 next to one of them
@@ -299,6 +298,8 @@ def draw():
         wanted = sum(xs) / len(xs)
         if partner != net and partner in trunks:
             continue
+        # Give ev and ck2 a trunk on each side, because one trunk beside a latch node
+        # couples the clock into one half only.
         if net in ("ev", "ck2"):
             x = trunk_place(abs(wanted) + TRUNK, taken, span, pair=True)
             trunks[net], spans[net] = [x, -x], span
