@@ -66,9 +66,10 @@ crossings: cosim layout
 threshold-corners: cosim layout
 	corners/run_threshold
 
-# comparator trip point by mismatch group, 30 seeds at tt (a few minutes)
-comparator-offset:
-	$(PYTHON) benches/comparator_offset.py --samples 30
+# comparator trip point by mismatch group on the extracted cell, 30 seeds at tt (a few minutes)
+comparator-offset: layout
+	$(SIGNOFF) extract signoff/core.toml comparator
+	$(PYTHON) benches/comparator_offset.py --samples 30 --netlist build/extracted/comparator.spice
 
 # robustness runs outside CI at tt, three simulations at a time (40 and 90 minutes or more)
 ROBUSTNESS := benches/robustness/robustness.toml

@@ -26,12 +26,16 @@ iref -> bias -------+-------+----------+-------------------+
 | comparator | `spice/comparator.spice` | integrating NMOS preamplifier, PMOS-input StrongARM latch, NAND SR latch |
 | correlator | `rtl/correlator.sv` | start-bit and bit majority votes, address compare, `wake` flag |
 
-The lna and the detector are drawn by `layout/core.py` from the kit's PCells (`make layout`
-writes `build/layout/*.gds`; `doc/lna_layout.png` and `doc/detector_layout.png` show them), and
-every bench simulates them from their extracted layout (capacitance only). `signoff/core.toml`
-holds their DRC, LVS and one row on each block alone.
+Every analog cell is drawn by its own script in `layout/` (`layout/bias.py`, `layout/lna.py`,
+...) from the kit's PCells. Each script reads its device sizes from the cell's netlist in
+`spice/`, so the drawing and the netlist cannot drift apart, and `layout/kit.py` holds only the
+PCell loading, the wiring helpers and the port labels. `make layout` writes
+`build/layout/*.gds`, `make pictures` the pictures `doc/*_layout.png`. Every bench simulates the
+cells from their extracted layout (capacitance only), and `signoff/core.toml` holds their DRC,
+LVS and one row on each block alone.
 
-`spice/frontend.spice` wires the analog blocks. In the benches the correlator runs inside
+`spice/frontend.spice` wires the analog blocks and holds an estimate of each route between
+cells and of the lna's remaining gate resistance, until the macro is drawn. In the benches the correlator runs inside
 ngspice through d_cosim and Icarus Verilog (`spice/correlator_cosim.spice`).
 
 The correlator is placed and routed by the stock OpenROAD flow for ihp-sg13g2 (`flow/run`,
