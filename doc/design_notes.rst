@@ -45,6 +45,36 @@ Detector source copy steps with width
   Seen: with a 4 um channel the detector's source copy gave 1.54, 1.79, 2.06 and 2.34 uA for
   widths of 9, 10, 11 and 12 um. Fix: 10 um, set from simulation, 1.79 uA at tt.
 
+Copies lost their ratio when the fingers were widened
+  Seen: with the bias NMOS split into 40 um fingers to cut the extracted device count from 208 to
+  54, the detector sink gave 0.75 uA against 1.79 uA at tt, and the Widlar units' Vds at ff,
+  1.08 V and 105 C fell from 105 to 72 mV (``bias_alone`` bench, schematic). Cause: the kit's
+  NMOS threshold falls with finger width, so the reference's Vgs at 10 uA drops from 210 mV with
+  8 um fingers to 171 mV with 40 um fingers. A copy with other fingers no longer keeps its
+  ratio, and the lower diode voltage lowers both cascode gates. Fix: every NMOS on ``ref_g`` has
+  40 um fingers, and the detector sink is three 40 um by 4 um devices in series. The cascode
+  fingers (8 um on ``xn_ref_cas``, 80 um on ``xn_ptat_cas``, 16 um on ``xn_const_cas``) give
+  113 mV of unit Vds at that crossing, and the Widlar resistor is 57 um long.
+
+PMOS current jumps with wide fingers
+  Seen: at 0.5 uA/um the kit's PMOS Vsg is 551 to 563 mV for fingers of 2 to 16 um, 585 mV at
+  24 um and 670 mV at 40 um. Fix: no bias PMOS finger is wider than 12 um.
+
+Detector sink low at slow_cold (open)
+  Seen: the three-device sink gives 1.78 to 1.79 uA at tt, slow and fast, but 1.65 uA at
+  slow_cold, 8 % under its design ratio to the reference (``bias_alone``, extracted), so the
+  5 % row on the bias copies misses there. Three attempts are recorded: single fingers of 14 to
+  17 um (up to 20 % off over the corners), three-device stacks (4 to 13 % low at slow_cold) and
+  two-device stacks (2.0 uA or more, or 10 % high at slow_cold). The cause was not found. The
+  first cut's sink itself moved from -6.5 to +8.6 % over the corners, and the wrong bench still
+  reads no wake at fast with this sink.
+
+Constant current follows supply at 105 C
+  Seen: the constant copy moves 0.60 % from 1.08 to 1.32 V at tt and 105 C, against 0.44 %
+  before the fingers were widened. Cause: the 40 um reference diode sits 38 mV lower, so
+  ``xn_const`` runs at less Vds. 40 um cascode fingers gave 0.39 % but 2.2 % more current, and
+  were not taken.
+
 Amplifier and buffer
 --------------------
 
@@ -251,6 +281,22 @@ Output inverters described the wrong way round
   split. Its output inverters are therefore a weak long NMOS (0.22 um by 1 um) against a strong
   PMOS (1 um by 0.13 um), which trip high, above that common rise. The netlist has always had
   these sizes; only this note had them the other way round.
+
+Systematic offset from the first drawing
+  Seen: the first drawn comparator tripped at -0.47 mV ramping up and -0.78 mV ramping down,
+  where the schematic trips at +0.03 mV (comparator block deck, tt, no mismatch, extracted).
+  Cause: one ``ev`` trunk and one ``ck2`` trunk ran down one side, and where the latch outputs
+  cross, the ``ck2`` lane lay beside ``on``. Extraction gave 1.67 fF from ``ck2`` to ``on``
+  against 0.33 fF to ``op``, and 0.77 against 0.33 fF from ``ev`` to ``di1`` and ``di2``.
+  Mirroring the trunks alone made it worse (-1.97 mV). Fix: a trunk on each side for ``ev`` and
+  ``ck2``, and the latch output lanes side by side between the ``vdd`` and ``vss`` lanes. The
+  cell now trips at -0.22 mV up and -0.28 mV down.
+
+Strips of the 0.22 um inverter device left open
+  Seen: LVS split ``opb`` and ``onb`` from the drains of ``xbpn1`` and ``xbon1``. Cause: in a
+  0.22 um wide device the kit's PCell draws Metal1 strips that end 0.02 um short of the
+  diffusion, and the script began its joins at the diffusion's outline. Fix: the joins start
+  from the strips.
 
 Layout
 ------
