@@ -45,15 +45,15 @@ end
 let threshold_mv = 1e3*cross_v
 echo "threshold_mv = $&threshold_mv"
 
-* gain of the whole cell and of the first stage at the crossing
+* measure the gain of the whole cell and of the first stage at the crossing
 alter vdiff dc = $&cross_v
 ac lin 1 1k 1k
 let gain = mag(v(outp) - v(outn))
-let gain1 = mag(v(xbb.o1p) - v(xbb.o1n))
+let first_gain = mag(v(xbb.o1p) - v(xbb.o1n))
 echo "gain = $&gain"
-echo "gain1 = $&gain1"
+echo "first_gain = $&first_gain"
 
-* pair headroom on the threshold side
+* print the pair's headroom on the threshold side
 op
 let pair_vds_mv = 1e3*(v(xbb.o1p) - v(xbb.tail))
 echo "pair_vds_mv = $&pair_vds_mv"

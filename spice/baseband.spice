@@ -16,7 +16,7 @@ xpairn_c o1p inn tail vss sg13_lv_nmos w=25u l=2u ng=1
 xpairn_d o1p inn tail vss sg13_lv_nmos w=25u l=2u ng=1
 
 * first stage loads, each two halves in series, drawn ABBA
-xloadp_a vdd loadp vss rppd w=1u l=8.43u b=9 ; two halves of 24.5 kohm, 49 kohm leaves 10 mV over 4 UT + 50 mV of pair Vds at slow
+xloadp_a vdd loadp vss rppd w=1u l=8.43u b=9 ; two halves of 24.5 kohm; 49 kohm leaves the pair 230 mV of Vds at slow, 50 mV over 4 UT + 50 mV
 xloadp_b loadp o1p vss rppd w=1u l=8.43u b=9
 xloadn_a vdd loadn vss rppd w=1u l=8.43u b=9 ; same as xloadp
 xloadn_b loadn o1n vss rppd w=1u l=8.43u b=9
