@@ -32,8 +32,8 @@ xtail2_a tail2 ib tail2m vss sg13_lv_nmos w=4u l=8u ng=1 ; 1:1, 5 uA for the sec
 xtail2_b tail2m ib vss vss sg13_lv_nmos w=4u l=8u ng=1
 
 * sink the threshold current from o1p: one column of two 10 um units against four in the diode
-* The mismatch of a strong-inversion copy falls with channel length alone, and 20 um keeps its
-* share of the threshold sigma near 0.1 mV.
+* The mismatch of a strong-inversion copy falls with channel length alone; a hand estimate puts
+* the share of a 20 um copy in the threshold sigma near 0.1 mV.
 xthd1_a ith ith thd1 vss sg13_lv_nmos w=4u l=10u ng=1 ; 20 um channels, 320 um2 of diode
 xthd1_b thd1 ith vss vss sg13_lv_nmos w=4u l=10u ng=1
 xthd2_a ith ith thd2 vss sg13_lv_nmos w=4u l=10u ng=1
