@@ -48,39 +48,46 @@ it, the model's equations and its agreement, the correlator's layout figures and
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/lithe_wake.toml` on commit 9f436c3
-(2026-12-23), which ended SIGNOFF PASS in 28.5 minutes and 140 CPU minutes on this 8-core
-machine. `.ci/run` on a clean clone of commit 227ac3a gave the same figures, ended SIGNOFF PASS
-on both configurations and took 20.7 minutes and 140 CPU minutes (user time) in all, with the
-machine otherwise idle (30.6 minutes and 165 CPU minutes on commit 4f35e16 while other runs
-shared the machine). "Extracted" means that the lna and the detector were simulated from their extracted
-layout (capacitance only) and the other cells from their schematic, which is why `signoff`
-labels those rows as met on the schematic.
+The figures below come from the whole `signoff run signoff/lithe_wake.toml` on commit e0f0776
+(2026-12-23, every cell drawn), which ended SIGNOFF PASS in 32.3 minutes and 191.6 CPU minutes
+on this 8-core machine while another simulation shared it. "Extracted" means that all six
+analog cells were simulated from their extracted layout (capacitance only), with the routes
+between cells estimated in `spice/frontend.spice`. Later commits changed only the comparator's
+lane order, the baseband's comments and picture, and the documents, and were not run whole.
 
 | row | limit | tt | slow | slow_cold | fast | from |
 |---|---|---|---|---|---|---|
 | wake at -40 dBm, frame 0xF5 | 1 | 1 | 1 | 1 | 1 | extracted |
 | no wake, 0xE0 sent to 0xF0 at -20 dBm | 0 | 0 | 0 | 0 | 0 | extracted |
-| gain, amplifier gate to detector input, dB | at least 10 | 13.51 | 12.52 | 14.49 | 14.01 | extracted |
-| detector output at -40 dBm, mV | at least 12 | 45.31 | 27.61 | 52.32 | 57.64 | extracted |
-| threshold, mean -/+ 3 sigma of 30 samples, mV | 2 to 10 | 3.69 to 8.73 over the four supply and temperature points | | | | extracted |
+| gain, amplifier gate to detector input, dB | at least 10 | | 12.66 (worst) | | | extracted |
+| detector output at -40 dBm, mV | at least 12 | | 26.04 (worst) | | | extracted |
+| threshold, mean -/+ 3 sigma of 30 samples, mV | 2 to 10 | 4.03 to 7.87 over the four supply and temperature points | | | | extracted |
 | supply current, mA | at most 0.9 | 0.790 | | | | extracted |
-| model transfer error, -45 to -20 dBm, dB | at most 1 | 0.121 | 0.113 | 0.220 | 0.179 | model |
+| model transfer error, -45 to -20 dBm, mostly off the fitting grid, dB | at most 1 | | | 0.200 (worst) | | model |
 | wake at -45 dBm (stretch) | 1 | 1 | 1 | 1 | 1 | model |
-| sensitivity spread, dB | at most 6 | 4.69 | | | | model |
+| sensitivity spread, dB | at most 6 | 4.88 | | | | model |
 | correlator testbench failures | 0 | 0 | | | | model |
 | unknown outputs after reset | 0 | 0 | | | | Icarus |
 | setup slack, slow and fast, ns | at least 0 | 40.98 | | | | flow |
 | hold slack, slow and fast, ns | at least 0 | 0.142 | | | | flow |
 | routing violations | 0 | 0 | | | | flow |
 
-The three planted faults were caught: the lna load fault by the gain row, the baseband tail
-mirrored from the constant current by the spread row (6.64 dB), and the bit vote four samples
-early by the correlator testbench (7 failures). `signoff run signoff/core.toml` holds the drawn
-lna and detector to zero DRC errors, an LVS match and one row on each block alone, and catches a
-replica drawn with a finger fewer. The crossing runs are in `doc/crossings.rst`, the robustness
-runs in `doc/robustness.rst`, the design failures met so far in `doc/design_notes.rst` and the
-review of the plan in `doc/design_review.rst`. Parts not built yet are listed in
+The wrong bench holds its clock until the start bit crosses at the comparator input, so that the
+first 1 is decided at the earliest edge at every corner. From `rx` falling after the last carrier
+bit to bit 4's first vote it measured 181.6, 177.2, 179.9 and 183.9 ns (tt, slow, slow_cold,
+fast), and `rx` fell 271.6 to 292.6 ns after the carrier. The model released `rep - sig` below
+the threshold 9 to 36 ns sooner than the transistors after a -20 dBm step (105 to 135 ns
+against 114 to 151 ns), and woke with the clock 5 % fast and 5 % slow at every corner.
+
+The three planted faults were caught in the same run: the lna load fault by the gain row, the
+bias slip that feeds the baseband tail from the constant mirror by the spread row, and the bit
+vote four samples early by the correlator testbench. `signoff run signoff/core.toml` holds all
+six drawn cells to zero DRC errors, an LVS match and one row on each block alone, and catches a
+replica drawn with a finger fewer; its bias row misses at slow_cold and stands in
+`signoff/pending`. The crossing runs in `doc/crossings.rst` and the robustness runs in
+`doc/robustness.rst` were made on the chain with only the lna and detector drawn. The design
+failures met so far are in `doc/design_notes.rst` and the review of the plan in
+`doc/design_review.rst`. Parts not built yet and figures not met are listed in
 `signoff/pending`.
 
 ## Set-up and tests
