@@ -188,6 +188,31 @@ Threshold off its 6 mV target
   Seen: the first threshold copy missed the 6 mV target. Fix: the threshold sink became 6 of 14 equal
   fingers of its diode, 0.43 uA, and later 11 of 28 (see "Threshold rises with temperature").
 
+Threshold rose to 6.9 mV after the long devices were split
+  Seen: with the baseband's mirrors rewritten as series devices of 10 um or less and the pair as
+  25 um single fingers, the offset bench read 7.0 mV at -40 C and 6.8 to 6.9 mV at 105 C (tt, no
+  mismatch, lna and detector extracted). Cause: the threshold diode's 0.5 um fingers became 4 um
+  units and a 20 um channel replaced 40 um, so the copy ratio no longer followed the finger
+  count. Fix: a copy 3.45 um wide against four 4 um diode units, and the PTAT stack as six
+  0.82 um by 10 um devices, both widths set from simulation. The extracted 30-sample means are
+  now 5.8 to 6.0 mV.
+
+Upper pair rows left open in the first drawing
+  Seen: the first DRC of the baseband gave 24 Metal1 area and 24 Metal1 spacing errors, and LVS
+  found 34 MOS against 26. Cause: the script extended the upper rows' strips past their buses on
+  the wrong side, so each strip stopped 45 nm short of its via. Fix: the sign of the extension.
+
+Latch-up reach in the baseband
+  Seen: 26 LU.b errors, N+ diffusion more than 20 um from a substrate tie, in the mirror rows and
+  the upper pair rows. Cause: ties only along the ground rail. Fix: ties beside every pair dummy
+  and in each dummy column's bus gap, and on both sides of each mirror row.
+
+Frame stopped on the schematic baseband
+  Seen: with the new baseband simulated from its schematic, the frame bench stopped at tt with
+  'timestep too small' at 0.53 ns. Cause: not found; the old 5 fF wire estimates or the extracted
+  layout let it run. Fix: the baseband is simulated from its extracted layout. A ``--schematic``
+  run of the frame bench meets the same stop.
+
 Comparator
 ----------
 
