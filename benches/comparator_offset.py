@@ -48,12 +48,11 @@ class OperatingPointError(MeasureError):
     pass
 
 
-def devices(netlist):
-    """Instance names and models of the mismatched devices in the comparator subcircuit."""
+def comparator_lines(netlist):
+    """The words of each element line inside the comparator subcircuit, comments dropped."""
     inside = False
-    found = []
     for line in netlist.splitlines():
-        words = line.split()
+        words = line.split(";")[0].split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "comparator":
@@ -62,7 +61,15 @@ def devices(netlist):
         if words[0].lower() == ".ends":
             inside = False
             continue
-        if inside and words[0].lower().startswith("x"):
+        if inside:
+            yield words
+
+
+def devices(netlist):
+    """Instance names and models of the mismatched devices in the comparator subcircuit."""
+    found = []
+    for words in comparator_lines(netlist):
+        if words[0].lower().startswith("x"):
             model = next((word for word in words[1:] if word in MISMATCHED), None)
             if model is not None:
                 found.append((words[0].lower(), model))
@@ -87,18 +94,8 @@ def mos_signatures(netlist):
     """Instance name to (model, gate, drain and source, bulk, finger width in nm, length in nm)
     for every MOS in the comparator subcircuit."""
     found = {}
-    inside = False
-    for line in netlist.splitlines():
-        words = line.split(";")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "comparator":
-            inside = True
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside or len(words) < 6 or words[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+    for words in comparator_lines(netlist):
+        if len(words) < 6 or words[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
             continue
         params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
         if "w" not in params or "l" not in params:
