@@ -1,12 +1,21 @@
 # Kit PCells, sizes from the netlists, and port labels
 
+import atexit
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 os.environ.setdefault("KLAYOUT_PATH", KIT)
 sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+
+# Give the PCell library a temporary folder of its own before it is imported. It writes each
+# preprocessed module there under a fixed name and deletes it after the import, so layout
+# builds that run at once in a shared folder delete each other's modules.
+tempfile.tempdir = tempfile.mkdtemp(prefix="lithe_wake_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
