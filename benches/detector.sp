@@ -1,4 +1,4 @@
-Lithe-Wake detector output, ripple and release
+Lithe-Wake detector output and ripple
 .include $ROOT/spice/frontend.spice
 .include $ROOT/benches/rfsource.inc
 
@@ -10,10 +10,11 @@ iref vdd iref 10u
 vclock clock_source 0 pulse(0 {vdd} 0 2n 2n 60.5n 125n)
 rclock clock_source clk 1k
 
-* burst at -40 dBm from 1 to 2 us, then one at -20 dBm (ten times the EMF) from 2.5 to 3.5 us
-.param carrier=868e6
-venv env 0 pwl(0 0 1u 0 1.005u 1 2u 1 2.005u 0 2.5u 0 2.505u 10 3.5u 10 3.505u 0)
-xsource env rf_in rfsource pdbm=-40 freq={carrier}
+* burst at -40 dBm from 1 to 2 us, 300 kHz off 868 MHz
+* The offset makes the carrier drift against the clock and the time grid through the window, so
+* the figure cannot be a sample of the ripple at one phase.
+venv env 0 pwl(0 0 1u 0 1.005u 1 2u 1 2.005u 0)
+xsource env rf_in rfsource pdbm=-40 freq=868.3e6
 xfe rf_in iref clk rx vdd 0 frontend
 
 * Integrate with the trapezoidal rule, because gear damps the carrier in the Q 15 match and
@@ -26,13 +27,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(xfe.rep) v(xfe.sig)
-tran 50p 4.1u 0 100p
-wrdata detector.txt v(xfe.rep) v(xfe.sig)
-
-* repeat the weak burst 300 kHz off the carrier, to show that the figure is no sample of the ripple
-alterparam carrier=868.3e6
-reset
 tran 50p 2.05u 0 100p
-wrdata detector_offtone.txt v(xfe.rep) v(xfe.sig)
+wrdata detector.txt v(xfe.rep) v(xfe.sig)
 .endc
 .end

@@ -174,7 +174,7 @@ def threshold_mv(time, difference, rx, vdd, rest_at, ramp_start):
     return 1e3 * (value_at(time, difference, rise) - value_at(time, difference, rest_at))
 
 
-CARRIER = 868e6
+CARRIER = 868.3e6
 THRESHOLD = 6e-3
 
 
@@ -189,24 +189,22 @@ def burst_step(time, difference):
     return mean_over(time, difference, 1.6e-6, 2.0e-6) - rest, rest
 
 
-def detector_figures(path, offtone_path):
+def detector_figures(path):
     time, difference = detector_difference(path)
-    step, rest = burst_step(time, difference)
+    step, _ = burst_step(time, difference)
     if step <= 0:
         raise MeasureError(f"the detector output fell by {-1e3 * step:.3f} mV during the burst")
-    release = first_crossing(time, difference, rest + THRESHOLD, 3.5e-6, rising=False) - 3.5e-6
-    offtone_time, offtone_difference = detector_difference(offtone_path)
-    offtone_step, _ = burst_step(offtone_time, offtone_difference)
-    if offtone_step <= 0:
-        raise MeasureError("the detector output fell during the off-tone burst")
     return {
         "vdiff_mv": 1e3 * step,
         "ripple_mv": 1e3 * ripple_pp(time, difference, 1.6e-6, 2.0e-6, 1 / CARRIER),
         "kick_mv": 1e3 * kick_pp(time, difference, 1.6e-6, 2.0e-6, 1 / CARRIER),
-        "release_ns": 1e9 * release,
-        "vdiff_offtone_mv": 1e3 * offtone_step,
-        "tone_error_db": abs(20 * np.log10(step / offtone_step)),
     }
+
+
+def release_time(time, difference, carrier_end, rest_window=(0.6e-6, 1.0e-6)):
+    """Time from the carrier's end until rep - sig falls back within THRESHOLD of its rest level."""
+    rest = mean_over(time, difference, *rest_window)
+    return first_crossing(time, difference, rest + THRESHOLD, carrier_end, rising=False) - carrier_end
 
 
 def main(argv):
@@ -225,8 +223,10 @@ def main(argv):
         check_alive(table["time"], table["v(alive)"], vdd, 10.5e-6)
         print(f"wake = {wake_flag(table['time'], table['v(wake)'], vdd, 9.5e-6, 10.5e-6)}")
     elif bench in ("wrong", "wrong_all"):
-        table = read_table(path, ["time", "v(wake)", "v(alive)", "v(rx)", "v(clk)", "v(xfe.bb_p)",
-                                  "v(xfe.bb_n)"])
+        columns = ["time", "v(wake)", "v(alive)", "v(rx)", "v(clk)", "v(xfe.bb_p)", "v(xfe.bb_n)"]
+        if bench == "wrong":
+            columns += ["v(xfe.rep)", "v(xfe.sig)"]
+        table = read_table(path, columns)
         time, rx, clk = table["time"], table["v(rx)"], table["v(clk)"]
         check_alive(time, table["v(alive)"], vdd, 10.5e-6)
         print(f"wake = {any_high(time, table['v(wake)'], vdd, 10.5e-6)}")
@@ -241,9 +241,13 @@ def main(argv):
             rx_release = first_crossing(time, rx, 0.6, 5.005e-6, rising=False) - 5.005e-6
             print(f"rx_release_ns = {1e9 * rx_release:.2f}")
 
-    # detector output, ripple, release and a second carrier frequency
+            # detector release after the last -20 dBm bit
+            output = table["v(xfe.rep)"] - table["v(xfe.sig)"]
+            print(f"release_ns = {1e9 * release_time(time, output, 5.0e-6):.2f}")
+
+    # detector output and ripple
     elif bench == "detector":
-        figures = detector_figures(path, os.path.join(folder, "detector_offtone.txt"))
+        figures = detector_figures(path)
         for name, value in figures.items():
             print(f"{name} = {value:.4f}")
 

@@ -22,7 +22,8 @@ xcorrelator clk rst_n rx clear vdd vdd vdd vdd 0 0 0 0 wake alive vdd 0 correlat
 
 * Integrate with the trapezoidal rule, because gear damps the carrier in the Q 15 match and
 * lowers the detector output. At reltol=1e-3 every decision matched the runs at 1e-4 in a
-* third of the points (design notes).
+* third of the points. The carrier sets the step through the error estimate, so the 1 ns limit
+* only lets the step grow in silence (design notes).
 .option method=trap reltol=1e-3
 
 .control
@@ -30,8 +31,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(wake) v(alive) v(rx) v(clk) v(xfe.bb_p) v(xfe.bb_n)
-tran 50p 10.6u 0 100p
-wrdata wrong.txt v(wake) v(alive) v(rx) v(clk) v(xfe.bb_p) v(xfe.bb_n)
+save v(wake) v(alive) v(rx) v(clk) v(xfe.bb_p) v(xfe.bb_n) v(xfe.rep) v(xfe.sig)
+tran 50p 10.6u 0 1n
+wrdata wrong.txt v(wake) v(alive) v(rx) v(clk) v(xfe.bb_p) v(xfe.bb_n) v(xfe.rep) v(xfe.sig)
 .endc
 .end

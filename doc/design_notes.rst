@@ -376,6 +376,17 @@ Follower's outer sources open
   spanned the sink's drains only, and the follower is wider by one finger on each side. Fix: the
   bar spans the follower's outer strips as well.
 
+Layout builds that ran at once failed
+  Seen: a clean-clone CI run ended SIGNOFF FAIL because the build of the planted fault
+  ``lna_load_short`` stopped with ``FileNotFoundError`` on ``via_stack_code_pre.py`` while the
+  build of ``baseband_tail_constant`` ran beside it. Cause: the PDK's PCell library writes each
+  preprocessed module to the system temporary directory under a fixed name and deletes it after
+  the import, so two builds race for the same file. Fix: ``layout/kit.py`` gives each layout
+  process its own temporary directory before it imports the library, and removes it on exit.
+  ``tests/test_layout_concurrent.py`` builds the layout in three scratch copies at once with
+  one shared ``TMPDIR``. Without the fix 2 of 5 such builds failed, and with it
+  6 of 6 passed.
+
 Correlator
 ----------
 

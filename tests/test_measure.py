@@ -141,7 +141,7 @@ def test_command_fails_when_logic_is_dead(tmp_path):
     zeros = np.zeros_like(time)
     write_table(tmp_path / "wrong.txt", {"time": time, "v(wake)": zeros, "v(alive)": zeros,
                                          "v(rx)": zeros, "v(clk)": zeros, "v(xfe.bb_p)": zeros,
-                                         "v(xfe.bb_n)": zeros})
+                                         "v(xfe.bb_n)": zeros, "v(xfe.rep)": zeros, "v(xfe.sig)": zeros})
     result = run_command(tmp_path, "wrong")
     assert result.returncode != 0
     assert "not running" in result.stderr
@@ -196,14 +196,19 @@ def test_command_prints_wrong_figures(tmp_path):
     time = np.arange(0, 10.6e-6, 1e-9)
     rx = step(time, 1.03e-6) - step(time, 5.2e-6)
     difference = np.where(time > 1.0045e-6, 0.1, -0.1)
-    write_table(tmp_path / "wrong.txt", {"time": time, "v(wake)": np.zeros_like(time),
-                                         "v(alive)": step(time, 0.4e-6), "v(rx)": rx,
-                                         "v(clk)": clock(time, 0.07e-6), "v(xfe.bb_p)": difference,
-                                         "v(xfe.bb_n)": np.zeros_like(time)})
+    columns = {"time": time, "v(wake)": np.zeros_like(time), "v(alive)": step(time, 0.4e-6), "v(rx)": rx,
+               "v(clk)": clock(time, 0.07e-6), "v(xfe.bb_p)": difference, "v(xfe.bb_n)": np.zeros_like(time),
+               "v(xfe.rep)": 0.95 + release_waveform(time, 2e6), "v(xfe.sig)": np.full_like(time, 0.95)}
+    write_table(tmp_path / "wrong.txt", columns)
     result = run_command(tmp_path, "wrong")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.split("\n")[:4] == ["wake = 0", "start_edge_ns = 3.00", "release_to_vote_ns = 245.00",
-                                             "rx_release_ns = 194.50"]
+    assert result.stdout.split("\n")[:5] == ["wake = 0", "start_edge_ns = 3.00", "release_to_vote_ns = 245.00",
+                                             "rx_release_ns = 194.50", "release_ns = 197.00"]
+
+    # a wrong bench without the detector's outputs fails
+    del columns["v(xfe.rep)"]
+    write_table(tmp_path / "wrong.txt", columns)
+    assert run_command(tmp_path, "wrong").returncode != 0
 
 
 def test_command_prints_wrong_all_figures(tmp_path):
@@ -227,19 +232,20 @@ def test_command_prints_current_with_sign(tmp_path):
     assert result.stdout.strip() == "idd_ma = 0.80000"
 
 
-# detector: burst step, ripple and release
-CARRIER_PERIOD = 1 / 868e6
+# detector: burst step and ripple, and the release read in the wrong bench
+CARRIER_PERIOD = 1 / 868.3e6
 
 
-def detector_waveform(time, step, ripple, release_slope):
-    """rep - sig: 0.95 V at rest, a step during 1 to 2 us with carrier ripple, and a strong burst
-    from 2.5 to 3.5 us that falls linearly once it ends."""
+def detector_waveform(time, step, ripple):
+    """rep - sig less its 0.95 V rest: a step during 1 to 2 us with carrier ripple."""
     carrier = 0.5 * ripple * np.sin(2 * np.pi * time / CARRIER_PERIOD)
-    weak = np.where((time > 1.0e-6) & (time < 2.0e-6), step + carrier, 0.0)
-    strong = np.where((time > 2.5e-6) & (time <= 3.5e-6), 0.4, 0.0)
-    after = np.clip(0.4 - release_slope * (time - 3.5e-6), 0.0, None)
-    strong = np.where(time > 3.5e-6, after, strong)
-    return weak + strong
+    return np.where((time > 1.0e-6) & (time < 2.0e-6), step + carrier, 0.0)
+
+
+def release_waveform(time, release_slope, end=5.0e-6):
+    """rep - sig less its rest: 0.4 V of strong carrier from 1.005 us to end, then a linear fall."""
+    after = np.clip(0.4 - release_slope * (time - end), 0.0, None)
+    return np.where(time > end, after, np.where(time > 1.005e-6, 0.4, 0.0))
 
 
 def test_ripple_known_answer():
@@ -282,10 +288,11 @@ def test_falling_crossing():
         measure.first_crossing(time, values, 0.95, 0.1e-6, rising=False)
 
 
-def write_detector(folder, name, step, ripple=0.0, release_slope=2e6):
-    time = np.arange(0, 4.1e-6, 20e-12)
-    rep = 0.95 + detector_waveform(time, step, ripple, release_slope)
-    write_table(folder / name, {"time": time, "v(xfe.rep)": rep, "v(xfe.sig)": np.full_like(time, 0.95)})
+def write_detector(folder, step, ripple=0.0):
+    time = np.arange(0, 2.05e-6, 20e-12)
+    rep = 0.95 + detector_waveform(time, step, ripple)
+    write_table(folder / "detector.txt", {"time": time, "v(xfe.rep)": rep,
+                                          "v(xfe.sig)": np.full_like(time, 0.95)})
 
 
 def detector_figures(result):
@@ -294,36 +301,46 @@ def detector_figures(result):
 
 
 def test_command_detector_figures(tmp_path):
-    write_detector(tmp_path, "detector.txt", 50e-3, ripple=2e-3)
-    write_detector(tmp_path, "detector_offtone.txt", 25e-3)
+    write_detector(tmp_path, 50e-3, ripple=2e-3)
     figures = detector_figures(run_command(tmp_path, "detector"))
+    assert set(figures) == {"vdiff_mv", "ripple_mv", "kick_mv"}
     assert figures["vdiff_mv"] == pytest.approx(50.0, abs=0.1)
     assert figures["ripple_mv"] == pytest.approx(2.0, abs=0.05)
     assert figures["kick_mv"] == pytest.approx(2.0, abs=0.05)
-    # 0.4 V falling at 2 V/us reaches 6 mV after 197 ns
-    assert figures["release_ns"] == pytest.approx(197.0, abs=1.0)
-    assert figures["vdiff_offtone_mv"] == pytest.approx(25.0, abs=0.1)
-    assert figures["tone_error_db"] == pytest.approx(6.02, abs=0.02)
-
-
-def test_command_detector_tone_error_in_either_order(tmp_path):
-    write_detector(tmp_path, "detector.txt", 25e-3)
-    write_detector(tmp_path, "detector_offtone.txt", 50e-3)
-    figures = detector_figures(run_command(tmp_path, "detector"))
-    assert figures["tone_error_db"] == pytest.approx(6.02, abs=0.02)
 
 
 def test_command_detector_fails_on_a_falling_output(tmp_path):
-    write_detector(tmp_path, "detector.txt", -20e-3)
-    write_detector(tmp_path, "detector_offtone.txt", 25e-3)
+    write_detector(tmp_path, -20e-3)
     assert run_command(tmp_path, "detector").returncode != 0
 
 
-def test_command_detector_needs_the_offtone_run(tmp_path):
-    write_detector(tmp_path, "detector.txt", 50e-3)
+def test_command_detector_fails_on_a_short_run(tmp_path):
+    time = np.arange(0, 1.5e-6, 20e-12)
+    write_table(tmp_path / "detector.txt", {"time": time, "v(xfe.rep)": np.full_like(time, 0.96),
+                                            "v(xfe.sig)": np.full_like(time, 0.95)})
     result = run_command(tmp_path, "detector")
     assert result.returncode != 0
-    assert "no such file" in result.stderr
+    assert "does not fit" in result.stderr
+
+
+def test_release_known_answer():
+    # 0.4 V falling at 2 V/us reaches 6 mV above rest 197 ns after the carrier ends
+    time = np.arange(0, 6e-6, 1e-9)
+    output = 0.95 + release_waveform(time, 2e6)
+    assert 1e9 * measure.release_time(time, output, 5.0e-6) == pytest.approx(197.0, abs=1.0)
+
+
+def test_release_is_slower_for_a_slower_fall():
+    time = np.arange(0, 7e-6, 1e-9)
+    fast = measure.release_time(time, release_waveform(time, 2e6), 5.0e-6)
+    slow = measure.release_time(time, release_waveform(time, 1e6), 5.0e-6)
+    assert slow == pytest.approx(2 * fast, rel=0.01)
+
+
+def test_release_fails_when_the_output_never_falls():
+    time = np.arange(0, 6e-6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.release_time(time, np.where(time > 1e-6, 0.4, 0.0), 5.0e-6)
 
 
 def test_command_fails_without_data(tmp_path):
