@@ -6,7 +6,10 @@ Lithe-Wake comparator deciding a +/-1 mV input at 8 MHz
 vdd vdd 0 {vdd}
 
 * clock through a source impedance, falling edges decide
-vclock clock_source 0 pulse(0 {vdd} 0 2n 2n 60.5n 125n)
+* Start the clock high, so that the operating point finds the comparator in reset. Held low, the
+* decided latch leaves nodes set by leakage alone, on which Newton fails at slow_cold. From 2 ns
+* on this is the pulse that rose from 0 to vdd in the first 2 ns.
+vclock clock_source 0 pulse({vdd} 0 62.5n 2n 2n 60.5n 125n)
 rclock clock_source clk 1k
 
 * Drive each input from a Thevenin source behind the baseband's 84 kohm load and 0.22 pF hold
@@ -30,6 +33,12 @@ xdut inp inn clk rx vdd 0 comparator
 * load rx with the input buffer that the flow puts on the correlator's rx port, and its route
 xrxbuffer rx_buffered rx vdd 0 sg13g2_buf_1
 xwirerx rx 0 cparasitic c=10f
+
+* start the comparator in reset with rx low
+.nodeset v(xdut.ck1)=0 v(xdut.ck2)={vdd} v(xdut.ev)=0 v(xdut.ptail)={vdd}
+.nodeset v(xdut.op)=0 v(xdut.on)=0 v(xdut.pi1)=0 v(xdut.pi2)=0 v(xdut.di1)={vdd} v(xdut.di2)={vdd}
+.nodeset v(xdut.opb)={vdd} v(xdut.onb)={vdd} v(xdut.stop1)=0 v(xdut.stop2)=0 v(xdut.tsrc)=0
+.nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.rxb)={vdd} v(rx)=0 v(xdut.qdm)=0
 
 .control
 set num_threads=1
