@@ -16,8 +16,7 @@ def carrier_step_mv(path):
 
 
 def main(folder):
-    for name, file in (("vdiff_mv", "detector_alone.txt"), ("vdiff_offtone_mv", "detector_alone_offtone.txt")):
-        print(f"{name} = {carrier_step_mv(os.path.join(folder, file)):.4f}")
+    print(f"vdiff_mv = {carrier_step_mv(os.path.join(folder, 'detector_alone.txt')):.4f}")
 
 
 if __name__ == "__main__":

@@ -15,8 +15,9 @@ xbuf lna_out buf_out ib_buf vdd 0 buffer
 
 * carrier in series with the buffer output from 1 us: 91.7 mV peak is what -40 dBm gives
 * at the detector input at slow, the weakest corner (schematic chain)
-.param carrier=868e6
-vcarrier det_in buf_out dc 0 sin(0 91.7m {carrier} 1u)
+* 300 kHz off 868 MHz, so that the carrier drifts against the time grid through the window and
+* the figure cannot be a sample of the ripple at one phase
+vcarrier det_in buf_out dc 0 sin(0 91.7m 868.3e6 1u)
 
 * detector loaded by the baseband stage and the comparator
 xdet det_in sig rep ib_det vdd 0 detector
@@ -58,11 +59,5 @@ option numdgt=7
 save v(rep) v(sig)
 tran 50p 2.05u 0 100p
 wrdata detector_alone.txt v(rep) v(sig)
-
-* repeat 300 kHz off the carrier, so the figure is no sample of the ripple
-alterparam carrier=868.3e6
-reset
-tran 50p 2.05u 0 100p
-wrdata detector_alone_offtone.txt v(rep) v(sig)
 .endc
 .end

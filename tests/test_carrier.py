@@ -61,19 +61,17 @@ def test_missing_column_fails(tmp_path):
 
 
 # command
-def test_command_prints_both_tones(tmp_path):
+def test_command_prints_the_step(tmp_path):
     write_burst(tmp_path / "detector_alone.txt", 20e-3)
-    write_burst(tmp_path / "detector_alone_offtone.txt", 10e-3)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
     assert result.returncode == 0
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(figures) == {"vdiff_mv"}
     assert float(figures["vdiff_mv"]) == pytest.approx(20.0, abs=0.1)
-    assert float(figures["vdiff_offtone_mv"]) == pytest.approx(10.0, abs=0.1)
 
 
-def test_command_fails_without_the_second_tone(tmp_path):
-    write_burst(tmp_path / "detector_alone.txt", 20e-3)
+def test_command_fails_without_the_run(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
     assert result.returncode != 0
