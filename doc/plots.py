@@ -13,6 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import agreement  # noqa: E402
 import law  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -101,8 +102,9 @@ def plot_transfer(spec, out):
             for match in [CHAIN.match(name)]
             if match
         )
-        if len(chain) != 6:
-            raise PlotError(f"{folder}: {len(chain)} chain levels, not 6")
+        expected = len(agreement.BELOW) + len(agreement.COMPARED)
+        if len(chain) != expected:
+            raise PlotError(f"{folder}: {len(chain)} chain levels, not {expected}")
         levels, outputs = staircase_points(folder / "model.par")
         parameters = law.read_table(str(folder / "model.par"))
         grid = np.linspace(-65.0, -15.0, 101)

@@ -20,16 +20,16 @@ from characterise import SimulationError  # noqa: E402
 from law import FitError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-CHARACTERISED = "-65:-15"
-CHAIN_STEP = 0.3e-6
-CHAIN_RELEASE = 0.6e-6
+CHARACTERISED = characterise.LEVELS
+CHAIN_STEP = 0.25e-6
+CHAIN_RELEASE = 0.3e-6
 WAKE_DBM = -45.0
 
-# The row's levels lie mostly between the points of the fitted staircase (5 dB apart), so that
-# the comparison reads the law and not the fit's own residual. The levels below -45 dBm reach
-# the sensitivities that the spread bench finds, and are printed, not judged.
+# The row's levels lie mostly between the points of the fitted staircase, so that the comparison
+# reads the law and not the fit's own residual. The levels below -45 dBm reach the sensitivities
+# that the spread bench finds, and are printed, not judged.
 COMPARED = [-45.0, -42.5, -37.5, -32.5, -27.5, -22.5, -20.0]
-BELOW = [-55.0, -52.5, -50.0, -47.5]
+BELOW = [-55.0, -50.0]
 MODEL_GRID = (-55.0, -20.0, 2.5)
 
 
@@ -183,8 +183,8 @@ def main(argv=None):
 
     # Run the staircase and the whole chain side by side, then the threshold run
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    print(f"model: staircase {CHARACTERISED} dBm, threshold run and whole chain at "
-          f"{', '.join(f'{level:g}' for level in chained)} dBm", flush=True)
+    print(f"model: staircase at {', '.join(f'{level:g}' for level in characterised)} dBm, threshold run "
+          f"and whole chain at {', '.join(f'{level:g}' for level in chained)} dBm", flush=True)
     characterise.run_decks(args.jobs, [
         (folder, "staircase.sp", characterise.staircase_deck(header, netlist, characterised), "staircase.txt"),
         (folder, "chain.sp", chain_deck(chained), "chain.txt"),

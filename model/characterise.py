@@ -22,6 +22,11 @@ from measure import MeasureError  # noqa: E402
 
 CARRIER = 868e6
 PERIOD = 1 / CARRIER
+
+# The staircase steps 10 dB in the square-law region, where the law is a straight line, and 5 dB
+# from -45 dBm, where the chain compresses. Each level is a quarter microsecond of carrier, the
+# costliest part of the model's CPU time.
+LEVELS = "-65,-55,-45,-40,-35,-30,-25,-15"
 REST = 0.1e-6
 STEP = 0.25e-6
 RELEASE = 0.3e-6
@@ -40,7 +45,15 @@ class SimulationError(Exception):
 
 
 def parse_levels(text):
-    """'-65:-15' or '-65:-15:5' to a rising list of levels in dBm."""
+    """'-65:-15', '-65:-15:5' or '-65,-55,-45' to a rising list of levels in dBm."""
+    if "," in text:
+        try:
+            levels = [float(part) for part in text.split(",")]
+        except ValueError:
+            raise ValueError(f"levels '{text}' are not numbers")
+        if len(levels) < 2 or any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+            raise ValueError(f"levels '{text}' do not rise")
+        return levels
     parts = text.split(":")
     if len(parts) not in (2, 3):
         raise ValueError(f"levels '{text}' are not FIRST:LAST or FIRST:LAST:STEP")
@@ -378,7 +391,7 @@ def fit_folder(folder, levels, vdd, step=STEP):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise the front-end model")
-    parser.add_argument("--levels", default="-65:-15", help="FIRST:LAST[:STEP] in dBm")
+    parser.add_argument("--levels", default=LEVELS, help="FIRST:LAST[:STEP] or a list with commas, in dBm")
     parser.add_argument("--out", required=True, help="folder for the decks and model.par")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))

@@ -57,7 +57,7 @@ def spread(values):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model sensitivity spread over supply and temperature")
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
 
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):

@@ -93,6 +93,15 @@ def test_fit_recovers_transfer_between_levels():
     assert float(np.max(np.abs(law.error_db(fitted, truth)))) < 0.05
 
 
+def test_fit_on_the_staircase_recovers_chain_levels():
+    staircase = np.array(characterise.parse_levels(characterise.LEVELS))
+    values, errors = law.fit_law(staircase, law.transfer_v(staircase, TABLE))
+    assert float(np.max(np.abs(errors))) < 0.01
+    chained = np.array(sorted(agreement.BELOW + agreement.COMPARED))
+    fitted = law.transfer_v(chained, values)
+    assert float(np.max(np.abs(law.error_db(fitted, law.transfer_v(chained, TABLE))))) < 0.05
+
+
 def test_fit_follows_a_doubled_detector():
     measured = 2 * law.transfer_v(LEVELS, TABLE)
     values, _ = law.fit_law(LEVELS, measured)
@@ -142,9 +151,24 @@ def test_table_missing_fails(tmp_path):
 def test_parse_levels():
     assert characterise.parse_levels("-65:-15") == list(LEVELS)
     assert characterise.parse_levels("-65:-40") == [-65, -60, -55, -50, -45, -40]
-    for text in ("-65", "-15:-65", "-65:-14", "a:b", "-65:-15:0"):
+    assert characterise.parse_levels("-65,-55,-47.5,-40") == [-65, -55, -47.5, -40]
+    for text in ("-65", "-15:-65", "-65:-14", "a:b", "-65:-15:0", "-65,", "-55,-65", "-65,-65", "-65,x"):
         with pytest.raises(ValueError):
             characterise.parse_levels(text)
+
+
+def test_staircase_covers_the_fitted_range():
+    levels = characterise.parse_levels(characterise.LEVELS)
+    assert levels[0] == -65 and levels[-1] == -15
+    assert len(levels) >= 5
+
+
+def test_chain_levels_mostly_off_the_staircase():
+    staircase = characterise.parse_levels(agreement.CHARACTERISED)
+    assert agreement.COMPARED[0] == -45 and agreement.COMPARED[-1] == -20
+    off = [level for level in agreement.COMPARED if level not in staircase]
+    assert 2 * len(off) >= len(agreement.COMPARED)
+    assert min(agreement.BELOW) == -55 and max(agreement.BELOW) < -45
 
 
 def test_names():
@@ -213,8 +237,8 @@ def law_baseband(output, gain, limit, centre):
     return np.array([law.baseband_static_v(value, gain, limit, centre) for value in output])
 
 
-def test_dynamics_recover_time_constants():
-    levels = [-65, -60, -55, -50, -45]
+@pytest.mark.parametrize("levels", [[-65, -60, -55, -50, -45], characterise.parse_levels(characterise.LEVELS)])
+def test_dynamics_recover_time_constants(levels):
     steady = law.transfer_v(np.array(levels, dtype=float), TABLE)
     stop = characterise.REST + len(levels) * characterise.STEP + characterise.RELEASE
     time = np.arange(0, stop, 0.5e-9)
@@ -223,14 +247,17 @@ def test_dynamics_recover_time_constants():
         target[(time >= start) & (time < end)] = value
     hold = law.detector_response(time, target, 0.0, TABLE["detector_slope_v"], 40e-9, 80e-9)
     output = law.lowpass_response(time, hold, 8e-9)
+    static = law_baseband(output, TABLE["baseband_gain"], TABLE["baseband_limit_v"], 6e-3)
+    baseband = law.lowpass_response(time, static, 35e-9)
     rep = 0.9 + np.zeros_like(time)
     table = {"time": time, "v(rep)": rep, "v(sig)": rep - output, "v(xchain.xdet.hold_rep)": rep,
-             "v(xchain.xdet.hold_sig)": rep - hold, "v(bb_p)": rep, "v(bb_n)": rep}
+             "v(xchain.xdet.hold_sig)": rep - hold, "v(bb_p)": rep + baseband / 2, "v(bb_n)": rep - baseband / 2}
     parameters = dict(TABLE, baseband_centre_v=6e-3)
     found = characterise.fit_dynamics(table, levels, {"hold": steady}, parameters)
     assert found["attack_tau_s"] == pytest.approx(40e-9, rel=0.1)
     assert found["release_tau_s"] == pytest.approx(80e-9, rel=0.1)
     assert found["output_tau_s"] == pytest.approx(8e-9, rel=0.15)
+    assert found["baseband_tau_s"] == pytest.approx(35e-9, rel=0.15)
 
 
 # Threshold run
