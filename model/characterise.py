@@ -175,16 +175,27 @@ wrdata threshold.txt v(rep) v(sig) v(rx)
 """
 
 
+def run_timed(command, folder, log):
+    """Run a command into a log; returns its exit code and its own CPU seconds."""
+    with open(log, "w") as handle:
+        process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(folder, deck_name, text, output, fallback=None):
     """Run one deck in its folder; fails on an error, a missing table or a short run.
 
-    A deck with a fallback text is run once more with it after a failure.
+    A deck with a fallback text is run once more with it after a failure. Returns the wall and
+    CPU seconds of all attempts.
     """
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, deck_name)
     log = os.path.join(folder, deck_name.replace(".sp", ".log"))
     table = os.path.join(folder, output)
     start = clock.time()
+    cpu = 0.0
     for attempt in (text, fallback):
         if attempt is None:
             break
@@ -192,15 +203,14 @@ def run_ngspice(folder, deck_name, text, output, fallback=None):
             handle.write(attempt)
         if os.path.exists(table):
             os.remove(table)
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT)
+        code, seconds = run_timed(["ngspice", "-b", deck_name], folder, log)
+        cpu += seconds
         with open(log) as handle:
             problems = [line for line in handle.read().splitlines()
                         if "rror" in line or "timestep too small" in line or "aborted" in line]
-        if result.returncode == 0 and not problems and os.path.isfile(table):
-            return clock.time() - start
-        detail = problems[0] if problems else f"exit {result.returncode}"
+        if code == 0 and not problems and os.path.isfile(table):
+            return clock.time() - start, cpu
+        detail = problems[0] if problems else f"exit {code}"
         if attempt is text and fallback is not None:
             print(f"characterise: {deck} failed ({detail}), running it again with its fallback options",
                   flush=True)
@@ -208,7 +218,10 @@ def run_ngspice(folder, deck_name, text, output, fallback=None):
 
 
 def run_decks(jobs, decks):
-    """Run (folder, name, text, output[, fallback]) decks, at most jobs at once; fails if any fails."""
+    """Run (folder, name, text, output[, fallback]) decks, at most jobs at once; fails if any fails.
+
+    Returns the wall and CPU seconds of each deck by its folder and name.
+    """
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(run_ngspice, *deck): deck for deck in decks}
         failures = []
@@ -217,7 +230,8 @@ def run_decks(jobs, decks):
             folder, name = futures[future][:2]
             try:
                 seconds[(folder, name)] = future.result()
-                print(f"characterise: {os.path.join(folder, name)} ran in {seconds[(folder, name)]:.0f} s",
+                wall, cpu = seconds[(folder, name)]
+                print(f"characterise: {os.path.join(folder, name)} ran in {wall:.0f} s, {cpu:.0f} s of CPU",
                       flush=True)
             except SimulationError as error:
                 failures.append(str(error))

@@ -425,3 +425,40 @@ def test_model_wakes_above_its_threshold_only(tmp_path):
             f"{dbm} dBm against a sensitivity near {sensitivity} dBm"
     law.write_table(table, dict(TABLE, threshold_v=60e-3))
     assert agreement.parse_wake(run(program, f"+parameters={table}", "+dbm=-45").stdout) == 0
+
+
+# Deck runner
+RC_DECK = """rc step
+v1 in 0 pulse(0 1 1n 1n 1n 1 2)
+r1 in out 1k
+c1 out 0 1p
+.control
+set num_threads=1
+set wr_singlescale
+tran 10p 20n
+wrdata {table} v(out)
+.endc
+.end
+"""
+
+
+def test_run_ngspice_times_a_deck(tmp_path):
+    wall, cpu = characterise.run_ngspice(str(tmp_path), "rc.sp", RC_DECK.format(table="rc.txt"), "rc.txt")
+    assert (tmp_path / "rc.txt").is_file()
+    assert 0 < cpu <= wall + 0.05
+
+
+def test_run_ngspice_fails_without_its_table(tmp_path):
+    with pytest.raises(characterise.SimulationError):
+        characterise.run_ngspice(str(tmp_path), "rc.sp", RC_DECK.format(table="other.txt"), "rc.txt")
+    with pytest.raises(characterise.SimulationError):
+        characterise.run_ngspice(str(tmp_path), "rc.sp", "broken\nr1 a\n.end\n", "rc.txt")
+
+
+def test_run_timed_gives_exit_code_and_cpu(tmp_path):
+    code, cpu = characterise.run_timed([sys.executable, "-c", "sum(range(10000000))"], str(tmp_path),
+                                       str(tmp_path / "busy.log"))
+    assert code == 0 and cpu > 0.05
+    code, _ = characterise.run_timed([sys.executable, "-c", "raise SystemExit(3)"], str(tmp_path),
+                                     str(tmp_path / "exit.log"))
+    assert code == 3
