@@ -22,6 +22,11 @@ from measure import MeasureError  # noqa: E402
 
 CARRIER = 868e6
 PERIOD = 1 / CARRIER
+
+# The staircase steps 10 dB in the square-law region, where the law is a straight line, and 5 dB
+# from -45 dBm, where the chain compresses. Each level is a quarter microsecond of carrier, the
+# costliest part of the model's CPU time.
+LEVELS = "-65,-55,-45,-40,-35,-30,-25,-15"
 REST = 0.1e-6
 STEP = 0.25e-6
 RELEASE = 0.3e-6
@@ -40,7 +45,15 @@ class SimulationError(Exception):
 
 
 def parse_levels(text):
-    """'-65:-15' or '-65:-15:5' to a rising list of levels in dBm."""
+    """'-65:-15', '-65:-15:5' or '-65,-55,-45' to a rising list of levels in dBm."""
+    if "," in text:
+        try:
+            levels = [float(part) for part in text.split(",")]
+        except ValueError:
+            raise ValueError(f"levels '{text}' are not numbers")
+        if len(levels) < 2 or any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+            raise ValueError(f"levels '{text}' do not rise")
+        return levels
     parts = text.split(":")
     if len(parts) not in (2, 3):
         raise ValueError(f"levels '{text}' are not FIRST:LAST or FIRST:LAST:STEP")
@@ -162,16 +175,27 @@ wrdata threshold.txt v(rep) v(sig) v(rx)
 """
 
 
+def run_timed(command, folder, log):
+    """Run a command into a log; returns its exit code and its own CPU seconds."""
+    with open(log, "w") as handle:
+        process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(folder, deck_name, text, output, fallback=None):
     """Run one deck in its folder; fails on an error, a missing table or a short run.
 
-    A deck with a fallback text is run once more with it after a failure.
+    A deck with a fallback text is run once more with it after a failure. Returns the wall and
+    CPU seconds of all attempts.
     """
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, deck_name)
     log = os.path.join(folder, deck_name.replace(".sp", ".log"))
     table = os.path.join(folder, output)
     start = clock.time()
+    cpu = 0.0
     for attempt in (text, fallback):
         if attempt is None:
             break
@@ -179,15 +203,14 @@ def run_ngspice(folder, deck_name, text, output, fallback=None):
             handle.write(attempt)
         if os.path.exists(table):
             os.remove(table)
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT)
+        code, seconds = run_timed(["ngspice", "-b", deck_name], folder, log)
+        cpu += seconds
         with open(log) as handle:
             problems = [line for line in handle.read().splitlines()
                         if "rror" in line or "timestep too small" in line or "aborted" in line]
-        if result.returncode == 0 and not problems and os.path.isfile(table):
-            return clock.time() - start
-        detail = problems[0] if problems else f"exit {result.returncode}"
+        if code == 0 and not problems and os.path.isfile(table):
+            return clock.time() - start, cpu
+        detail = problems[0] if problems else f"exit {code}"
         if attempt is text and fallback is not None:
             print(f"characterise: {deck} failed ({detail}), running it again with its fallback options",
                   flush=True)
@@ -195,7 +218,10 @@ def run_ngspice(folder, deck_name, text, output, fallback=None):
 
 
 def run_decks(jobs, decks):
-    """Run (folder, name, text, output[, fallback]) decks, at most jobs at once; fails if any fails."""
+    """Run (folder, name, text, output[, fallback]) decks, at most jobs at once; fails if any fails.
+
+    Returns the wall and CPU seconds of each deck by its folder and name.
+    """
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(run_ngspice, *deck): deck for deck in decks}
         failures = []
@@ -204,7 +230,8 @@ def run_decks(jobs, decks):
             folder, name = futures[future][:2]
             try:
                 seconds[(folder, name)] = future.result()
-                print(f"characterise: {os.path.join(folder, name)} ran in {seconds[(folder, name)]:.0f} s",
+                wall, cpu = seconds[(folder, name)]
+                print(f"characterise: {os.path.join(folder, name)} ran in {wall:.0f} s, {cpu:.0f} s of CPU",
                       flush=True)
             except SimulationError as error:
                 failures.append(str(error))
@@ -378,7 +405,7 @@ def fit_folder(folder, levels, vdd, step=STEP):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise the front-end model")
-    parser.add_argument("--levels", default="-65:-15", help="FIRST:LAST[:STEP] in dBm")
+    parser.add_argument("--levels", default=LEVELS, help="FIRST:LAST[:STEP] or a list with commas, in dBm")
     parser.add_argument("--out", required=True, help="folder for the decks and model.par")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
