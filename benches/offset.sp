@@ -19,9 +19,14 @@ xcmp bb_p bb_n clk rx vdd 0 comparator
 xw_bb_p bb_p 0 cparasitic c=10f
 xw_bb_n bb_n 0 cparasitic c=10f
 
-* slow pull on the signal hold node through 1 Mohm, from 0.625 us
+* pull on the signal hold node through 1 Mohm, from 0.625 us
 * The far end follows rep so that no current flows at rest, whatever the corner or sample.
-bpull pull 0 v=v(rep)-0.06e6*max(time-0.625u, 0)
+* The first clock period pulls ten times faster and leaves the slow ramp nine periods ahead,
+* which saves 1.125 us of run. The lead must stay a whole number of periods so that every
+* decision keeps its clock phase and its figure.
+.param ramp_start=0.625u ramp_slope=0.06e6 lead=1.125u lead_time=125n
+bpull pull 0 v=v(rep) - ramp_slope*max(time - ramp_start, 0)
++ - ramp_slope*lead*min(max(time - ramp_start, 0)/lead_time, 1)
 rpull sig pull 1meg
 
 * The comparator's decisions during a slow ramp stopped some mismatch samples with 'timestep
@@ -43,9 +48,19 @@ option numdgt=12
 save v(rep) v(sig) v(rx) v(bb_p) v(xchain.xbb.o1p) v(xchain.xbb.tail) v(armed)
 stop when v(armed) > 0.9
 tran 1n 14u 0 5n
+
 * Vds of the first-stage pair on the threshold side
 let vds_mv = 1e3*(v(xchain.xbb.o1p) - v(xchain.xbb.tail))
 meas tran pair_vds_mv find vds_mv at=0.5u
-wrdata offset.txt v(rep) v(sig) v(rx)
+
+* write no table for a decision before 1 us
+* Such a decision falls in the fast period or the two periods after it, where rep - sig is
+* not yet on the slow ramp, so the run must fail rather than report it.
+let stop_time = time[length(time) - 1]
+if stop_time < 1e-6
+  echo offset: rx rose at $&stop_time s and the slow ramp settles at 1 us
+else
+  wrdata offset.txt v(rep) v(sig) v(rx)
+end
 .endc
 .end
