@@ -23,11 +23,12 @@ xw_bb_n bb_n 0 cparasitic c=10f
 * The far end follows rep so that no current flows at rest, whatever the corner or sample.
 * The first clock period pulls ten times faster and leaves the slow ramp nine periods ahead,
 * which saves 1.125 us of run. The lead must stay a whole number of periods so that every
-* decision keeps its clock phase and its figure.
+* decision keeps its clock phase and its figure. vlead switches the lead off for a rerun.
 .param ramp_start=0.625u ramp_slope=0.06e6 lead=1.125u lead_time=125n
 bpull pull 0 v=v(rep) - ramp_slope*max(time - ramp_start, 0)
-+ - ramp_slope*lead*min(max(time - ramp_start, 0)/lead_time, 1)
++ - ramp_slope*lead*v(lead_on)*min(max(time - ramp_start, 0)/lead_time, 1)
 rpull sig pull 1meg
+vlead lead_on 0 dc=1
 
 * The comparator's decisions during a slow ramp stopped some mismatch samples with 'timestep
 * too small'; a tighter charge tolerance keeps every sample running (see the design notes).
@@ -53,14 +54,16 @@ tran 1n 14u 0 5n
 let vds_mv = 1e3*(v(xchain.xbb.o1p) - v(xchain.xbb.tail))
 meas tran pair_vds_mv find vds_mv at=0.5u
 
-* write no table for a decision before 1 us
+* rerun without the lead after a decision before 1 us
 * Such a decision falls in the fast period or the two periods after it, where rep - sig is
-* not yet on the slow ramp, so the run must fail rather than report it.
+* not yet on the slow ramp. The rerun uses alter rather than alterparam, because a reset
+* would draw new mismatch values.
 let stop_time = time[length(time) - 1]
 if stop_time < 1e-6
-  echo offset: rx rose at $&stop_time s and the slow ramp settles at 1 us
-else
-  wrdata offset.txt v(rep) v(sig) v(rx)
+  echo offset: rx rose at $&stop_time s and the slow ramp settles at 1 us so it runs again without the lead
+  alter vlead dc=0
+  tran 1n 14u 0 5n
 end
+wrdata offset.txt v(rep) v(sig) v(rx)
 .endc
 .end

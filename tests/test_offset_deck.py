@@ -61,6 +61,15 @@ def test_guard_follows_fast_segment(deck):
     assert deck["guard"] >= deck["ramp_start"] + deck["lead_time"] + 2 * deck["period"] - 1e-12
 
 
+# switch the lead off for the rerun
+def test_rerun_drops_the_lead():
+    with open(DECK) as handle:
+        text = handle.read()
+    assert re.search(r"^\+ - ramp_slope\*lead\*v\(lead_on\)\*", text, re.M)
+    assert re.search(r"^vlead lead_on 0 dc=1$", text, re.M)
+    assert re.search(r"^\s*alter vlead dc=0$", text, re.M)
+
+
 # refuse a deck that lost a line
 def test_missing_guard_fails():
     with open(DECK) as handle:
