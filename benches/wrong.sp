@@ -22,17 +22,20 @@ xcorrelator clk rst_n rx clear vdd vdd vdd vdd 0 0 0 0 wake alive vdd 0 correlat
 
 * Integrate with the trapezoidal rule, because gear damps the carrier in the Q 15 match and
 * lowers the detector output. At reltol=1e-3 every decision matched the runs at 1e-4 in a
-* third of the points. The carrier sets the step through the error estimate, so the 1 ns limit
-* only lets the step grow in silence (design notes).
+* third of the points (design notes).
 .option method=trap reltol=1e-3
 
 .control
 set num_threads=1
+* Keep ngspice's own truncation tolerance of 7, which it drops to 1 for any deck with an XSPICE
+* device such as the co-simulated correlator. The 250 ps limit keeps the step short in silence,
+* where 1 ns steps let the comparator flip for a few nanoseconds (design notes).
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(wake) v(alive) v(rx) v(clk) v(xfe.bb_p) v(xfe.bb_n) v(xfe.rep) v(xfe.sig)
-tran 50p 10.6u 0 1n
+tran 50p 10.6u 0 250p
 wrdata wrong.txt v(wake) v(alive) v(rx) v(clk) v(xfe.bb_p) v(xfe.bb_n) v(xfe.rep) v(xfe.sig)
 .endc
 .end

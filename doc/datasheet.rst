@@ -166,8 +166,9 @@ Model
 ``model/frontend.sv`` is a real-number SystemVerilog model of the front end for Icarus Verilog.
 Its ports are ``rf_dbm`` (available source power while the carrier is on), ``carrier``, ``clk``
 and ``rx``. It reads its parameters from a table that ``model/characterise.py`` writes for each
-corner from transistor runs of the chain, a staircase from -65 to -15 dBm in 5 dB steps and one
-threshold run, so no parameter is typed in.
+corner from transistor runs of the chain, a staircase of eight levels from -65 to -15 dBm (10 dB
+apart up to -45 dBm and 5 dB apart above, where the chain compresses) and one threshold run, so
+no parameter is typed in.
 
 ===============================  ============================================================
 stage                            equation

@@ -518,3 +518,91 @@ Wrong-address bench one clock late at slow
   then runs with its first falling edge 3 ns after it (``benches/start_clock.inc``). The bench
   checks that the first 1 came at that edge and prints the time from ``rx`` falling to bit 4's
   first vote, 179 ns at slow (schematic).
+
+Block benches on a transient operating point
+  Seen: in ``signoff/core.toml`` the operating points of ``bias_alone``, ``buffer_alone``,
+  ``detector_alone`` and ``baseband_alone`` converged at slow_cold only through ngspice's
+  transient fallback, after gmin and source stepping failed, and at the other corners only
+  through gmin stepping. At tt and fast the comparator that loads the baseband sat at its
+  metastable point (``op`` = ``on`` = 0.468 V at tt), and at slow_cold the fallback left it
+  decided the wrong way (``rx`` high with ``bb_p`` 120 mV below ``bb_n``). Cause: Newton from
+  zero fails on the bias cell's diode stacks, and with the clock low the decided latch cuts its
+  tail off, so ``di1``, ``di2``, ``pi1``, ``pi2`` and the tail are set by leakage alone and
+  Newton wanders on them by millivolts at -40 C. More iterations, another gmin and ``rshunt``
+  did not fix it. Fix: each block bench holds the comparator in reset (clock high), where every
+  latch node is driven, and starts Newton from node sets near the bias, baseband and comparator
+  levels. A power-up transient of 100 us from 0 V, without the node sets, ends within 31 uV of
+  each deck's operating point on every driven node at every corner, so the bias cell has no
+  second state and needs no start-up circuit. The comparator bench's clock starts high and
+  falls at the same instants as before. ``baseband_alone`` at slow_cold still takes gmin stepping
+  at its sweep's start and at the crossing, with no transient fallback, because the
+  comparator's tail and ``ptail`` in reset are still set by leakage. Every other log has no
+  stepping note. The printed figures moved by at most 0.07 dB (``baseband_alone`` gain at fast,
+  18.056 to 18.126, where the old point had the comparator's input pair conducting at its
+  metastable point).
+
+CI over its CPU budget
+  Seen: the review's clean-clone CI on commit 2733847 took 252.8 CPU minutes (user time), and a
+  2-core machine cannot finish that inside CI's 120 minutes. The threshold mismatch run took
+  45 minutes, the model bench 41, the wrong bench 40, the frame bench 35 and the detector bench
+  25. Cause: each carrier run held more than its rows read, and the frame and wrong benches kept
+  a 100 ps step limit through their silences. Fix:
+
+  - The detector bench runs one -40 dBm burst at 868.3 MHz from 1 to 2 us, to 2.05 us, where it
+    ran a -40 dBm and a -20 dBm burst at 868 MHz to 4.1 us and then the weak burst again at
+    868.3 MHz. The 300 kHz offset still makes the carrier drift against the time grid through
+    the window. ``tone_error_db`` and ``vdiff_offtone_mv`` are gone, because the bench now runs
+    only the off-tone burst, and ``release_ns`` is read from the wrong bench's -20 dBm bits
+    (carrier from 1 to 5 us, release timed from 5 us). ``detector_alone`` runs once at
+    868.3 MHz in the same way.
+  - The frame and wrong benches keep ngspice's truncation tolerance of 7 (``set xtrtol=7``),
+    which ngspice drops to 1 for any deck with an XSPICE device such as the co-simulated
+    correlator, and limit the step to 250 ps. At every corner the wrong bench then took 55,000 to
+    57,600 points against 81,600 to 91,900 at a tolerance of 1 and a 1 ns limit, and 144,668 at
+    tt with the old 100 ps limit. Its ``rx`` edges moved by at most 0.8 ns, ``wake`` stayed 0, and
+    ``release_to_vote_ns`` moved by at most 0.2 ns. ``release_ns`` reads 0.7 to 4.4 ns shorter
+    than at a tolerance of 1. In the CI run on commit 3016761 (tolerance 1, 1 ns) the frame bench
+    took 36.8 CPU minutes and the wrong bench 32.3.
+  - The threshold bench's pull runs ten times faster for its first clock period, which puts the
+    slow ramp nine periods (1.125 us) ahead. The lead is a whole number of periods, so every
+    decision keeps its clock phase. All 120 samples of the row gave the same threshold within
+    0.0001 mV, with 349,302 time points against 535,713. A sample that decides before 1 us
+    runs again in the same process without the lead.
+  - The model's staircase takes eight levels (-65, -55, -45, -40, -35, -30, -25 and -15 dBm),
+    10 dB apart where the detector follows its square law and 5 dB apart where the chain
+    compresses, and the whole-chain run nine levels at 0.25 us steps with a 0.3 us release
+    (-55 and -50 dBm below the row's range). At tt the model bench took 410 CPU s against 655 s
+    back to back, and the logic bench characterises with the same staircase. Steps of 0.2 us
+    read the low levels 0.07 to 0.09 dB off and were not taken.
+
+  The figures that moved to another bench or to another carrier frequency, old bench on commit
+  ddf7202 and new bench by hand from the decks of the CI run on commit 3016761 with the
+  tolerance and step limit above (wrong) or in that CI run (detector),
+  all with the same cells (``spice/`` and ``layout/`` are unchanged between these commits),
+  extracted:
+
+  ===============================================  ======  ======  =========  ======
+  figure                                           tt      slow    slow_cold  fast
+  ===============================================  ======  ======  =========  ======
+  ``release_ns``, detector bench, 1 us at -20 dBm  145.83  154.13  115.17     129.18
+  ``release_ns``, wrong bench, 4 us at -20 dBm     142.14  150.63  114.05     125.92
+  ``vdiff_mv``, detector bench at 868 MHz          43.463  26.044  51.923     55.837
+  ``vdiff_offtone_mv``, same run at 868.3 MHz      43.444  26.032  51.885     55.792
+  ``vdiff_mv``, new detector bench at 868.3 MHz    43.444  26.032  51.885     55.792
+  ``detector_alone.vdiff_mv`` at 868 MHz           27.794  24.273  33.437     31.093
+  ``detector_alone.vdiff_mv`` at 868.3 MHz         27.794  24.273  33.436     31.092
+  ===============================================  ======  ======  =========  ======
+
+  The model's own figures moved by at most 0.02 dB (``transfer_error_db`` 0.0981, 0.1596, 0.2000
+  and 0.0850 against 0.0995, 0.1435, 0.2021 and 0.0719 at tt, slow, slow_cold and fast), and
+  ``spread_db`` (4.883) and the logic bench's failures (0) did not move.
+
+Comparator flips in silence with a loose step
+  Seen: with ngspice's truncation tolerance back at 7 and a 1 ns step limit, the wrong bench
+  showed ``rx`` pulses in the silence after the carrier at three corners, from 0.8 ns (6.03 us
+  at fast) to 69 ns (9.10 us at slow_cold). A tolerance of 3 still gave a 1.8 ns pulse at tt.
+  The frame bench, whose clock is a pulse source, showed none. Cause, read from that difference
+  and not tested alone: the wrong bench's clock is a behavioural source, which sets no
+  breakpoints, so steps of up to 1 ns cross its edges and the latch decides on a distorted
+  clock. Fix: both benches limit the step to 250 ps, where the
+  wrong bench's ``rx`` edges matched the run at a tolerance of 1 within 0.8 ns at every corner.
