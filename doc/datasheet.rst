@@ -144,7 +144,8 @@ The detector figure is ``rep - sig`` averaged over the last 0.4 us of a 1 us bur
 less its level before. The same bench repeats the burst 300 kHz off the carrier, and the two
 agreed within 0.006 dB at every corner. The carrier ripple at the baseband input was 0.69 to
 1.55 mV peak to peak (median per carrier period), and ``rep - sig`` fell back below the threshold
-107 to 152 ns after a -20 dBm burst ended.
+107 to 152 ns after a -20 dBm burst ended. Since commit 3f85c48 the bench runs only the burst 300 kHz off
+the carrier, and the release after -20 dBm is read from the wrong bench's bits.
 
 The slicing threshold is referred to ``rep - sig`` and judged as the mean minus and plus three
 sigma of 30 mismatch samples at typical process (same run, schematic with the extracted core):

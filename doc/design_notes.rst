@@ -545,8 +545,9 @@ CI over its CPU budget
   Seen: the review's clean-clone CI on commit 2733847 took 252.8 CPU minutes (user time), and a
   2-core machine cannot finish that inside CI's 120 minutes. The threshold mismatch run took
   45 minutes, the model bench 41, the wrong bench 40, the frame bench 35 and the detector bench
-  25. Cause: each carrier run held more than its rows read, and the frame and wrong benches kept
-  a 100 ps step limit through their silences. Fix:
+  25. Cause: each carrier run held more than its rows read, the frame and wrong benches kept a
+  100 ps step limit through their silences, and ngspice ran those two benches, which hold the
+  co-simulated correlator, at a truncation tolerance of 1 instead of 7. Fix:
 
   - The detector bench runs one -40 dBm burst at 868.3 MHz from 1 to 2 us, to 2.05 us, where it
     ran a -40 dBm and a -20 dBm burst at 868 MHz to 4.1 us and then the weak burst again at
@@ -576,9 +577,8 @@ CI over its CPU budget
     read the low levels 0.07 to 0.09 dB off and were not taken.
 
   The figures that moved to another bench or to another carrier frequency, old bench on commit
-  ddf7202 and new bench by hand from the decks of the CI run on commit 3016761 with the
-  tolerance and step limit above (wrong) or in that CI run (detector),
-  all with the same cells (``spice/`` and ``layout/`` are unchanged between these commits),
+  ddf7202 (``detector_alone`` on commit 5180de6, with its node sets) and new bench in the
+  clean-clone CI run on commit 3f85c48, all with the same cells (``spice/`` and ``layout/`` are unchanged between these commits),
   extracted:
 
   ===============================================  ======  ======  =========  ======
@@ -592,6 +592,11 @@ CI over its CPU budget
   ``detector_alone.vdiff_mv`` at 868 MHz           27.794  24.273  33.437     31.093
   ``detector_alone.vdiff_mv`` at 868.3 MHz         27.794  24.273  33.436     31.092
   ===============================================  ======  ======  =========  ======
+
+  The clean-clone CI run on commit 3f85c48 then took 138.9 CPU minutes (user time) and 26.1
+  minutes on 8 cores, with the frame bench 18.8, the wrong bench 17.8, the threshold row 27.9,
+  the model bench 26.2 and the detector bench 6.5 CPU minutes. An earlier CI run on commit 3016761,
+  with the other cuts but a truncation tolerance of 1 and a 1 ns limit, took 188.0 CPU minutes.
 
   The model's own figures moved by at most 0.02 dB (``transfer_error_db`` 0.0981, 0.1596, 0.2000
   and 0.0850 against 0.0995, 0.1435, 0.2021 and 0.0719 at tt, slow, slow_cold and fast), and

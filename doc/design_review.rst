@@ -218,12 +218,12 @@ These cases come from a review that ran the clean-clone CI on commit 2733847 wit
      - Layout builds that run at once race. The clean-clone CI ended SIGNOFF FAIL after 37 minutes because the build of the planted fault ``lna_load_short`` stopped with ``FileNotFoundError`` on ``via_stack_code_pre.py`` while ``baseband_tail_constant`` was built beside it. The PDK's PCell library writes each preprocessed module to the system temporary directory under a fixed name and deletes it after the import.
      - serious
      - ``layout/kit.py`` gives each layout process its own temporary directory before the library is imported.
-     - ``tests/test_layout_concurrent.py`` (three builds at once sharing one ``TMPDIR``), in CI; the clean-clone CI run on commit 3016761 built both layout faults without an error.
+     - ``tests/test_layout_concurrent.py`` (three builds at once sharing one ``TMPDIR``), in CI. The clean-clone CI runs on commits 3016761 and 3f85c48 built both layout faults without an error.
    * - 42
      - CI cost 252.8 CPU minutes (user time) and 37.0 minutes on 8 cores, so a 2-core machine could not finish it in CI's 120 minutes. The threshold mismatch run took 45 minutes, the model bench 41, the wrong bench 40, the frame bench 35 and the detector bench 25.
      - serious
-     - Each carrier run holds only what its rows read: one detector burst at 868.3 MHz, the release read from the wrong bench's -20 dBm bits, a 1 ns step limit in the frame and wrong benches' silences, a threshold ramp that starts nine clock periods ahead, and a model staircase of eight levels with a nine-level chain run. The design notes give the figures that moved, old bench against new, at every corner.
-     - Clean-clone CI on commit 3016761 with an empty HOME: CI_CPU CPU minutes (user time) and CI_WALL minutes on 8 cores; the README gives the CPU minutes by bench.
+     - Each carrier run holds only what its rows read: one detector burst at 868.3 MHz, the release read from the wrong bench's -20 dBm bits, ngspice's truncation tolerance of 7 kept in the frame and wrong benches (it drops to 1 with the co-simulated correlator) with a 250 ps step limit, a threshold ramp that starts nine clock periods ahead, and a model staircase of eight levels with a nine-level chain run. The design notes give the figures that moved, old bench against new, at every corner.
+     - Clean-clone CI on commit 3f85c48 with an empty HOME: 138.9 CPU minutes (user time) and 26.1 minutes on 8 cores, the slowest single simulation 5.0 CPU minutes (frame bench at slow_cold). The README gives the CPU minutes by bench.
    * - 44
      - The block benches of ``signoff/core.toml`` reached their operating point through ngspice's transient fallback at slow_cold and through gmin stepping elsewhere, so the bias row was read from a transient operating point, and the comparator that loads the baseband sat at its metastable point or decided the wrong way.
      - moderate

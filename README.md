@@ -48,22 +48,23 @@ it, the model's equations and its agreement, the correlator's layout figures and
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/lithe_wake.toml` on commit e0f0776
-(2026-12-23, every cell drawn), which ended SIGNOFF PASS in 32.3 minutes and 191.6 CPU minutes
-on this 8-core machine while another simulation shared it. "Extracted" means that all six
-analog cells were simulated from their extracted layout (capacitance only), with the routes
-between cells estimated in `spice/frontend.spice`. Later commits changed only the comparator's
-lane order, the baseband's comments and picture, and the documents, and were not run whole.
+The figures below come from the CI run (`.ci/run`, which runs `make setup` and `make test`) on a
+clean clone of commit 3f85c48 (2026-12-23, every cell drawn) with an empty HOME. It ended
+SIGNOFF PASS on `signoff/lithe_wake.toml`, and SIGNOFF OPEN on `signoff/core.toml`, open only on
+the bias row that `signoff/pending` lists, in 26.1 minutes of wall time and 138.9 CPU minutes
+(user time, as `/usr/bin/time` reports them) on this 8-core machine. "Extracted" means that all
+six analog cells were simulated from their extracted layout (capacitance only), with the routes
+between cells estimated in `spice/frontend.spice`.
 
 | row | limit | tt | slow | slow_cold | fast | from |
 |---|---|---|---|---|---|---|
 | wake at -40 dBm, frame 0xF5 | 1 | 1 | 1 | 1 | 1 | extracted |
 | no wake, 0xE0 sent to 0xF0 at -20 dBm | 0 | 0 | 0 | 0 | 0 | extracted |
-| gain, amplifier gate to detector input, dB | at least 10 | | 12.66 (worst) | | | extracted |
-| detector output at -40 dBm, mV | at least 12 | | 26.04 (worst) | | | extracted |
-| threshold, mean -/+ 3 sigma of 30 samples, mV | 2 to 10 | 4.03 to 7.87 over the four supply and temperature points | | | | extracted |
-| supply current, mA | at most 0.9 | 0.790 | | | | extracted |
-| model transfer error, -45 to -20 dBm, mostly off the fitting grid, dB | at most 1 | | | 0.200 (worst) | | model |
+| gain, amplifier gate to detector input, dB | at least 10 | 13.61 | 12.66 | 14.67 | 14.06 | extracted |
+| detector output at -40 dBm, 868.3 MHz, mV | at least 12 | 43.44 | 26.03 | 51.88 | 55.79 | extracted |
+| threshold, mean -/+ 3 sigma of 30 samples, mV | 2 to 10 | 4.10 to 7.73 over the four supply and temperature points | | | | extracted |
+| supply current, mA | at most 0.9 | 0.791 | | | | extracted |
+| model transfer error, -45 to -20 dBm, mostly off the fitting grid, dB | at most 1 | 0.100 | 0.144 | 0.202 | 0.072 | model |
 | wake at -45 dBm (stretch) | 1 | 1 | 1 | 1 | 1 | model |
 | sensitivity spread, dB | at most 6 | 4.88 | | | | model |
 | correlator testbench failures | 0 | 0 | | | | model |
@@ -72,12 +73,38 @@ lane order, the baseband's comments and picture, and the documents, and were not
 | hold slack, slow and fast, ns | at least 0 | 0.142 | | | | flow |
 | routing violations | 0 | 0 | | | | flow |
 
+The smallest margins are the hold slack (0.142 ns), the supply current (0.109 mA), the threshold
+at 105 C and 1.08 V (2.10 mV above its lower limit), the gain at slow (2.66 dB), the detector
+output at slow (14.03 mV) and the model's transfer error at slow_cold (0.80 dB).
+
 The wrong bench holds its clock until the start bit crosses at the comparator input, so that the
 first 1 is decided at the earliest edge at every corner. From `rx` falling after the last carrier
-bit to bit 4's first vote it measured 181.6, 177.2, 179.9 and 183.9 ns (tt, slow, slow_cold,
-fast), and `rx` fell 271.6 to 292.6 ns after the carrier. The model released `rep - sig` below
-the threshold 9 to 36 ns sooner than the transistors after a -20 dBm step (105 to 135 ns
-against 114 to 151 ns), and woke with the clock 5 % fast and 5 % slow at every corner.
+bit to bit 4's first vote it measured 181.3, 176.8, 179.4 and 183.7 ns (tt, slow, slow_cold,
+fast), and `rx` fell 271.8 to 293.8 ns after the carrier. `rep - sig` fell back within 6 mV of
+its rest level 142.1, 150.6, 114.1 and 125.9 ns after the last -20 dBm bit. The model released it
+7 to 36 ns sooner than the transistors (105 to 135 ns against 112 to 151 ns in the model bench's
+own -20 dBm step), and woke with the clock 5 % fast and 5 % slow at every corner.
+
+CPU minutes of the same run by bench, summed over its simulations. They were read from each
+process's user and system time every 0.5 s, so each process can be short by up to 0.5 s; the
+rest of the run (tests, layout, DRC, LVS, extraction and the flow) is the difference to the total.
+
+| bench | CPU minutes | slowest single simulation, minutes |
+|---|---|---|
+| threshold mismatch (`offset`, 120 runs) | 27.9 | 0.3 |
+| `model`, 4 corners | 26.2 | 3.9 |
+| `frame`, 4 corners | 18.8 | 5.0 |
+| `wrong`, 4 corners | 17.8 | 4.7 |
+| planted faults (`baseband_tail_constant` reruns `spread`, `bit_centre_early` reruns `logic`, `lna_load_short` reruns `gain`) | 15.9 | 2.3 |
+| `spread`, tt | 14.0 | 1.5 |
+| `detector`, 4 corners | 6.5 | 1.7 |
+| block benches of `signoff/core.toml` | 4.2 | 0.9 |
+| `logic` (characterises the model at tt) | 2.7 | 2.4 |
+| tests, layout, DRC, LVS, extraction and flow processes that were sampled | 1.7 | 0.4 |
+| `current`, tt | 0.5 | 0.5 |
+| `gain`, 4 corners | 0.1 | 0.0 |
+| remainder of the user time (make, shells, the checks themselves) | 2.5 | |
+| whole run, user time | 138.9 | |
 
 The three planted faults were caught in the same run: the lna load fault by the gain row, the
 bias slip that feeds the baseband tail from the constant mirror by the spread row, and the bit
@@ -107,7 +134,7 @@ Run every test and `signoff run` on each configuration in `signoff/`:
     make test
 
 `make sim BENCH=gain CORNER=slow` runs one bench at one corner while you design.
-`make model` runs the model bench at `CORNER` and the spread bench at tt (about 5 and 8 CPU
+`make model` runs the model bench at `CORNER` and the spread bench at tt (about 7 and 14 CPU
 minutes). `make flow` runs the correlator through the OpenROAD flow. `make ripple` and `make wrong-all` run
 the robustness cases of `doc/robustness.rst` on transistors at tt (each run takes 5 to 45 minutes). `make plots` writes the
 datasheet's curves from the last `signoff run`, and `make pictures` the layout pictures. `make comparator-offset` drives the comparator alone as the baseband drives it, with 30
