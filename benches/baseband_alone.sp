@@ -28,23 +28,12 @@ xw_bb_n outn 0 cparasitic c=10f
 * slow_cold, so the operating point falls back to a transient one.
 vclock clk 0 {vdd}
 
-* Start the operating point near the bias cell's levels. Newton from zero fails on its diode
-* stacks, and ngspice then falls back to a transient operating point.
-.nodeset v(iref)=0.45 v(xbias.ref_g)=0.19 v(xbias.ptat_c)=0.29 v(xbias.ptat_s)=0.07
-.nodeset v(xbias.const_c)=0.2 v(xbias.det_m1)=0.045 v(xbias.det_m2)=0.017
-.nodeset v(xbias.ptat_d)={vdd-0.58} v(xbias.const_d)={vdd-0.58} v(xbias.th_m)={vdd-0.06}
+* start the bias cell near its levels
+.include $ROOT/benches/bias_start.inc
 
-* start the baseband near its rest levels
-.nodeset v(xbb.o1p)={vdd-0.15} v(xbb.o1n)={vdd-0.14} v(xbb.tail)={vdd-0.43} v(xbb.tail2)={vdd-0.41}
-.nodeset v(xbb.taild)=0.09 v(xbb.tailm)=0.09 v(xbb.tail2m)=0.09 v(xbb.thm)=0.05
-.nodeset v(xbb.thn1)=0.19 v(xbb.thn2)=0.13 v(xbb.thn3)=0.09 v(xbb.thn4)=0.05 v(xbb.thn5)=0.025
+* start the baseband and the comparator in reset with rx low
+.include $ROOT/benches/baseband_start.inc
 .nodeset v(outp)={vdd-0.25} v(outn)={vdd-0.17}
-
-* start the comparator in reset with rx low
-.nodeset v(xcmp.ck1)=0 v(xcmp.ck2)={vdd} v(xcmp.ev)=0 v(xcmp.ptail)={vdd}
-.nodeset v(xcmp.op)=0 v(xcmp.on)=0 v(xcmp.pi1)=0 v(xcmp.pi2)=0 v(xcmp.di1)={vdd} v(xcmp.di2)={vdd}
-.nodeset v(xcmp.opb)={vdd} v(xcmp.onb)={vdd} v(xcmp.stop1)=0 v(xcmp.stop2)=0 v(xcmp.tsrc)=0
-.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd} v(xcmp.rxb)={vdd} v(rx)=0 v(xcmp.qdm)=0
 
 .control
 set num_threads=1

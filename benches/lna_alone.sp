@@ -17,11 +17,8 @@ xbuf lna_out buf_out ib_buf vdd 0 buffer
 venv env 0 0
 xsource env gate rfsource pdbm=-40 acmag=1
 
-* Start the operating point near the bias cell's levels. Newton from zero fails on its diode
-* stacks, and ngspice then falls back to a transient operating point.
-.nodeset v(iref)=0.45 v(xbias.ref_g)=0.19 v(xbias.ptat_c)=0.29 v(xbias.ptat_s)=0.07
-.nodeset v(xbias.const_c)=0.2 v(xbias.det_m1)=0.045 v(xbias.det_m2)=0.017
-.nodeset v(xbias.ptat_d)={vdd-0.58} v(xbias.const_d)={vdd-0.58} v(xbias.th_m)={vdd-0.06}
+* start the bias cell near its levels
+.include $ROOT/benches/bias_start.inc
 
 .control
 set num_threads=1

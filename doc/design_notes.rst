@@ -531,13 +531,16 @@ Block benches on a transient operating point
   Newton wanders on them by millivolts at -40 C. More iterations, another gmin and ``rshunt``
   did not fix it. Fix: each block bench holds the comparator in reset (clock high), where every
   latch node is driven, and starts Newton from node sets near the bias, baseband and comparator
-  levels. A power-up transient of 100 us from 0 V, without the node sets, ends within 31 uV of
-  each deck's operating point on every driven node at every corner, so the bias cell has no
+  levels (``benches/bias_start.inc`` and ``benches/baseband_start.inc``). A power-up transient
+  of 100 us from 0 V, without the node sets, ends within 31 uV of each deck's operating point on
+  every driven node at every corner (extracted, commit 5180de6, from a check script that is not
+  kept), so the bias cell has no
   second state and needs no start-up circuit. The comparator bench's clock starts high and
   falls at the same instants as before. ``baseband_alone`` at slow_cold still takes gmin stepping
   at its sweep's start and at the crossing, with no transient fallback, because the
   comparator's tail and ``ptail`` in reset are still set by leakage. Every other log has no
-  stepping note. The printed figures moved by at most 0.07 dB (``baseband_alone`` gain at fast,
+  stepping note. The printed figures of ``signoff run signoff/core.toml`` on commits ddf7202
+  and 5180de6 (extracted) moved by at most 0.07 dB (``baseband_alone`` gain at fast,
   18.056 to 18.126, where the old point had the comparator's input pair conducting at its
   metastable point).
 
@@ -559,21 +562,22 @@ CI over its CPU budget
   - The frame and wrong benches keep ngspice's truncation tolerance of 7 (``set xtrtol=7``),
     which ngspice drops to 1 for any deck with an XSPICE device such as the co-simulated
     correlator, and limit the step to 250 ps. At every corner the wrong bench then took 55,000 to
-    57,600 points against 81,600 to 91,900 at a tolerance of 1 and a 1 ns limit, and 144,668 at
-    tt with the old 100 ps limit. Its ``rx`` edges moved by at most 0.8 ns, ``wake`` stayed 0, and
+    57,600 points (CI run on commit 3f85c48, extracted) against 81,600 to 91,900 at a tolerance
+    of 1 and a 1 ns limit (commit 1acdc85) and 144,668 at tt with the old 100 ps limit. Its ``rx`` edges moved by at most 0.8 ns, ``wake`` stayed 0, and
     ``release_to_vote_ns`` moved by at most 0.2 ns. ``release_ns`` reads 0.7 to 4.4 ns shorter
     than at a tolerance of 1. In the CI run on commit 3016761 (tolerance 1, 1 ns) the frame bench
     took 36.8 CPU minutes and the wrong bench 32.3.
   - The threshold bench's pull runs ten times faster for its first clock period, which puts the
     slow ramp nine periods (1.125 us) ahead. The lead is a whole number of periods, so every
     decision keeps its clock phase. All 120 samples of the row gave the same threshold within
-    0.0001 mV, with 349,302 time points against 535,713. A sample that decides before 1 us
+    0.0001 mV, with 349,302 time points against 535,713 (whole row, extracted, commits ddf7202
+    and 9cbca6f). A sample that decides before 1 us
     runs again in the same process without the lead.
   - The model's staircase takes eight levels (-65, -55, -45, -40, -35, -30, -25 and -15 dBm),
     10 dB apart where the detector follows its square law and 5 dB apart where the chain
     compresses, and the whole-chain run nine levels at 0.25 us steps with a 0.3 us release
     (-55 and -50 dBm below the row's range). At tt the model bench took 410 CPU s against 655 s
-    back to back, and the logic bench characterises with the same staircase. Steps of 0.2 us
+    back to back (extracted, commits ddf7202 and 34f7418), and the logic bench characterises with the same staircase. Steps of 0.2 us
     read the low levels 0.07 to 0.09 dB off and were not taken.
 
   The figures that moved to another bench or to another carrier frequency, old bench on commit
@@ -604,10 +608,16 @@ CI over its CPU budget
 
 Comparator flips in silence with a loose step
   Seen: with ngspice's truncation tolerance back at 7 and a 1 ns step limit, the wrong bench
-  showed ``rx`` pulses in the silence after the carrier at three corners, from 0.8 ns (6.03 us
+  (the decks of the CI run on commit 3016761 run by hand, extracted) showed ``rx`` pulses in the silence after the carrier at three corners, from 0.8 ns (6.03 us
   at fast) to 69 ns (9.10 us at slow_cold). A tolerance of 3 still gave a 1.8 ns pulse at tt.
   The frame bench, whose clock is a pulse source, showed none. Cause, read from that difference
   and not tested alone: the wrong bench's clock is a behavioural source, which sets no
   breakpoints, so steps of up to 1 ns cross its edges and the latch decides on a distorted
   clock. Fix: both benches limit the step to 250 ps, where the
   wrong bench's ``rx`` edges matched the run at a tolerance of 1 within 0.8 ns at every corner.
+
+Transfer plot expected the old chain levels
+  Seen: ``doc/plots.py`` checked for 6 whole-chain levels while the model bench printed 11, and
+  after the chain run was cut to 9 levels it would have stopped ``make plots``. Cause: the
+  script held its own count of the chain's levels. Fix: it takes the levels from
+  ``model/agreement.py``.
