@@ -36,7 +36,7 @@ vclock clk 0 {vdd}
 * Gauge the Widlar resistor with an rppd of the same size at about its current, so the PTAT
 * branch reads as v(ptat_s) over its resistance at the corner with no sense source inside the cell.
 * Keep its size equal to xr_ptat.
-xr_gauge gauge 0 0 rppd w=2u l=57u b=0
+xr_gauge gauge 0 0 rppd w=2u l=59u b=0
 igauge 0 gauge 10u
 
 * start the bias cell near its levels
@@ -58,22 +58,21 @@ let buf_ua = i(vsense_buf)*1e6
 let det_ua = i(vsense_det)*1e6
 let bb_ua = i(vsense_bb)*1e6
 let th_ua = i(vsense_th)*1e6
-let const_ua = i(vsense_vdd)*1e6 - lna_ua - buf_ua - bb_ua - th_ua - ptat_ua
 
-* design ratios: PTAT copies to the PTAT diode branch, constant copies to the constant
-* diode branch, the detector sink to the reference diode, the lna to both branches
+* design ratios: PTAT copies to the PTAT diode branch, constant copies and the detector sink
+* to the bench's reference, so that the NMOS copy behind the constant mirror counts too
 let buf_ratio = 1
 let bb_ratio = 0.5
 let lna_ptat_ratio = 0.5
-let lna_const_ratio = 0.3
-let th_ratio = 0.15
-let det_ratio = 0.179
+let lna_const_ratio = 0.6
+let th_ratio = 0.3
+let det_ratio = 1/6
 
 * deviation of each copy from its design ratio, percent
 let buf_dev = 100*(buf_ua/(buf_ratio*ptat_ua) - 1)
 let bb_dev = 100*(bb_ua/(bb_ratio*ptat_ua) - 1)
-let lna_dev = 100*(lna_ua/(lna_ptat_ratio*ptat_ua + lna_const_ratio*const_ua) - 1)
-let th_dev = 100*(th_ua/(th_ratio*const_ua) - 1)
+let lna_dev = 100*(lna_ua/(lna_ptat_ratio*ptat_ua + lna_const_ratio*iref_ua) - 1)
+let th_dev = 100*(th_ua/(th_ratio*iref_ua) - 1)
 let det_dev = 100*(det_ua/(det_ratio*iref_ua) - 1)
 let devs = vector(5)
 let devs[0] = abs(buf_dev)
@@ -83,9 +82,18 @@ let devs[3] = abs(th_dev)
 let devs[4] = abs(det_dev)
 let copy_dev_pct = vecmax(devs)
 
-* levels that the cascodes and the Widlar units depend on
+* levels that the copies, the cascodes and the Widlar units depend on
 let widlar_vds_mv = (v(xbias.ptat_c) - v(xbias.ptat_s))*1e3
+let widlar_diode_mv = v(xbias.wid_g)*1e3
 let iref_mv = v(iref)*1e3
+let ref_vgs_mv = v(xbias.ref_g)*1e3
+let det_drain_mv = v(ib_det)*1e3
+let th_drain_mv = v(th_ib)*1e3
+let lna_drain_mv = v(lna_ib)*1e3
+let buf_drain_mv = v(buf_ib)*1e3
+let bb_drain_mv = v(bb_ib)*1e3
+let const_drain_mv = v(xbias.const_d)*1e3
+let ptat_drain_mv = v(xbias.ptat_d)*1e3
 
 echo "ib_lna_ua = $&lna_ua"
 echo "ib_buf_ua = $&buf_ua"
@@ -93,7 +101,6 @@ echo "ib_det_ua = $&det_ua"
 echo "ib_bb_ua = $&bb_ua"
 echo "ib_th_ua = $&th_ua"
 echo "ptat_ua = $&ptat_ua"
-echo "const_ua = $&const_ua"
 echo "buf_dev_pct = $&buf_dev"
 echo "bb_dev_pct = $&bb_dev"
 echo "lna_dev_pct = $&lna_dev"
@@ -101,6 +108,15 @@ echo "th_dev_pct = $&th_dev"
 echo "det_dev_pct = $&det_dev"
 echo "copy_dev_pct = $&copy_dev_pct"
 echo "widlar_vds_mv = $&widlar_vds_mv"
+echo "widlar_diode_mv = $&widlar_diode_mv"
 echo "iref_mv = $&iref_mv"
+echo "ref_vgs_mv = $&ref_vgs_mv"
+echo "det_drain_mv = $&det_drain_mv"
+echo "th_drain_mv = $&th_drain_mv"
+echo "lna_drain_mv = $&lna_drain_mv"
+echo "buf_drain_mv = $&buf_drain_mv"
+echo "bb_drain_mv = $&bb_drain_mv"
+echo "const_drain_mv = $&const_drain_mv"
+echo "ptat_drain_mv = $&ptat_drain_mv"
 .endc
 .end
