@@ -60,14 +60,44 @@ PMOS current jumps with wide fingers
   Seen: at 0.5 uA/um the kit's PMOS Vsg is 551 to 563 mV for fingers of 2 to 16 um, 585 mV at
   24 um and 670 mV at 40 um. Fix: no bias PMOS finger is wider than 12 um.
 
-Detector sink low at slow_cold (open)
-  Seen: the three-device sink gives 1.78 to 1.79 uA at tt, slow and fast, but 1.65 uA at
+Detector sink low at slow_cold
+  Seen: the three-device sink gave 1.78 to 1.79 uA at tt, slow and fast, but 1.65 uA at
   slow_cold, 8 % under its design ratio to the reference (``bias_alone``, extracted), so the
-  5 % row on the bias copies misses there. Three attempts are recorded: single fingers of 14 to
+  5 % row on the bias copies missed there. Three attempts are recorded: single fingers of 14 to
   17 um (up to 20 % off over the corners), three-device stacks (4 to 13 % low at slow_cold) and
-  two-device stacks (2.0 uA or more, or 10 % high at slow_cold). The cause was not found. The
-  first cut's sink itself moved from -6.5 to +8.6 % over the corners, and the wrong bench still
-  reads no wake at fast with this sink.
+  two-device stacks (2.0 uA or more, or 10 % high at slow_cold). Cause: the reference diode ran
+  in deep weak inversion (a Vgs of 148 to 247 mV at 10 uA), where a copy moves about 3 % for
+  each millivolt of threshold difference, and the sink's drain sat 0.4 to 0.7 V above the
+  diode's with no cascode. Fix: the strong-inversion bias below.
+
+Bias copies taken in weak inversion
+  Seen: the review of the drawn chain found every copy of the reference in deep weak inversion,
+  the detector sink 7 % off its ratio at three corners, and the bias cell half of the chain's
+  area (26,059 um2) with 54 of its 220 extracted MOS. Cause: the reference diode was also the
+  Widlar pair's diode, so it had to run in weak inversion, and its large units set the area.
+  Fix: the 10 uA reference now runs into two 4 by 8 um units in strong inversion (0.20 V over
+  threshold at slow_cold), stacked under a weak-inversion cascode diode, and every constant
+  copy and the detector sink are the same unit. A PMOS copy of the constant branch feeds a
+  separate Widlar pair of six 40 by 1 um units (two in series for the diode, four in parallel
+  for the array), the only devices left in weak inversion. Schematic copies at tt, slow,
+  slow_cold and fast: 1.28, 0.98, 2.05 and 1.45 % worst, the detector sink the worst at every
+  corner, 1 to 2 % low because the upper units of its stack sit above vss. The ``iref`` pin
+  rises to 0.62 to 0.78 V.
+
+Constant copy followed the supply
+  Seen: with no cascode on the strong-inversion constant copy (2 by 8 um units at first), the
+  threshold current came out 4.0 % over its ratio at fast, with the copy's drain at 0.80 V
+  against the reference's 0.49 V (``bias_alone`` deck, schematic bias). Cause: the 8 um unit's
+  output conductance, about 12 % of its current for each volt. Fix: the cascode ``xn_const_cas`` on the stacked reference,
+  which leaves the threshold current within 0.7 % at every corner.
+
+Widlar current followed its cascode
+  Seen: with 40 by 1 um Widlar units under a 20 by 1 um cascode, the PTAT current came out 7 %
+  over the old cell's at tt (10.33 against 9.66 uA) and moved 1 % when the ``iref`` pin moved
+  45 mV. Cause: 1 um units show DIBL, and the array ran at 350 mV of Vds against the diode's
+  210 mV. Fix: a 4 by 1 um cascode leaves the array within 40 mV of the diode's Vds at every
+  corner, and a 59 um resistor puts the current at 9.65 uA at tt (old cell 9.66 uA). The
+  temperature law is a little flatter: 1.333 times from slow_cold to slow against 1.363.
 
 Constant current follows supply at 105 C
   Seen: the constant copy moves 0.60 % from 1.08 to 1.32 V at tt and 105 C, against 0.44 %

@@ -3,7 +3,7 @@
 
 * source mirror, each source split in two for the s r r s row
 xp_diode ib ib vdd vdd sg13_lv_pmos w=10u l=4u ng=1            ; 40 um2, one unit for each of the four halves below
-xp_src_sig_a hold_sig ib vdd vdd sg13_lv_pmos w=5u l=4u ng=1   ; 1 uA each half, 2 uA a side for the release
+xp_src_sig_a hold_sig ib vdd vdd sg13_lv_pmos w=5u l=4u ng=1   ; about 0.8 uA each half, 1.65 uA a side, for the release
 xp_src_rep_a hold_rep ib vdd vdd sg13_lv_pmos w=5u l=4u ng=1
 xp_src_rep_b hold_rep ib vdd vdd sg13_lv_pmos w=5u l=4u ng=1
 xp_src_sig_b hold_sig ib vdd vdd sg13_lv_pmos w=5u l=4u ng=1

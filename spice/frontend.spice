@@ -28,6 +28,12 @@ xw_buf_out buf_out vss cparasitic c=5f
 xw_sig sig vss cparasitic c=5f
 xw_rep rep vss cparasitic c=5f
 
+* detector follower n-wells, which the extraction leaves out: two 7.8 by 7.7 um wells tied to
+* each hold node, about 12 fF each. The hold nodes are no ports, so reach them by their
+* hierarchical names inside xdet.
+xw_well_sig xdet.hold_sig vss cparasitic c=25f
+xw_well_rep xdet.hold_rep vss cparasitic c=25f
+
 * bias routes, each a mirror gate or drain
 xw_ib_lna ib_lna vss cparasitic c=5f
 xw_ib_buf ib_buf vss cparasitic c=5f
