@@ -4,9 +4,10 @@ Lithe-Wake buffer loss into the detector's input load
 .include $ROOT/spice/baseband.spice
 .include $ROOT/spice/comparator.spice
 
-* supply and reference
+* supply, reference and buffer supply sense
 vdd vdd 0 {vdd}
 iref vdd iref 10u
+vsense_buf vdd vdd_buf 0
 xbias iref ib_lna ib_buf ib_det ib_bb ib_th vdd 0 bias
 
 * small signal behind the lna's load, at its level and output resistance
@@ -14,7 +15,7 @@ rlna vdd lna_out 1.6k
 vsmall lna_out buf_in dc 0 ac 1
 
 * buffer into the detector, the baseband and the comparator
-xbuf buf_in buf_out ib_buf vdd 0 buffer
+xbuf buf_in buf_out ib_buf vdd_buf 0 buffer
 xdet buf_out sig rep ib_det vdd 0 detector
 xbb rep sig bb_p bb_n ib_bb ib_th vdd 0 baseband
 xcmp bb_p bb_n clk rx vdd 0 comparator
@@ -36,6 +37,8 @@ set num_threads=1
 op
 let buf_out_mv = v(buf_out)*1e3
 echo "buf_out_mv = $&buf_out_mv"
+let buf_ua = i(vsense_buf)*1e6
+echo "buf_ua = $&buf_ua"
 ac lin 3 867e6 869e6
 let loss = -db(v(buf_out)/v(buf_in))
 meas ac loss_db find loss at=868e6

@@ -1,5 +1,7 @@
 # Lithe-Wake RF amplifier layout
 
+import klayout.db as db
+
 import kit
 
 WIDTH = 104.0
@@ -9,6 +11,15 @@ VDD_RAIL = (31.0, 32.4)
 # The CS device's sources run straight down onto the ground rail.
 CS_ORIGIN = (3.0, 4.0)
 CG_Y = 11.0
+
+# The input strap is contacted under every CS drain strip (two contacts and two Via1 cuts)
+# 0.55 um below the channel, where the Metal1 clears the drain strip ends by 0.2 um and the
+# source strips by 0.28 um.
+GATE_ROW_DROP = 0.55
+
+# The three CG strips that carry half the lna current each are 0.29 um wide. That keeps them
+# under the Metal1 rating of 1 mA/um and under the 0.3 um above which M1.e asks for 0.22 um.
+CG_STRIP_WIDTH = 0.29
 
 # Ground ring around CS, CG and mirror diode, so that substrate noise from the comparator and the
 # logic reaches the input devices only through the ring's taps. Anything that crosses the ring
@@ -45,6 +56,11 @@ def ring(sheet, left, bottom, right, top, width):
         sheet.box("Metal1", x1, y1, x2, y2)
 
 
+def widen(strip, width):
+    centre = strip.center().x
+    return db.DBox(centre - width / 2, strip.bottom, centre + width / 2, strip.top)
+
+
 def draw():
     sheet = kit.Sheet("lna")
 
@@ -69,14 +85,30 @@ def draw():
     sheet.box("Metal2", 0.0, gate_y - 0.15, gate_right, gate_y + 0.15)
     sheet.label("in", "Metal2", 0.0, gate_y - 0.15, 0.5, gate_y + 0.15)
 
+    # contact the strap along its length under the input bar
+    row_y = cs.activ.bottom - GATE_ROW_DROP
+    sheet.box("GatPoly", gate_x - 0.15, row_y - 0.4, gate_right + 0.15, gate_y)
+    for strip in cs.strips[1::2]:
+        x = strip.center().x
+        sheet.via("GatPoly", "Metal1", x, row_y, 1, 2)
+        sheet.box("Metal1", x - 0.15, row_y - 0.35, x + 0.15, row_y + 0.35)
+        sheet.via("Metal1", "Metal2", x, row_y, 1, 2)
+    sheet.box("Metal2", 0.0, row_y - 0.45, gate_right, gate_y)
+
     # stack the CG device on the CS drains, gate strap contacted at both ends
     cg_x = cs.activ.center().x - 1.17
     cg = sheet.place("xn_cg", cg_x, CG_Y)
     cas_x, cas_y = sheet.strap(cg, "bottom", both_ends=True)
     cas_right = cg.activ.right + 0.26
-    sheet.run(cg.strips[0::2], 10.2)
-    sheet.run(cg.strips[1::2], 16.6)
-    sheet.box("Metal1", cg.strips[1].left, 16.6, cg.strips[-2].right, 17.2)
+
+    # widen the inner strips, which carry half the current each
+    inner = [widen(strip, CG_STRIP_WIDTH) for strip in cg.strips[1:-1]]
+    strips = [cg.strips[0]] + inner + [cg.strips[-1]]
+    for strip in inner:
+        sheet.box("Metal1", strip.left, strip.bottom, strip.right, strip.top)
+    sheet.run(strips[0::2], 10.2)
+    sheet.run(strips[1::2], 16.6)
+    sheet.box("Metal1", strips[1].left, 16.6, strips[-2].right, 17.2)
 
     # hang the load between the output and the supply rail, across the ring on Metal2
     load = sheet.place("xr_load", cg.strips[1].left - 0.6, LOAD_Y)
@@ -84,8 +116,13 @@ def draw():
     output_end = min(load.pads, key=lambda box: box.bottom)
     sheet.box("Metal1", supply_end.left, supply_end.bottom, supply_end.right, VDD_RAIL[0])
     out_x = output_end.center().x
-    sheet.via("Metal1", "Metal3", out_x, 16.9)
-    sheet.via("Metal1", "Metal3", out_x, output_end.center().y)
+    load_y = output_end.center().y
+
+    # Hop over the ring with 2 by 2 cut stacks and a wide Metal3 link. The whole lna current
+    # crosses them, and a single cut is rated 0.4 mA.
+    sheet.via("Metal1", "Metal3", out_x, 16.9, 2, 2)
+    sheet.via("Metal1", "Metal3", out_x, load_y, 2, 2)
+    sheet.box("Metal3", out_x - 0.35, 16.9, out_x + 0.35, load_y)
 
     # lay the gate bias resistor under the ground rail, input end at the left
     gate_res = sheet.place("xr_gate", 1.3, -1.0, 3)

@@ -16,9 +16,8 @@ xbuf lna_out buf_out ib_buf vdd vss buffer
 xdet buf_out sig rep ib_det vdd vss detector
 xbb rep sig bb_p bb_n ib_bb ib_th vdd vss baseband
 
-* lna gate strap: 8.5 um of salicided poly fed from both ends (about R/12 of 150 ohm) plus
-* the fingers' own gate resistance, about 20 ohm in all
-xr_strap rf_in lna_in Rparasitic r=20
+* lna gate, 8.3 ohm: fingers 5.6, strap 0.8, 18 contacts 0.8, 18 Via1 cuts 0.5, Metal2 feed 0.6
+xr_strap rf_in lna_in Rparasitic r=8.3
 
 * routes that carry the carrier, lna to buffer first
 xw_lna_out lna_out vss cparasitic c=5f
