@@ -253,6 +253,39 @@ extracted, gear at reltol=1e-4, each run once to its end):
 ``doc/robustness.rst`` has the figures of each run and the commit that made it (``make ripple``
 on f81546e and 11a611b, ``make wrong-all`` on 79df47f, its bit 3 again on f81546e).
 
+Current ratings
+---------------
+
+The lna and buffer carry the macro's large currents. The table gives the worst current on each
+path against the ratings of the PDK: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal4 and 0.4 mA
+a via cut (technology LEF), 0.3 mA a contact and 1.2 mA/um on rppd (process specification,
+sections 2.15 and 2.8). Currents are from the extracted ``lna_alone`` and ``buffer_alone``
+benches of ``signoff/core.toml`` on commit a8158d5: the lna takes 396, 374, 346 and 414 uA and
+the buffer 308, 303, 236 and 309 uA at tt, slow, slow_cold and fast. The buffer's direct path
+stays on Metal1 and changes no layer.
+
+=========================================================  ========  ========  =======
+path (fast, the worst corner)                              current   rating    share
+=========================================================  ========  ========  =======
+lna CG drain strips and middle source strip, 0.29 um       0.714     1 mA/um   71 %
+lna CG end source strips, 0.16 um                          0.647     1 mA/um   65 %
+lna output pad beside the via stack, Metal1 0.3 um         0.431     1 mA/um   43 %
+lna CG drain bar, Metal1 0.6 um                            0.345     1 mA/um   35 %
+lna CS drain and inner source strips, 0.16 um              0.324     1 mA/um   32 %
+lna Metal3 link over the ring, 0.7 um                      0.592     2 mA/um   30 %
+lna supply rail, Metal1 1.4 um                             0.296     1 mA/um   30 %
+lna Via1 and Via2, 2 by 2 at each hop, a cut               0.104     0.4 mA    26 %
+lna load rppd, 2 um wide                                   0.207     1.2 mA/um 17 %
+lna CG contacts, a contact                                 0.015     0.3 mA    5 %
+buffer sink drain and inner source strips, 0.16 um         0.644     1 mA/um   64 %
+buffer output bar, Metal1 0.6 um                           0.515     1 mA/um   52 %
+buffer follower drain and inner source strips, 0.16 um     0.483     1 mA/um   48 %
+buffer supply rail, Metal1 1.4 um                          0.221     1 mA/um   22 %
+=========================================================  ========  ========  =======
+
+Currents a um are in mA/um, the others in mA. The lna current is the supply current of its
+cell, which holds the 4 to 6 uA of its cascode bias too.
+
 Curves
 ------
 

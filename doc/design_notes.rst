@@ -126,6 +126,22 @@ Buffer gate bias differs from the plan
   rppd, which keeps the follower's source higher and gave more sink headroom at slow_cold. The
   levels table in the datasheet will carry the measured figures.
 
+lna current over the metal and via ratings
+  Seen: the review of the drawn chain read the CG device's two 0.16 um Metal1 drain strips at
+  about 1.24 mA/um at tt, over the kit's 1 mA/um, and the whole load current through single
+  Via1 and Via2 cuts, and a 0.2 um Metal3 link, at 99 % (tt) to 104 % (fast) of the 0.4 mA and
+  2 mA/um ratings. Cause: the lna was drawn for capacitance alone and no check counts current.
+  Fix: the CG's inner strips are 0.29 um wide (71 % of the rating at fast), and both hops over
+  the ring are 2 by 2 cut stacks joined by a 0.7 um Metal3 link (26 % and 30 %). The datasheet's
+  current table gives every path.
+
+lna gate resistance counted short
+  Seen: ``spice/frontend.spice`` counted 20 ohm for the lna gate, where the strap contacted at
+  its ends gave about 31 ohm, 0.19 dB of gain from the source at tt that the gain row cannot
+  see. Fix: two contacts and two Via1 cuts under the Metal2 input bar beside each CS drain
+  strip, so the strap is fed along its length. The recount from the drawing is 8.3 ohm:
+  fingers 5.6, strap 0.8, contacts 0.8, Via1 cuts 0.5 and the Metal2 feed 0.6.
+
 Detector
 --------
 

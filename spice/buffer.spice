@@ -9,6 +9,6 @@ xr_gate vdd gate vss rppd w=0.5u l=23.9u b=7              ; eight 23.9 um legs, 
 xn_follow vdd gate out vss sg13_lv_nmos w=40u ng=8 l=0.13u    ; low overdrive keeps the output up at slow_cold
 
 * sink
-xn_diode ib ib vss vss sg13_lv_nmos w=1.4u l=0.26u ng=1    ; 1/30 of the sink
+xn_diode ib ib vss vss sg13_lv_nmos w=1.4u l=0.26u ng=1    ; 1 to 21 by width but about 1 to 32 by current, because the narrow diode sits at a higher threshold
 xn_sink out ib vss vss sg13_lv_nmos w=30u l=0.26u ng=6    ; 300 uA slews the conducting detector gate at the carrier
 .ends buffer
