@@ -6,28 +6,51 @@ GAP = 1.5
 LEFT = -2.0
 PITCH = 1.0
 
-# channel tracks on Metal2, bottom to top: NMOS nets first, PMOS nets last, so that no
-# NMOS strip reaches up past a PMOS strip reaching down in the same column
-TRACKS = ["ref_g", "ptat_s", "ptat_c", "const_c", "ib_det", "det_m1", "det_m2", "iref",
-          "ptat_d", "const_d", "ib_buf", "ib_bb", "ib_lna", "th_m", "ib_th"]
+# Metal2 channel tracks, bottom to top: NMOS nets first, PMOS nets last, so that no NMOS
+# strip reaching up passes a PMOS strip reaching down in the same column. Nets in one slot
+# share its height side by side, the leftmost first.
+TRACKS = [("ref_g",), ("const_c",), ("det_m1", "ptat_c"), ("det_c", "det_m2", "wid_m"), ("iref",),
+          ("ptat_d",), ("const_d",), ("wid_g",), ("ib_buf",), ("ib_bb",), ("ib_lna",),
+          ("ib_det", "th_m"), ("ib_th",)]
 
-# NMOS row, left to right: cascodes, then the matched units between dummies with the
-# 8:1 array centred on the reference; each strip's net, sources first (None goes to vss)
-NMOS = [
-    ("xn_ref_cas", "iref", ["ref_g", "iref"] * 3),
-    ("xn_const_cas", "iref", ["const_c", "const_d"] * 3),
-    ("dummy", None, [None, None]),
-    ("xn_const", "ref_g", [None, "const_c", None, "const_c", None]),
-    *[(f"xn_ptat{unit}", "ref_g", ["ptat_s", "ptat_c", "ptat_s"]) for unit in (1, 2, 3, 4)],
-    ("xn_ref", "ref_g", [None, "ref_g", None]),
-    *[(f"xn_ptat{unit}", "ref_g", ["ptat_s", "ptat_c", "ptat_s"]) for unit in (5, 6, 7, 8)],
-    ("xn_det", "ref_g", ["det_m1", "ib_det"]),
-    ("xn_det_mid", "ref_g", ["det_m2", "det_m1"]),
-    ("xn_det_lo", "ref_g", [None, "det_m2"]),
-    ("dummy", None, [None, None]),
-    ("xn_ptat_cas", "iref", ["ptat_c", "ptat_d", "ptat_c"]),
+# Strong-inversion row, left to right: the reference, constant and detector units
+# common-centroid between dummies, with the short cascodes at the ends. Each entry gives
+# the instance, its gate net, the side its gate is strapped on and the net of each strip
+# (None goes to vss).
+STRONG = [
+    ("xn_det_cas", "iref", "bottom", ["det_c", "ib_det"]),
+    ("dummy", None, "bottom", [None, None]),
+    ("xn_det_hi", "ref_g", "top", ["det_m1", "det_c"]),
+    ("xn_const_a", "ref_g", "top", [None, "const_c"]),
+    ("xn_ref_a", "ref_g", "top", [None, "ref_g"]),
+    ("xn_det_mid", "ref_g", "top", ["det_m2", "det_m1"]),
+    ("xn_ref_b", "ref_g", "top", [None, "ref_g"]),
+    ("xn_const_b", "ref_g", "top", [None, "const_c"]),
+    ("xn_det_lo", "ref_g", "top", [None, "det_m2"]),
+    ("dummy", None, "bottom", [None, None]),
+    ("xn_ptat_cas", "iref", "top", ["ptat_c", "ptat_d"]),
 ]
-NMOS_DUMMY = "nmos w=40u l=4u ng=1"
+
+# The strong-row dummies keep the unit's width and spacing with a short channel, because
+# only the diffusion and poly edges they present to the end units matter for matching.
+STRONG_DUMMY = "nmos w=4u l=2u ng=1"
+
+# Widlar row: the 40 um cascodes, then the two diode units centred among the four array
+# units between dummies. Gates are joined by a Metal1 bar over the row, and the Metal2
+# tracks cross the full-height strips, which take their vias in place.
+WIDLAR = [
+    ("xn_ref_cas", "iref", ["ref_g", "iref"]),
+    ("xn_const_cas", "iref", ["const_c", "const_d"]),
+    ("dummy", None, [None, None]),
+    ("xn_ptat1", "wid_g", ["ptat_s", "ptat_c"]),
+    ("xn_wid_hi", "wid_g", ["wid_m", "wid_g"]),
+    ("xn_ptat2", "wid_g", ["ptat_s", "ptat_c"]),
+    ("xn_ptat3", "wid_g", ["ptat_s", "ptat_c"]),
+    ("xn_wid_lo", "wid_g", [None, "wid_m"]),
+    ("xn_ptat4", "wid_g", ["ptat_s", "ptat_c"]),
+    ("dummy", None, [None, None]),
+]
+WIDLAR_DUMMY = "nmos w=40u l=1u ng=1"
 
 # PMOS row between dummies: PTAT mirror, then constant mirror (None goes to vdd)
 PMOS = [
@@ -37,7 +60,8 @@ PMOS = [
     ("xp_buf", "ptat_d", [None, "ib_buf", None]),
     ("xp_lna_ptat", "ptat_d", [None, "ib_lna"]),
     ("xp_lna_const", "const_d", [None, "ib_lna"]),
-    ("xp_const", "const_d", [None, "const_d", None, "const_d", None]),
+    ("xp_const", "const_d", [None, "const_d", None]),
+    ("xp_feed", "const_d", [None, "wid_g", None]),
     ("xp_th_hi", "const_d", [None, "th_m"]),
     ("xp_th", "const_d", ["th_m", "ib_th"]),
     ("dummy_const", None, [None, None]),
@@ -54,7 +78,8 @@ class Router:
 
     def __init__(self, sheet, bottom):
         self.sheet = sheet
-        self.y = {net: bottom + PITCH * index for index, net in enumerate(TRACKS)}
+        self.y = {net: bottom + PITCH * index for index, nets in enumerate(TRACKS) for net in nets}
+        self.top = bottom + PITCH * (len(TRACKS) - 1)
         self.span = {}
         self.verticals = {"Metal1": [], "Metal3": []}
 
@@ -75,7 +100,8 @@ class Router:
         """Run a device strip on Metal1 to its net's track and drop a via there."""
         y = self.y[net]
         x = strip.center().x
-        self.vertical("Metal1", net, strip.left, strip.right, y_from, y + (0.2 if y > y_from else -0.2))
+        if not strip.bottom + 0.3 < y < strip.top - 0.3:
+            self.vertical("Metal1", net, strip.left, strip.right, y_from, y + (0.2 if y > y_from else -0.2))
         self.sheet.via("Metal1", "Metal2", x, y)
         self.reach(net, x)
 
@@ -88,66 +114,118 @@ class Router:
         self.reach(net, x)
 
     def draw(self, left_edge):
-        for net, (left, right) in self.span.items():
-            y = self.y[net]
-            if any(port == net for port, _, _ in PORTS):
-                left = left_edge
-            self.sheet.box("Metal2", left - 0.2, y - 0.2, right + 0.2, y + 0.2)
+        ports = {port for port, _, _ in PORTS}
+        for nets in TRACKS:
+            placed = [net for net in nets if net in self.span]
+            for net, after in zip(placed, placed[1:]):
+                if self.span[net][1] + 1.0 > self.span[after][0]:
+                    raise kit.SizeError(f"tracks of {net} and {after} overlap")
+            for net in placed:
+                left, right = self.span[net]
+                if net in ports:
+                    if net != placed[0]:
+                        raise kit.SizeError(f"port {net} is not the first net on its track")
+                    left = left_edge
+                y = self.y[net]
+                self.sheet.box("Metal2", left - 0.2, y - 0.2, right + 0.2, y + 0.2)
+
+
+def place_row(sheet, entries, x, y, dummy_size):
+    """Place a row of devices left to right; returns the devices and the next free x."""
+    placed = []
+    for entry in entries:
+        name = entry[0]
+        if name.startswith("dummy"):
+            size = dummy_size[name] if isinstance(dummy_size, dict) else dummy_size
+            device = sheet.dummy(size, x, y)
+        else:
+            device = sheet.place(name, x, y)
+        placed.append((entry, device))
+        x = device.activ.right + GAP + 0.4
+    return placed, x
+
+
+def gate_bar(sheet, devices, diode=None):
+    """Contact each top gate strap and join them in one Metal1 bar above the row."""
+    contacts = [sheet.strap(device, "top") for device in devices]
+    top = devices[0].activ.top
+    left = min(x for x, _ in contacts) - 0.13
+    right = max(x for x, _ in contacts) + 0.13
+    if diode is not None:
+        right = max(right, diode.right)
+        sheet.run([diode], top + 0.95)
+    sheet.box("Metal1", left, top + 0.65, right, top + 0.95)
+    for x, y in contacts:
+        sheet.box("Metal1", x - 0.13, y, x + 0.13, top + 0.95)
 
 
 def draw():
     sheet = kit.Sheet("bias")
 
-    # place the NMOS row on a ground rail with substrate ties
-    x = 0.0
-    nmos = []
-    for name, gate, nets in NMOS:
-        device = sheet.dummy(NMOS_DUMMY, x, 0.0) if name == "dummy" else sheet.place(name, x, 0.0)
-        nmos.append((name, gate, nets, device))
-        x = device.activ.right + GAP + 0.4
-    nmos_right = x
-    row_top = max(device.activ.top for *_, device in nmos)
+    # place the strong-inversion row on the ground rail
+    strong, x = place_row(sheet, STRONG, 0.0, 0.0, STRONG_DUMMY)
+    strong_right = x
+    row_top = max(device.activ.top for _, device in strong if device.activ.height() < 5.0)
     router = Router(sheet, row_top + 2.5)
-    sheet.box("Metal1", LEFT - 0.2, -3.5, nmos_right, -2.5)
-    for tap_x in range(0, int(nmos_right) - 1, 8):
+
+    # place the PMOS row above the channel
+    pmos_y = router.top + 3.0
+    pmos, pmos_right = place_row(sheet, PMOS, 2.0, pmos_y, PMOS_DUMMIES)
+    rail_y = max(device.activ.top for _, device in pmos) + 2.0
+    nwell_right = pmos_right + 0.6
+
+    # place the Widlar row right of both, on the same ground rail
+    widlar_x = max(strong_right, nwell_right + 1.5)
+    widlar, widlar_right = place_row(sheet, WIDLAR, widlar_x, 0.0, WIDLAR_DUMMY)
+
+    # draw the ground rail with substrate ties
+    cap_x = widlar_right + 1.0
+    cell_right = cap_x + 11.0
+    sheet.box("Metal1", LEFT - 0.2, -3.5, cell_right, -2.5)
+    for tap_x in range(0, int(cell_right) - 1, 8):
         sheet.place("tap", tap_x + 1.0, -3.5)
 
-    # wire the NMOS strips, sources of ground devices down to the rail
-    for name, gate, nets, device in nmos:
+    # wire the strong row, sources of ground devices down to the rail
+    for (name, gate, side, nets), device in strong:
         channel = device.activ
         for strip, net in zip(device.strips, nets):
             if net is None:
                 sheet.box("Metal1", strip.left, -2.6, strip.right, channel.bottom + 0.1)
             else:
                 router.strip(net, strip, channel.top - 0.1)
+        gate_x, gate_y = sheet.strap(device, side)
         if gate is None:
-            # tie the dummy gate down to the rail
-            gate_x, gate_y = sheet.strap(device, "bottom")
             sheet.box("Metal1", gate_x - 0.13, -2.6, gate_x + 0.13, gate_y)
         else:
-            gate_x, gate_y = sheet.strap(device, "top")
             router.stub(gate, gate_x, gate_y)
 
-    # place the PMOS row above the channel, sources up to the supply rail
-    pmos_y = router.y[TRACKS[-1]] + 3.0
-    x = 2.0
-    pmos = []
-    for name, gate, nets in PMOS:
-        if name in PMOS_DUMMIES:
-            device = sheet.dummy(PMOS_DUMMIES[name], x, pmos_y)
-        else:
-            device = sheet.place(name, x, pmos_y)
-        pmos.append((name, gate, nets, device))
-        x = device.activ.right + GAP + 0.4
-    pmos_right = x
-    rail_y = max(device.activ.top for *_, device in pmos) + 2.0
+    # wire the Widlar row strips in place, ground strips down to the rail
+    for (name, gate, nets), device in widlar:
+        channel = device.activ
+        for strip, net in zip(device.strips, nets):
+            if net is None:
+                sheet.box("Metal1", strip.left, -2.6, strip.right, channel.bottom + 0.1)
+            elif net != "ptat_s":
+                router.strip(net, strip, channel.bottom)
+        if gate is None:
+            gate_x, gate_y = sheet.strap(device, "bottom")
+            sheet.box("Metal1", gate_x - 0.13, -2.6, gate_x + 0.13, gate_y)
+
+    # join the cascode gates on the reference drain, and the Widlar gates on the diode drain
+    devices = {name: device for (name, *_), device in widlar}
+    gate_bar(sheet, [devices["xn_ref_cas"], devices["xn_const_cas"]], devices["xn_ref_cas"].strips[1])
+    units = [device for (name, gate, _), device in widlar if gate == "wid_g"]
+    gate_bar(sheet, units)
+    sheet.run([devices["xn_wid_hi"].strips[1]], units[0].activ.top + 0.95)
+
+    # draw the supply rail, well and well ties over the PMOS row
     sheet.box("Metal1", LEFT - 0.2, rail_y, pmos_right + 1.0, rail_y + 1.0)
-    sheet.box("NWell", 0.8, pmos_y - 1.2, pmos_right + 0.6, rail_y + 1.3)
+    sheet.box("NWell", 0.8, pmos_y - 1.2, nwell_right, rail_y + 1.3)
     for tap_x in range(2, int(pmos_right) - 1, 8):
         sheet.place("well_tap", tap_x + 0.5, rail_y)
 
     # wire the PMOS strips, drains down to the channel
-    for name, gate, nets, device in pmos:
+    for (name, gate, nets), device in pmos:
         channel = device.activ
         for strip, net in zip(device.strips, nets):
             if net is None:
@@ -161,25 +239,38 @@ def draw():
             gate_x, gate_y = sheet.strap(device, "bottom")
             router.stub(gate, gate_x, gate_y)
 
-    # hang the Widlar resistor right of the NMOS row, ground end on the rail
-    resistor = sheet.place("xr_ptat", nmos_right + 1.0, 0.5)
-    ground_end, ptat_end = sorted(resistor.pads, key=lambda box: box.bottom)
-    sheet.box("Metal1", ground_end.left, -3.5, ground_end.right, ground_end.top)
-    sheet.box("Metal1", nmos_right - 0.5, -3.5, ground_end.right, -2.5)
-    router.strip("ptat_s", ptat_end, ptat_end.bottom)
+    # lay the Widlar resistor along the top, above the supply rail
+    resistor_y = rail_y + 2.0
+    resistor = sheet.place("xr_ptat", LEFT + 59.9, resistor_y, rotation=1)
+    ground_end, ptat_end = sorted(resistor.pads, key=lambda box: box.left)
 
-    # place the decoupling MIMs right of the PMOS row, lower plates to the supply rail
-    cap_x = max(pmos_right, nmos_right + 5.0) + 2.0
-    cap_y = router.y[TRACKS[-1]] + 4.0
-    for index, (name, net) in enumerate((("xc_ptat", "ptat_d"), ("xc_const", "const_d"))):
-        x = cap_x + 14.0 * index
-        decouple = sheet.place(name, x, cap_y)
-        island_x = x + 2.0 + 6.0 * index
+    # run its ground end down the left edge on Metal3 to the ground rail
+    ground_x = ground_end.center().x
+    sheet.via("Metal1", "Metal3", ground_x, ground_end.center().y)
+    router.vertical("Metal3", "vss", ground_x - 0.1, ground_x + 0.1, ground_end.center().y, -3.0)
+    sheet.via("Metal1", "Metal3", ground_x, -3.0)
+
+    # join its other end to the array sources on Metal2 across the row top
+    source_y = ptat_end.center().y
+    sheet.via("Metal1", "Metal2", ptat_end.center().x, source_y)
+    sources = [strip for (name, gate, nets), device in widlar
+               for strip, net in zip(device.strips, nets) if net == "ptat_s"]
+    for strip in sources:
+        sheet.via("Metal1", "Metal2", strip.center().x, source_y)
+    sheet.box("Metal2", ptat_end.center().x - 0.2, source_y - 0.2, sources[-1].center().x + 0.2, source_y + 0.2)
+
+    # stack the decoupling MIMs right of the Widlar row, top plates to their tracks
+    for name, net, cap_y, island_x in (("xc_ptat", "ptat_d", router.y["ptat_d"] - 13.0, cap_x + 2.5),
+                                       ("xc_const", "const_d", router.y["const_d"] + 3.0, cap_x + 6.5)):
+        decouple = sheet.place(name, cap_x + 0.6, cap_y)
         sheet.cap(decouple, island_x, router.y[net], "Metal2")
         router.reach(net, island_x)
-        sheet.box("Metal5", x + 4.5, cap_y + 10.0, x + 5.5, rail_y + 1.0)
-        sheet.via("Metal1", "Metal5", x + 5.0, rail_y + 0.5)
-        sheet.box("Metal1", pmos_right, rail_y, x + 5.6, rail_y + 1.0)
+
+    # tie the lower plates together and over the row top to the supply rail on Metal5
+    plate_x = cap_x + 9.0
+    sheet.box("Metal5", plate_x - 0.5, router.y["ptat_d"] - 13.0, plate_x + 0.5, rail_y + 1.0)
+    sheet.box("Metal5", pmos_right, rail_y, plate_x + 0.5, rail_y + 1.0)
+    sheet.via("Metal1", "Metal5", pmos_right + 0.5, rail_y + 0.5)
 
     # draw the tracks, with the ports run out to the left edge
     router.draw(LEFT)
