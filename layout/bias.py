@@ -2,9 +2,10 @@
 
 import kit
 
-GAP = 1.5
+GAP = 0.3
 LEFT = -2.0
 PITCH = 1.0
+GROUND = -2.0
 
 # Metal2 channel tracks, bottom to top: NMOS nets first, PMOS nets last, so that no NMOS
 # strip reaching up passes a PMOS strip reaching down in the same column. Nets in one slot
@@ -181,21 +182,21 @@ def draw():
     # draw the ground rail with substrate ties
     cap_x = widlar_right + 1.0
     cell_right = cap_x + 11.0
-    sheet.box("Metal1", LEFT - 0.2, -3.5, cell_right, -2.5)
+    sheet.box("Metal1", LEFT - 0.2, GROUND, cell_right, GROUND + 1.0)
     for tap_x in range(0, int(cell_right) - 1, 8):
-        sheet.place("tap", tap_x + 1.0, -3.5)
+        sheet.place("tap", tap_x + 1.0, GROUND)
 
     # wire the strong row, sources of ground devices down to the rail
     for (name, gate, side, nets), device in strong:
         channel = device.activ
         for strip, net in zip(device.strips, nets):
             if net is None:
-                sheet.box("Metal1", strip.left, -2.6, strip.right, channel.bottom + 0.1)
+                sheet.box("Metal1", strip.left, GROUND + 0.9, strip.right, channel.bottom + 0.1)
             else:
                 router.strip(net, strip, channel.top - 0.1)
         gate_x, gate_y = sheet.strap(device, side)
         if gate is None:
-            sheet.box("Metal1", gate_x - 0.13, -2.6, gate_x + 0.13, gate_y)
+            sheet.box("Metal1", gate_x - 0.13, GROUND + 0.9, gate_x + 0.13, gate_y)
         else:
             router.stub(gate, gate_x, gate_y)
 
@@ -204,12 +205,12 @@ def draw():
         channel = device.activ
         for strip, net in zip(device.strips, nets):
             if net is None:
-                sheet.box("Metal1", strip.left, -2.6, strip.right, channel.bottom + 0.1)
+                sheet.box("Metal1", strip.left, GROUND + 0.9, strip.right, channel.bottom + 0.1)
             elif net != "ptat_s":
                 router.strip(net, strip, channel.bottom)
         if gate is None:
             gate_x, gate_y = sheet.strap(device, "bottom")
-            sheet.box("Metal1", gate_x - 0.13, -2.6, gate_x + 0.13, gate_y)
+            sheet.box("Metal1", gate_x - 0.13, GROUND + 0.9, gate_x + 0.13, gate_y)
 
     # join the cascode gates on the reference drain, and the Widlar gates on the diode drain
     devices = {name: device for (name, *_), device in widlar}
@@ -247,8 +248,8 @@ def draw():
     # run its ground end down the left edge on Metal3 to the ground rail
     ground_x = ground_end.center().x
     sheet.via("Metal1", "Metal3", ground_x, ground_end.center().y)
-    router.vertical("Metal3", "vss", ground_x - 0.1, ground_x + 0.1, ground_end.center().y, -3.0)
-    sheet.via("Metal1", "Metal3", ground_x, -3.0)
+    router.vertical("Metal3", "vss", ground_x - 0.1, ground_x + 0.1, ground_end.center().y, GROUND + 0.5)
+    sheet.via("Metal1", "Metal3", ground_x, GROUND + 0.5)
 
     # join its other end to the array sources on Metal2 across the row top
     source_y = ptat_end.center().y
@@ -279,7 +280,7 @@ def draw():
     for net, _, layer in PORTS:
         y = router.y[net]
         sheet.label(net, layer, LEFT - 0.2, y - 0.2, LEFT + 0.8, y + 0.2)
-    sheet.label("vss", "Metal1", LEFT - 0.2, -3.5, LEFT + 0.8, -2.5)
+    sheet.label("vss", "Metal1", LEFT - 0.2, GROUND, LEFT + 0.8, GROUND + 1.0)
     sheet.label("vdd", "Metal1", LEFT - 0.2, rail_y, LEFT + 0.8, rail_y + 1.0)
     return sheet
 
