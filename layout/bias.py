@@ -17,7 +17,8 @@ TRACKS = [("ref_g",), ("const_c",), ("det_m1", "ptat_c"), ("det_c", "det_m2", "w
 # Strong-inversion row, left to right: the reference, constant and detector units
 # common-centroid between dummies, with the short cascodes at the ends. Each entry gives
 # the instance, its gate net, the side its gate is strapped on and the net of each strip
-# (None goes to vss).
+# (None goes to vss). xn_det_cas is taller than the units and reaches into the channel, so
+# its gate is strapped below, clear of the first tracks.
 STRONG = [
     ("xn_det_cas", "iref", "bottom", ["det_c", "ib_det"]),
     ("dummy", None, "bottom", [None, None]),
@@ -98,7 +99,7 @@ class Router:
         self.sheet.box(layer, *box)
 
     def strip(self, net, strip, y_from):
-        """Run a device strip on Metal1 to its net's track and drop a via there."""
+        """Run a device strip on Metal1 to its net's track, unless it crosses it already, and drop a via there."""
         y = self.y[net]
         x = strip.center().x
         if not strip.bottom + 0.3 < y < strip.top - 0.3:
@@ -166,7 +167,7 @@ def draw():
     # place the strong-inversion row on the ground rail
     strong, x = place_row(sheet, STRONG, 0.0, 0.0, STRONG_DUMMY)
     strong_right = x
-    row_top = max(device.activ.top for _, device in strong if device.activ.height() < 5.0)
+    row_top = max(device.activ.top for (name, *_), device in strong if name != "xn_det_cas")
     router = Router(sheet, row_top + 2.5)
 
     # place the PMOS row above the channel
@@ -216,8 +217,7 @@ def draw():
     devices = {name: device for (name, *_), device in widlar}
     gate_bar(sheet, [devices["xn_ref_cas"], devices["xn_const_cas"]], devices["xn_ref_cas"].strips[1])
     units = [device for (name, gate, _), device in widlar if gate == "wid_g"]
-    gate_bar(sheet, units)
-    sheet.run([devices["xn_wid_hi"].strips[1]], units[0].activ.top + 0.95)
+    gate_bar(sheet, units, devices["xn_wid_hi"].strips[1])
 
     # draw the supply rail, well and well ties over the PMOS row
     sheet.box("Metal1", LEFT - 0.2, rail_y, pmos_right + 1.0, rail_y + 1.0)
