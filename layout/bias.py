@@ -165,7 +165,7 @@ def draw():
     sheet = kit.Sheet("bias")
 
     # place the strong-inversion row on the ground rail
-    strong, x = place_row(sheet, STRONG, 0.0, 0.0, STRONG_DUMMY)
+    strong, x = place_row(sheet, STRONG, 0.6, 0.0, STRONG_DUMMY)
     strong_right = x
     row_top = max(device.activ.top for (name, *_), device in strong if name != "xn_det_cas")
     router = Router(sheet, row_top + 2.5)
@@ -242,10 +242,13 @@ def draw():
 
     # lay the Widlar resistor along the top, above the supply rail
     resistor_y = rail_y + 2.0
-    resistor = sheet.place("xr_ptat", LEFT + 59.9, resistor_y, rotation=1)
+    resistor = sheet.place("xr_ptat", LEFT + 60.6, resistor_y, rotation=1)
     ground_end, ptat_end = sorted(resistor.pads, key=lambda box: box.left)
 
-    # run its ground end down the left edge on Metal3 to the ground rail
+    # Run its ground end down to the rail on Metal3 clear of the port pins, so that a via
+    # dropped on a pin from above can never land on ground.
+    if ground_end.center().x - 0.2 < LEFT + 1.0:
+        raise kit.SizeError("the resistor's ground strap runs over the port pins")
     ground_x = ground_end.center().x
     sheet.via("Metal1", "Metal3", ground_x, ground_end.center().y)
     router.vertical("Metal3", "vss", ground_x - 0.1, ground_x + 0.1, ground_end.center().y, GROUND + 0.5)
