@@ -270,7 +270,7 @@ def draw():
         sheet.cap(decouple, island_x, router.y[net], "Metal2")
         router.reach(net, island_x)
 
-    # tie the lower plates together and over the row top to the supply rail on Metal5
+    # tie the lower plates together and across the Widlar row to the supply rail on Metal5
     plate_x = cap_x + 9.0
     sheet.box("Metal5", plate_x - 0.5, router.y["ptat_d"] - 13.0, plate_x + 0.5, rail_y + 1.0)
     sheet.box("Metal5", pmos_right, rail_y, plate_x + 0.5, rail_y + 1.0)
