@@ -224,8 +224,28 @@ These cases come from a review that ran the clean-clone CI on commit 2733847 wit
      - serious
      - Each carrier run holds only what its rows read: one detector burst at 868.3 MHz, the release read from the wrong bench's -20 dBm bits, ngspice's truncation tolerance of 7 kept in the frame and wrong benches (it drops to 1 with the co-simulated correlator) with a 250 ps step limit, a threshold ramp that starts nine clock periods ahead, and a model staircase of eight levels with a nine-level chain run. The design notes give the figures that moved, old bench against new, at every corner.
      - Clean-clone CI on commit 3f85c48 with an empty HOME: 138.9 CPU minutes (user time) and 26.1 minutes on 8 cores, the slowest single simulation 5.0 CPU minutes (frame bench at slow_cold). The README gives the CPU minutes by bench.
+   * - 43
+     - The bias mirrors sat in deep weak inversion. The 10 uA reference diode ran at a Vgs of 171, 148, 247 and 183 mV (tt, slow, slow_cold, fast), where a copy moves about 3 % for each millivolt of threshold difference. The detector sink gave 1.779, 1.791, 1.647 and 1.781 uA against 1.667 uA by geometry, with its drain 0.4 to 0.7 V above the diode's and no cascode, so ``bias_copies`` missed its 5 % (7.97 % at slow_cold). The bias cell was 26,059 um2, 52 % of the six cells' area, and 54 of the chain's 220 extracted MOS.
+     - serious
+     - The reference runs into two 4 by 8 um units in strong inversion (0.20 V over threshold at slow_cold) under a weak-inversion cascode diode, and every constant copy and the detector sink use the same unit, the constant copy and the sink cascoded. A PMOS copy feeds a separate Widlar pair of six 40 by 1 um units, the only devices left in weak inversion, with its PTAT law kept (9.65 uA at tt against 9.66 uA). The cell is redrawn in three rows.
+     - ``bias_alone`` on the extracted cell (commit 3f77301): worst copy 1.28, 0.98, 2.05 and 1.45 % at tt, slow, slow_cold and fast, reference Vgs 433, 472, 466 and 397 mV. Cell 5,123 um2 and 36 extracted MOS (6 of them dummies). Threshold at tt, mean minus and plus three sigma 3.66 to 7.82 mV (``offset`` bench).
    * - 44
      - The block benches of ``signoff/core.toml`` reached their operating point through ngspice's transient fallback at slow_cold and through gmin stepping elsewhere, so the bias row was read from a transient operating point, and the comparator that loads the baseband sat at its metastable point or decided the wrong way.
      - moderate
      - Each block bench holds the comparator in reset and starts Newton from node sets near the bias, baseband and comparator levels. A 100 us power-up transient without node sets ends within 31 uV of every driven node of each operating point.
      - ``signoff run signoff/core.toml``: no transient-fallback note in any log; ``baseband_alone`` at slow_cold still takes gmin stepping (design notes).
+   * - 45
+     - The lna's 400 uA ran through metal and vias at or over the PDK's ratings: the CG device's two 0.16 um Metal1 drain strips at about 1.24 mA/um against 1 mA/um, and the whole load current through single Via1 and Via2 cuts and a 0.2 um Metal3 link at 99 % (tt) to 104 % (fast) of their ratings. DRC and LVS count no current.
+     - serious
+     - The CG's inner strips are 0.29 um wide, and both hops over the ring are 2 by 2 cut stacks joined by a 0.7 um Metal3 link. The buffer's direct path was already within its ratings on Metal1 alone.
+     - The datasheet's current table (extracted ``lna_alone`` and ``buffer_alone`` at every corner, commit a8158d5): the worst path is the CG strips at 71 % of the rating at fast. DRC and LVS of the redrawn lna.
+   * - 46
+     - The lna gate resistance was counted as 20 ohm where the strap, contacted at its ends, gave about 31 ohm, 0.19 dB of gain from the source at tt that the gain row cannot see.
+     - moderate
+     - Two contacts and two Via1 cuts under the input bar beside each CS drain strip feed the strap along its length. The recount from the drawing is 8.3 ohm (fingers 5.6, strap 0.8, contacts 0.8, Via1 cuts 0.5, Metal2 feed 0.6), in ``spice/frontend.spice``.
+     - The design notes' count; ``gain`` at tt 13.616 dB against 13.608 dB before the strap (commit a8158d5).
+   * - 47
+     - The detector's four follower n-wells, 7.8 by 7.7 um each and tied to the hold nodes, had no capacitance in any netlist, because the extraction leaves the n-well out. About 25 fF on each hold node of about 0.59 pF, so the release through the 1.65 uA sources was about 4 % faster in simulation than on silicon.
+     - moderate
+     - ``spice/frontend.spice`` puts 25 fF from each hold node to vss, reaching the nodes inside the detector by their hierarchical names.
+     - The wrong bench's ``release_ns`` in the clean-clone CI run named in the README.
