@@ -20,6 +20,13 @@ MIRROR.update({value: key for key, value in MIRROR.items()})
 # gave 1.3 fF more clock coupling on that side and 2 mV of offset.
 LANE_ORDER = {2: ["vdd", "op", "on", "vss"]}
 
+# The comparator is placed to the right of the baseband, whose outputs leave its right edge, so
+# both inputs leave this cell's left edge. Their lanes run side by side at the bottom, between a
+# vss shield and the vss lane and below the lower ends of the clock trunks, so they cross no clock
+# wire. Both span the same length, because inp runs on past its own gate to the x of xinn's gate.
+INPUTS = ("inp", "inn")
+INPUT_ORDER = ["inp", "inn", "vss"]
+
 
 class Part:
     """A kit device in its own frame: gate strap and odd strips up, even strips down."""
@@ -316,7 +323,8 @@ def draw():
 
     # span each net's lane in each channel over its stubs, trunks and port edge
     left_edge, right_edge = -edge - TRUNK - 0.1, edge + TRUNK + 0.1
-    ports = {"inp": left_edge, "rx": left_edge, "inn": right_edge}
+    ports = {"inp": left_edge, "inn": left_edge, "rx": left_edge}
+    input_channel = min(channels["inp"])
     order = []
     for channel in range(count):
         extents = {}
@@ -331,6 +339,13 @@ def draw():
             if net in ports:
                 low, high = min(low, ports[net]), max(high, ports[net])
             extents[net] = (low, high)
+
+        # run both input lanes over one span
+        if channel == input_channel:
+            span = (min(extents[net][0] for net in INPUTS), max(extents[net][1] for net in INPUTS))
+            for net in INPUTS:
+                extents[net] = span
+
         below = {}
         for net, px, where, direction in pins:
             if where != channel or direction < 0:
@@ -338,7 +353,7 @@ def draw():
             for other, ox, other_where, other_direction in pins:
                 if other_where == channel and other_direction < 0 and other != net and abs(px - ox) < STUB:
                     below.setdefault(other, set()).add(net)
-        chain = LANE_ORDER.get(channel, [])
+        chain = INPUT_ORDER if channel == input_channel else LANE_ORDER.get(channel, [])
         for lower, upper in zip(chain, chain[1:]):
             below.setdefault(upper, set()).add(lower)
         for net in extents:
@@ -347,8 +362,9 @@ def draw():
         lane_of, used = lanes(extents, below)
         order.append((extents, lane_of, used))
 
-    # stack channels and rows from the bottom
-    y = 0.0
+    # stack channels and rows from the bottom, above the input shield
+    shield_y = LANE
+    y = shield_y
     lane_y = []
     row_y = []
     for index in range(count):
@@ -403,6 +419,12 @@ def draw():
             sheet.box("Metal3", low - 0.1, ly - 0.1, high + 0.1, ly + 0.1)
             for x in trunks.get(net, []):
                 sheet.via("Metal3", "Metal4", x, ly)
+
+    # shield the input lanes from below, tied to both vss trunks
+    sheet.box("Metal3", left_edge - 0.1, shield_y - 0.1, right_edge + 0.1, shield_y + 0.1)
+    for x in trunks["vss"]:
+        sheet.via("Metal3", "Metal4", x, shield_y)
+
     for net, xs in trunks.items():
         low, high = spans[net]
         bottom = 0.0 if low < 0 else lane_y[low][net]
@@ -410,7 +432,7 @@ def draw():
         for x in xs:
             sheet.box("Metal4", x - 0.1, bottom, x + 0.1, upper)
 
-    # label the ports: inp, inn and rx on Metal3 lanes, clk, vdd and vss on Metal4 trunks
+    # label the ports: inp, inn and rx on Metal3 lanes at the left edge, clk, vdd and vss on Metal4 trunks
     for net, x in ports.items():
         channel = min(channels[net])
         ly = lane_y[channel][net]

@@ -41,7 +41,7 @@ xw_ib_th ib_th vss cparasitic c=5f
 xchain rf_in iref rep sig bb_p bb_n vdd vdd vss chain
 xcmp bb_p bb_n clk rx vdd vss comparator
 
-* comparator inputs
-xw_bb_p bb_p vss cparasitic c=10f
-xw_bb_n bb_n vss cparasitic c=10f
+* comparator 2 um right of the baseband, inp level with outp: 2 um and a via to inp, 36 um of Metal4 down to inn
+xw_bb_p bb_p vss cparasitic c=0.3f
+xw_bb_n bb_n vss cparasitic c=3.7f
 .ends frontend
