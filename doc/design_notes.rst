@@ -369,6 +369,16 @@ Strips of the 0.22 um inverter device left open
   diffusion, and the script began its joins at the diffusion's outline. Fix: the joins start
   from the strips.
 
+Comparator inputs on opposite edges
+  Seen: the review of the drawn chain found ``inp`` on the comparator's left edge and ``inn`` on
+  its right, so the route to one of them would cross the clock spine, and both routes were
+  counted as one 10 fF estimate. Cause: the cell is drawn mirror-symmetric about its clock line,
+  and each input was brought out on its own half's edge. Fix: both inputs leave the left edge,
+  which faces the baseband's outputs, on lanes of one span between a vss shield and the vss
+  lane. Extracted, ``inp`` carries 8.29 fF and ``inn`` 8.26 fF, 0.059 fF each to the clock nets,
+  and the cell trips at +0.03 mV up and -0.28 mV down without mismatch (block deck, tt). The two
+  routes are estimated apart in ``spice/frontend.spice``, 0.3 and 3.7 fF.
+
 Layout
 ------
 

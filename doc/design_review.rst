@@ -249,3 +249,8 @@ These cases come from a review that ran the clean-clone CI on commit 2733847 wit
      - moderate
      - ``spice/frontend.spice`` puts 25 fF from each hold node to vss, reaching the nodes inside the detector by their hierarchical names.
      - The wrong bench's ``release_ns`` in the clean-clone CI run named in the README.
+   * - 48
+     - The comparator's inputs left opposite edges of the cell, ``inp`` the left and ``inn`` the right, so that one of the two routes from the baseband's outputs had to cross the comparator's clock spine, and both routes were counted as one 10 fF estimate each.
+     - moderate
+     - ``inp`` and ``inn`` both leave the left edge, which faces the baseband's outputs, on Metal3 lanes of one span side by side at the bottom of the cell, between a vss shield and the vss lane and below the clock trunks. ``spice/frontend.spice`` estimates the two routes apart for that placement: 0.3 fF to ``inp`` (level with the baseband's ``outp``) and 3.7 fF to ``inn`` (36 um of Metal4 down from ``outn``).
+     - Extracted comparator (commit 3750772 merged): ``inp`` 8.29 fF and ``inn`` 8.26 fF of wiring, 0.059 fF each to the clock nets (``tests/net_balance.py``); trip without mismatch +0.03 mV up and -0.28 mV down, sigma 1.16 mV over 30 seeds at tt (``make comparator-offset``); ``comparator_alone`` at tt 0 wrong decisions; threshold at tt 3.69 to 7.92 mV (``offset`` bench). DRC and LVS of all six cells pass.
