@@ -18,7 +18,7 @@ iref -> bias -------+-------+----------+-------------------+
 
 | block | file | circuit |
 |---|---|---|
-| bias | `spice/bias.spice` | 10 uA reference diode, Widlar PTAT source, a copy for each block |
+| bias | `spice/bias.spice` | 10 uA reference into a strong-inversion diode under a cascode, a cascoded copy for each block, a weak-inversion Widlar PTAT source for the baseband |
 | lna | `spice/lna.spice` | CS-CG cascode with an rppd load, gate biased through rppd |
 | buffer | `spice/buffer.spice` | MIM coupling and an NMOS source follower |
 | detector | `spice/detector.spice` | PMOS signal and replica peak detectors in a common-centroid row, rppd-MIM lowpass to the replica gate, 21 kohm output lowpass into the baseband gate |
