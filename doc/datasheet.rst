@@ -5,7 +5,7 @@ Lithe-Wake is an 868 MHz on-off-keyed wake-up receiver hard macro for a low-powe
 microcontroller, built in IHP SG13G2 with sg13_lv MOS devices, rppd resistors and cap_cmim
 capacitors. It listens for a frame of one start bit and an 8-bit address at 1 Mb/s and asserts
 ``wake`` when the address matches the one on its ``address`` pins. It wakes at -40 dBm from a
-50 ohm source from 1.08 to 1.32 V and -40 to 105 C, and draws 0.79 mA at 1.2 V (transistors at tt, in the run named under Results).
+50 ohm source from 1.08 to 1.32 V and -40 to 105 C, and draws 0.79 mA at 1.2 V (extracted cells at tt, in the run named under Results).
 
 A matched replica peak detector sets it apart from the usual envelope-detector receiver. The
 replica has no RF input and takes its gate from the buffer output through an rppd and cap_cmim
@@ -62,10 +62,11 @@ Clock
   edges.
 
 Reference current
-  Sink 10 uA from ``iref`` into vss. The pin sits at 0.46 V at tt, 0.42 V at slow, 0.62 V at
-  slow_cold and 0.47 V at fast, so your source needs that compliance below vdd. Every bias
-  current in the macro is a copy of it, so its accuracy sets the supply current and the lna
-  gain.
+  Sink 10 uA from ``iref`` into vss. The pin sits at 0.66 V at tt, 0.68 V at slow, 0.78 V at
+  slow_cold and 0.62 V at fast (the reference diode under its cascode), so your source needs
+  that compliance below vdd. Every constant bias current in the macro is a copy of it, so its
+  accuracy sets the supply current and the lna gain; the baseband's PTAT part comes from the
+  macro's own Widlar source.
 
 Reset
   Hold ``rst_n`` low for at least one ``clk`` period with the clock running or stopped. It
@@ -88,75 +89,107 @@ Levels
 ------
 
 Operating points of the whole front end with no carrier, from the ``gain`` bench's operating
-point in the whole ``signoff run signoff/lithe_wake.toml`` on commit 9f436c3 (2026-12-23) (lna and detector from their extracted layout, the other cells schematic).
+point in the whole ``signoff run signoff/lithe_wake.toml`` inside ``.ci/run`` on a clean clone of commit 8ff0791 (2026-12-24), every cell from its extracted layout.
 
 ==================================  =====  =====  =========  =====
 level, mV                           tt     slow   slow_cold  fast
 ==================================  =====  =====  =========  =====
-iref pin                            461    425    625        474
-lna output                          583    429    489        746
-buffer output                       641    522    465        766
-detector output (``sig``)           958    815    873        1083
-vdd minus detector output           242    265    207        237
-first baseband pair Vds             296    255    351        338
-comparator input common mode        992    835    902        1144
-lna current, uA                     395    373    345        414
+iref pin                            656    681    778        624
+lna output                          586    435    490        747
+buffer output                       641    523    465        765
+detector output (``sig``)           955    815    872        1078
+vdd minus detector output           245    265    208        242
+first baseband pair Vds             278    234    331        321
+comparator input common mode        992    837    901        1142
+lna current, uA                     393    369    344        413
 ==================================  =====  =====  =========  =====
 
 The lna output needs about 0.25 V plus the carrier swing, the buffer output the carrier peak
 plus the sink's saturation, and the detector headroom the detector source's saturation. The
 first baseband pair needs about 4 UT plus 50 mV of drain-source voltage.
 
+Bias
+----
+
+The bias cell takes ``iref`` into two 4 by 8 um NMOS units in strong inversion under a cascode
+diode, and copies it with the same unit into the PMOS mirror and the detector sink, both
+cascoded. Only the Widlar pair that makes the baseband's PTAT current runs in weak inversion.
+Copies from the extracted cell alone (``bias_alone`` bench of ``signoff/core.toml`` in the same
+CI run), each against its design ratio to its own reference branch:
+
+==================================  ======  ======  =========  ======
+figure                              tt      slow    slow_cold  fast
+==================================  ======  ======  =========  ======
+lna reference, uA (design 10.8)     10.83   11.11   9.78       10.56
+buffer reference, uA                9.69    10.32   7.73       9.08
+detector sink, uA (1/6 of iref)     1.645   1.650   1.633      1.642
+baseband tail, uA                   4.84    5.14    3.87       4.54
+threshold current, uA (design 3)    3.005   2.999   2.979      3.010
+Widlar PTAT current, uA             9.65    10.32   7.74       8.99
+worst copy error, %                 1.28    0.98    2.05       1.45
+reference diode Vgs, mV             433     472     466        397
+detector sink drain, mV             744     614     557        892
+constant branch drain, mV           639     491     466        802
+==================================  ======  ======  =========  ======
+
+The buffer reference and the baseband tail hold a PTAT part, so they follow the Widlar current;
+their errors are against their own mixes. The worst copy is the detector sink, 1 to 2 % low
+from the body effect of its three-unit stack. The cell is 119.0 by 43.1 um (5,123 um2) with 36
+MOS devices, 6 of them dummies.
+
 Results
 -------
 
 Each row is judged at every corner by ``signoff run signoff/lithe_wake.toml``. The figures come
-from the whole ``signoff run signoff/lithe_wake.toml`` on commit 9f436c3 (2026-12-23), and
-``.ci/run`` on clean clones of commits 4f35e16 and 227ac3a gave the same figures. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 105 C), slow_cold (ss, 1.08 V,
--40 C) and fast (ff, 1.32 V, -40 C), with the kit's matching resistor, capacitor and bipolar
-corners.
+from the whole ``signoff run signoff/lithe_wake.toml`` inside ``.ci/run`` on a clean clone of commit 8ff0791 (2026-12-24), which ended SIGNOFF PASS. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
+105 C), slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C), with the kit's matching
+resistor, capacitor and bipolar corners.
 
-====================================================  ============  ======  ======  =========  ======  ==========
-row                                                   limit         tt      slow    slow_cold  fast    from
-====================================================  ============  ======  ======  =========  ======  ==========
-wake at -40 dBm, frame 0xF5 (``frame.wake``)           1             1       1       1          1       extracted
-no wake, 0xE0 sent to 0xF0 at -20 dBm                  0             0       0       0          0       extracted
-gain, amplifier gate to detector input, dB             at least 10   13.51   12.52   14.49      14.01   extracted
-detector output at -40 dBm, mV                         at least 12   45.31   27.61   52.32      57.64   extracted
-supply current, mA                                     at most 0.9   0.790                              extracted
-model transfer error, -45 to -20 dBm, dB               at most 1     0.121   0.113   0.220      0.179   model
-wake at -45 dBm, model (stretch)                       1             1       1       1          1       model
-sensitivity spread at tt, dB                           at most 6     4.69                               model
-correlator testbench failures                          0             0                                  model
-unknown outputs after reset                            0             0                                  Icarus
-setup slack at slow and fast, ns                       at least 0    40.98                              flow
-hold slack at slow and fast, ns                        at least 0    0.142                              flow
-routing violations                                     0             0                                  flow
-====================================================  ============  ======  ======  =========  ======  ==========
+================================================  ===========  ============  =====  =========  =====  =========
+row                                               limit        tt            slow   slow_cold  fast   from
+================================================  ===========  ============  =====  =========  =====  =========
+wake at -40 dBm, frame 0xF5 (``frame.wake``)      1            1             1      1          1      extracted
+no wake, 0xE0 sent to 0xF0 at -20 dBm             0            0             0      0          0      extracted
+gain, amplifier gate to detector input, dB        at least 10  13.57         12.63  14.63      14.05  extracted
+detector output at -40 dBm, mV                    at least 12  45.57         28.05  53.14      57.95  extracted
+threshold, mean -/+ 3 sigma, typical process, mV  2 to 10      3.69 to 7.92                           extracted
+supply current, mA                                at most 0.9  0.787                                  extracted
+model transfer error, -45 to -20 dBm, dB          at most 1    0.097         0.167  0.200      0.082  model
+wake at -45 dBm, model (stretch)                  1            1             1      1          1      model
+sensitivity spread at tt, dB                      at most 6    4.88                                   model
+correlator testbench failures                     0            0                                      model
+unknown outputs after reset                       0            0                                      Icarus
+setup slack at slow and fast, ns                  at least 0   40.98                                  flow
+hold slack at slow and fast, ns                   at least 0   0.142                                  flow
+routing violations                                0            0                                      flow
+================================================  ===========  ============  =====  =========  =====  =========
 
-"Extracted" means that the lna and the detector were simulated from their extracted layout
-(capacitance only) and the other cells from their schematic. ``signoff`` labels these rows as met
-on the schematic because the configuration is of kind models. The worst margins are the gain at
-slow (2.52 dB), the detector output at slow (15.6 mV), the supply current (0.11 mA), the
-threshold at 105 C and 1.08 V (1.27 mV) and the hold slack (0.142 ns at the fast corner).
+"Extracted" means that all six analog cells were simulated from their extracted layout
+(capacitance only), with the routes between cells estimated in ``spice/frontend.spice``. The
+worst margins are the hold slack (0.142 ns at the fast corner), the supply current (0.113 mA),
+the threshold at -40 C and 1.32 V (1.69 mV above its lower limit), the gain at slow (2.63 dB),
+the detector output at slow (16.05 mV) and the model's transfer error at slow_cold (0.80 dB).
 
 The detector figure is ``rep - sig`` averaged over the last 0.4 us of a 1 us burst at -40 dBm,
 less its level before. The same bench repeats the burst 300 kHz off the carrier, and the two
-agreed within 0.006 dB at every corner. The carrier ripple at the baseband input was 0.69 to
-1.55 mV peak to peak (median per carrier period), and ``rep - sig`` fell back below the threshold
-107 to 152 ns after a -20 dBm burst ended. Since commit 3f85c48 the bench runs only the burst 300 kHz off
-the carrier, and the release after -20 dBm is read from the wrong bench's bits.
+agreed within 0.006 dB at every corner. That comparison was made on
+commit 9f436c3 with lna and detector drawn; since commit 3f85c48 the bench runs only the burst
+300 kHz off the carrier. In the run named above the carrier ripple at the baseband input was
+0.60 to 1.30 mV peak to peak (median per carrier period). The release after -20 dBm is read from
+the wrong bench's bits: ``rep - sig`` fell back within 6 mV of its rest level 149.3, 165.0,
+116.7 and 130.1 ns after the last bit (tt, slow, slow_cold, fast), and ``rx`` fell 271.3 to
+294.6 ns after the carrier.
 
 The slicing threshold is referred to ``rep - sig`` and judged as the mean minus and plus three
-sigma of 30 mismatch samples at typical process (same run, schematic with the extracted core):
+sigma of 30 mismatch samples at typical process (same run, every cell extracted):
 
 ================  =======  ========  ==================  ==================
 point             mean     sigma     mean - 3 sigma      mean + 3 sigma
 ================  =======  ========  ==================  ==================
--40 C, 1.08 V     6.20     0.76      3.93                8.47
--40 C, 1.32 V     6.17     0.75      3.93                8.41
-105 C, 1.08 V     6.21     0.84      3.69                8.73
-105 C, 1.32 V     6.20     0.80      3.81                8.59
+-40 C, 1.08 V     5.68     0.65      3.71                7.64
+-40 C, 1.32 V     5.65     0.65      3.69                7.61
+105 C, 1.08 V     5.83     0.70      3.74                7.92
+105 C, 1.32 V     5.81     0.70      3.72                7.89
 ================  =======  ========  ==================  ==================
 
 All values are in mV, against the specification's 2 to 10 mV.
@@ -184,34 +217,43 @@ baseband                         L tanh(G (v - v_th) / L), then first order
 comparator                       rx is 1 when the baseband output is above 0 at a falling edge
 ===============================  ============================================================
 
-Model against transistors in the ``model`` bench (same run), model minus transistors in dB:
+Model against transistors in the ``model`` bench (same run, every cell extracted), model minus
+transistors in dB. The whole-chain transistor run is at levels between the eight of the
+characterisation (-65, -55, -45, -40, -35, -30, -25 and -15 dBm) except -55 and -45 dBm, which
+lie on them. The row judges -45 to -20 dBm; -55 and -50 dBm are given as figures.
 
-==========  ======  ======  =========  ======
-level       tt      slow    slow_cold  fast
-==========  ======  ======  =========  ======
--45 dBm     -0.072  -0.113  -0.162     +0.039
--40 dBm     -0.089  -0.106  +0.010     +0.078
--35 dBm     +0.072  +0.067  +0.179     -0.179
--30 dBm     +0.071  +0.020  -0.039     +0.174
--25 dBm     -0.121  -0.071  -0.220     -0.043
--20 dBm     -0.028  -0.038  -0.009     -0.036
-threshold   6.10    6.69    6.48       5.22
-==========  ======  ======  =========  ======
+==========  =======  =======  =========  =======
+level       tt       slow     slow_cold  fast
+==========  =======  =======  =========  =======
+-55 dBm     -0.008   -0.052   -0.003     -0.005
+-50 dBm     -0.027   -0.077   -0.091     -0.025
+-45 dBm     -0.049   -0.120   -0.146     +0.033
+-42.5 dBm   -0.073   -0.167   -0.115     +0.077
+-37.5 dBm   -0.032   -0.009   +0.124     -0.070
+-32.5 dBm   +0.097   +0.130   +0.106     +0.008
+-27.5 dBm   -0.073   -0.057   -0.200     +0.082
+-22.5 dBm   -0.073   -0.108   -0.083     -0.073
+-20 dBm     -0.003   -0.082   +0.011     -0.067
+threshold   5.70     6.36     6.26       5.06
+release     145/158  125/166  105/117    125/142
+==========  =======  =======  =========  =======
 
-The threshold row is in mV. The lowest characterised level is -65 dBm at every corner, more than
-10 dB below each sensitivity. The ``spread`` bench gave these sensitivities at typical process,
-in dBm:
+The threshold row is in mV. The release row gives, in ns, the time for ``rep - sig`` to fall
+back after a -20 dBm bit, model and transistors. The lowest characterised level is -65 dBm at
+every corner, more than 10 dB below each sensitivity. The model woke with the clock 5 % fast and
+5 % slow at every corner. The ``spread`` bench gave these sensitivities at typical process, in
+dBm:
 
 ========  =======  =======  =======
 temp      1.08 V   1.2 V    1.32 V
 ========  =======  =======  =======
--40 C     -50.55   -51.13   -51.72
-27 C      -49.18   -49.77   -50.35
-105 C     -47.03   -48.01   -48.59
+-40 C     -50.94   -51.52   -52.11
+27 C      -49.38   -49.96   -50.55
+105 C     -47.23   -48.01   -48.59
 ========  =======  =======  =======
 
-The spread is 4.69 dB, against the specification's 6 dB. Supply moves the sensitivity by about
-1.2 dB and temperature by 3.1 to 3.5 dB.
+The spread is 4.88 dB, against the specification's 6 dB. Supply moves the sensitivity by 1.2 to
+1.4 dB and temperature by 3.5 to 3.7 dB.
 
 Correlator layout
 -----------------
@@ -261,27 +303,29 @@ path against the ratings of the PDK: 1 mA/um on Metal1, 2 mA/um on Metal2 to Met
 a via cut (technology LEF), 0.3 mA a contact and 1.2 mA/um on rppd (process specification,
 sections 2.15 and 2.8). Currents are from the extracted ``lna_alone`` and ``buffer_alone``
 benches of ``signoff/core.toml`` on commit a8158d5: the lna takes 396, 374, 346 and 414 uA and
-the buffer 308, 303, 236 and 309 uA at tt, slow, slow_cold and fast. The buffer's direct path
-stays on Metal1 and changes no layer.
+the buffer 308, 303, 236 and 309 uA at tt, slow, slow_cold and fast. With the redrawn bias, in
+the CI run named under Results, the same benches gave 393, 369, 344 and 413 uA for the lna and
+308, 299, 237 and 312 uA for the buffer, which moves no share in the table by more than 1 %. The
+buffer's direct path stays on Metal1 and changes no layer.
 
-=========================================================  ========  ========  =======
-path (fast, the worst corner)                              current   rating    share
-=========================================================  ========  ========  =======
-lna CG drain strips and middle source strip, 0.29 um       0.714     1 mA/um   71 %
-lna CG end source strips, 0.16 um                          0.647     1 mA/um   65 %
-lna output pad beside the via stack, Metal1 0.3 um         0.431     1 mA/um   43 %
-lna CG drain bar, Metal1 0.6 um                            0.345     1 mA/um   35 %
-lna CS drain and inner source strips, 0.16 um              0.324     1 mA/um   32 %
-lna Metal3 link over the ring, 0.7 um                      0.592     2 mA/um   30 %
-lna supply rail, Metal1 1.4 um                             0.296     1 mA/um   30 %
-lna Via1 and Via2, 2 by 2 at each hop, a cut               0.104     0.4 mA    26 %
-lna load rppd, 2 um wide                                   0.207     1.2 mA/um 17 %
-lna CG contacts, a contact                                 0.015     0.3 mA    5 %
-buffer sink drain and inner source strips, 0.16 um         0.644     1 mA/um   64 %
-buffer output bar, Metal1 0.6 um                           0.515     1 mA/um   52 %
-buffer follower drain and inner source strips, 0.16 um     0.483     1 mA/um   48 %
-buffer supply rail, Metal1 1.4 um                          0.221     1 mA/um   22 %
-=========================================================  ========  ========  =======
+=========================================================  ========  =========  =======
+path (fast, the worst corner)                              current   rating     share
+=========================================================  ========  =========  =======
+lna CG drain strips and middle source strip, 0.29 um       0.714     1 mA/um    71 %
+lna CG end source strips, 0.16 um                          0.647     1 mA/um    65 %
+lna output pad beside the via stack, Metal1 0.3 um         0.431     1 mA/um    43 %
+lna CG drain bar, Metal1 0.6 um                            0.345     1 mA/um    35 %
+lna CS drain and inner source strips, 0.16 um              0.324     1 mA/um    32 %
+lna Metal3 link over the ring, 0.7 um                      0.592     2 mA/um    30 %
+lna supply rail, Metal1 1.4 um                             0.296     1 mA/um    30 %
+lna Via1 and Via2, 2 by 2 at each hop, a cut               0.104     0.4 mA     26 %
+lna load rppd, 2 um wide                                   0.207     1.2 mA/um  17 %
+lna CG contacts, a contact                                 0.015     0.3 mA     5 %
+buffer sink drain and inner source strips, 0.16 um         0.644     1 mA/um    64 %
+buffer output bar, Metal1 0.6 um                           0.515     1 mA/um    52 %
+buffer follower drain and inner source strips, 0.16 um     0.483     1 mA/um    48 %
+buffer supply rail, Metal1 1.4 um                          0.221     1 mA/um    22 %
+=========================================================  ========  =========  =======
 
 Currents a um are in mA/um, the others in mA. The lna current is the supply current of its
 cell, which holds the 4 to 6 uA of its cascode bias too.
@@ -293,7 +337,8 @@ Curves
 
 Detector output ``rep - sig`` against input power at each corner: the model (lines), the
 characterisation staircase (dots) and the separate whole-chain transistor run (circles), from the
-``model`` bench in the whole ``signoff run signoff/lithe_wake.toml`` on commit 9f436c3 (2026-12-23).
+``model`` bench in the whole ``signoff run signoff/lithe_wake.toml`` inside ``.ci/run`` on a
+clean clone of commit 8ff0791 (2026-12-24), every cell extracted.
 
 .. image:: sensitivity.png
 
@@ -305,11 +350,20 @@ run.
 Slicing threshold of each of the 30 mismatch samples at the four supply and temperature points,
 with the mean and three sigma, from the ``offset`` bench in the same run.
 
+.. image:: bias_layout.png
+
 .. image:: lna_layout.png
+
+.. image:: buffer_layout.png
 
 .. image:: detector_layout.png
 
-The drawn lna and detector, from ``make pictures``.
+.. image:: baseband_layout.png
+
+.. image:: comparator_layout.png
+
+The six drawn cells (bias, lna, buffer, detector, baseband and comparator), from
+``make pictures`` on commit 8ff0791.
 
 The plots are written by ``doc/plots.py`` from the run folder of a ``signoff run``
 (``make plots``).

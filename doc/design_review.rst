@@ -228,7 +228,7 @@ These cases come from a review that ran the clean-clone CI on commit 2733847 wit
      - The bias mirrors sat in deep weak inversion. The 10 uA reference diode ran at a Vgs of 171, 148, 247 and 183 mV (tt, slow, slow_cold, fast), where a copy moves about 3 % for each millivolt of threshold difference. The detector sink gave 1.779, 1.791, 1.647 and 1.781 uA against 1.667 uA by geometry, with its drain 0.4 to 0.7 V above the diode's and no cascode, so ``bias_copies`` missed its 5 % (7.97 % at slow_cold). The bias cell was 26,059 um2, 52 % of the six cells' area, and 54 of the chain's 220 extracted MOS.
      - serious
      - The reference runs into two 4 by 8 um units in strong inversion (0.20 V over threshold at slow_cold) under a weak-inversion cascode diode, and every constant copy and the detector sink use the same unit, the constant copy and the sink cascoded. A PMOS copy feeds a separate Widlar pair of six 40 by 1 um units, the only devices left in weak inversion, with its PTAT law kept (9.65 uA at tt against 9.66 uA). The cell is redrawn in three rows.
-     - ``bias_alone`` on the extracted cell (commit 3f77301): worst copy 1.28, 0.98, 2.05 and 1.45 % at tt, slow, slow_cold and fast, reference Vgs 433, 472, 466 and 397 mV. Cell 5,123 um2 and 36 extracted MOS (6 of them dummies). Threshold at tt, mean minus and plus three sigma 3.66 to 7.82 mV (``offset`` bench).
+     - ``bias_alone`` on the extracted cell (commit 3f77301): worst copy 1.28, 0.98, 2.05 and 1.45 % at tt, slow, slow_cold and fast, reference Vgs 433, 472, 466 and 397 mV. Cell 5,123 um2 and 36 extracted MOS (6 of them dummies). Threshold at tt, mean minus and plus three sigma 3.66 to 7.82 mV (``offset`` bench). The clean-clone CI on commit 8ff0791 gave the same copies and 3.69 to 7.92 mV over the four supply and temperature points, and ended SIGNOFF PASS on both configurations.
    * - 44
      - The block benches of ``signoff/core.toml`` reached their operating point through ngspice's transient fallback at slow_cold and through gmin stepping elsewhere, so the bias row was read from a transient operating point, and the comparator that loads the baseband sat at its metastable point or decided the wrong way.
      - moderate

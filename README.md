@@ -49,22 +49,22 @@ it, the model's equations and its agreement, the correlator's layout figures and
 ## Results
 
 The figures below come from the CI run (`.ci/run`, which runs `make setup` and `make test`) on a
-clean clone of commit 3f85c48 (2026-12-23, every cell drawn) with an empty HOME. It ended
-SIGNOFF PASS on `signoff/lithe_wake.toml`, and SIGNOFF OPEN on `signoff/core.toml`, open only on
-the bias row that `signoff/pending` lists, in 26.1 minutes of wall time and 138.9 CPU minutes
-(user time, as `/usr/bin/time` reports them) on this 8-core machine. "Extracted" means that all
-six analog cells were simulated from their extracted layout (capacitance only), with the routes
-between cells estimated in `spice/frontend.spice`.
+clean clone of commit 8ff0791 (2026-12-24, every cell drawn, the bias redrawn) with an empty
+HOME. It ended SIGNOFF PASS on both `signoff/core.toml` and `signoff/lithe_wake.toml`, in 27.6
+minutes of wall time and 145.7 CPU minutes (user time, as `/usr/bin/time` reports them; 1.2
+minutes of system time besides) on this 8-core machine. "Extracted" means that all six analog
+cells were simulated from their extracted layout (capacitance only), with the routes between
+cells estimated in `spice/frontend.spice`.
 
 | row | limit | tt | slow | slow_cold | fast | from |
 |---|---|---|---|---|---|---|
 | wake at -40 dBm, frame 0xF5 | 1 | 1 | 1 | 1 | 1 | extracted |
 | no wake, 0xE0 sent to 0xF0 at -20 dBm | 0 | 0 | 0 | 0 | 0 | extracted |
-| gain, amplifier gate to detector input, dB | at least 10 | 13.61 | 12.66 | 14.67 | 14.06 | extracted |
-| detector output at -40 dBm, 868.3 MHz, mV | at least 12 | 43.44 | 26.03 | 51.88 | 55.79 | extracted |
-| threshold, mean -/+ 3 sigma of 30 samples, mV | 2 to 10 | 4.10 to 7.73 over the four supply and temperature points | | | | extracted |
-| supply current, mA | at most 0.9 | 0.791 | | | | extracted |
-| model transfer error, -45 to -20 dBm, mostly off the fitting grid, dB | at most 1 | 0.100 | 0.144 | 0.202 | 0.072 | model |
+| gain, amplifier gate to detector input, dB | at least 10 | 13.57 | 12.63 | 14.63 | 14.05 | extracted |
+| detector output at -40 dBm, 868.3 MHz, mV | at least 12 | 45.57 | 28.05 | 53.14 | 57.95 | extracted |
+| threshold, mean -/+ 3 sigma of 30 samples, mV | 2 to 10 | 3.69 to 7.92 over the four supply and temperature points | | | | extracted |
+| supply current, mA | at most 0.9 | 0.787 | | | | extracted |
+| model transfer error, -45 to -20 dBm, mostly off the fitting grid, dB | at most 1 | 0.097 | 0.167 | 0.200 | 0.082 | model |
 | wake at -45 dBm (stretch) | 1 | 1 | 1 | 1 | 1 | model |
 | sensitivity spread, dB | at most 6 | 4.88 | | | | model |
 | correlator testbench failures | 0 | 0 | | | | model |
@@ -73,49 +73,57 @@ between cells estimated in `spice/frontend.spice`.
 | hold slack, slow and fast, ns | at least 0 | 0.142 | | | | flow |
 | routing violations | 0 | 0 | | | | flow |
 
-The smallest margins are the hold slack (0.142 ns), the supply current (0.109 mA), the threshold
-at 105 C and 1.08 V (2.10 mV above its lower limit), the gain at slow (2.66 dB), the detector
-output at slow (14.03 mV) and the model's transfer error at slow_cold (0.80 dB).
+The smallest margins are the hold slack (0.142 ns), the supply current (0.113 mA), the threshold
+at -40 C and 1.32 V (1.69 mV above its lower limit), the gain at slow (2.63 dB), the detector
+output at slow (16.05 mV) and the model's transfer error at slow_cold (0.80 dB).
+
+On `signoff/core.toml` in the same run the worst of each block row was: bias copies 2.05 % off
+their design ratios at slow_cold (limit 5 %), lna gain 16.26 dB at slow (at least 13.8), buffer
+loss 3.64 dB at fast (at most 3.8), detector step 24.6 mV at slow (at least 12), baseband gain
+12.06 at slow (at least 9), baseband crossing 4.88 mV at fast (4.2 to 7.2) and 0 wrong
+comparator decisions at tt. The datasheet gives the bias copies at every corner.
 
 The wrong bench holds its clock until the start bit crosses at the comparator input, so that the
 first 1 is decided at the earliest edge at every corner. From `rx` falling after the last carrier
-bit to bit 4's first vote it measured 181.3, 176.8, 179.4 and 183.7 ns (tt, slow, slow_cold,
-fast), and `rx` fell 271.8 to 293.8 ns after the carrier. `rep - sig` fell back within 6 mV of
-its rest level 142.1, 150.6, 114.1 and 125.9 ns after the last -20 dBm bit. The model released it
-7 to 36 ns sooner than the transistors (105 to 135 ns against 112 to 151 ns in the model bench's
+bit to bit 4's first vote it measured 181.3, 176.4, 179.4 and 183.9 ns (tt, slow, slow_cold,
+fast), and `rx` fell 271.3 to 294.6 ns after the carrier. `rep - sig` fell back within 6 mV of
+its rest level 149.3, 165.0, 116.7 and 130.1 ns after the last -20 dBm bit. The model released it
+12 to 41 ns sooner than the transistors (105 to 145 ns against 117 to 166 ns in the model bench's
 own -20 dBm step), and woke with the clock 5 % fast and 5 % slow at every corner.
 
 CPU minutes of the same run by bench, summed over its simulations. They were read from each
 process's user and system time every 0.5 s, so each process can be short by up to 0.5 s; the
-rest of the run (tests, layout, DRC, LVS, extraction and the flow) is the difference to the total.
+sampled processes add up to 144.9 minutes against the run's 146.9 minutes of user and system
+time.
 
 | bench | CPU minutes | slowest single simulation, minutes |
 |---|---|---|
-| threshold mismatch (`offset`, 120 runs) | 27.9 | 0.3 |
-| `model`, 4 corners | 26.2 | 3.9 |
-| `frame`, 4 corners | 18.8 | 5.0 |
-| `wrong`, 4 corners | 17.8 | 4.7 |
-| planted faults (`baseband_tail_constant` reruns `spread`, `bit_centre_early` reruns `logic`, `lna_load_short` reruns `gain`) | 15.9 | 2.3 |
-| `spread`, tt | 14.0 | 1.5 |
-| `detector`, 4 corners | 6.5 | 1.7 |
-| block benches of `signoff/core.toml` | 4.2 | 0.9 |
-| `logic` (characterises the model at tt) | 2.7 | 2.4 |
-| tests, layout, DRC, LVS, extraction and flow processes that were sampled | 1.7 | 0.4 |
-| `current`, tt | 0.5 | 0.5 |
+| threshold mismatch (`offset`, 120 runs) | 28.6 | 0.4 |
+| `model`, 4 corners | 27.9 | 4.0 |
+| `frame`, 4 corners | 19.1 | 5.0 |
+| planted faults (`baseband_tail_constant` reruns `spread`, `bit_centre_early` reruns `logic`, `lna_load_short` reruns `gain`) | 18.0 | 2.8 |
+| `wrong`, 4 corners | 17.8 | 4.6 |
+| `spread`, tt | 14.2 | 1.4 |
+| `detector`, 4 corners | 7.2 | 1.9 |
+| block benches of `signoff/core.toml` | 5.2 | 1.1 |
+| `logic` (characterises the model at tt) | 3.1 | 2.7 |
+| tests, layout, DRC, LVS, extraction, flow and make processes outside the run folders | 3.0 | 0.0 |
+| `current`, tt | 0.7 | 0.7 |
 | `gain`, 4 corners | 0.1 | 0.0 |
-| remainder of the user time (make, shells, the checks themselves) | 2.5 | |
-| whole run, user time | 138.9 | |
+| whole run, user time | 145.7 | |
 
-The three planted faults were caught in the same run: the lna load fault by the gain row, the
-bias slip that feeds the baseband tail from the constant mirror by the spread row, and the bit
-vote four samples early by the correlator testbench. `signoff run signoff/core.toml` holds all
-six drawn cells to zero DRC errors, an LVS match and one row on each block alone, and catches a
-replica drawn with a finger fewer; its bias row misses at slow_cold and stands in
-`signoff/pending`. The crossing runs in `doc/crossings.rst` and the robustness runs in
-`doc/robustness.rst` were made on the chain with only the lna and detector drawn. The design
-failures met so far are in `doc/design_notes.rst` and the review of the plan in
-`doc/design_review.rst`. Parts not built yet and figures not met are listed in
-`signoff/pending`.
+The slowest single simulation took 5.0 CPU minutes (frame bench at slow_cold); the longest in
+wall time was the model bench's chain run at fast, 5.6 minutes for 4.0 CPU minutes.
+
+The three planted faults of `signoff/lithe_wake.toml` were caught in the same run: the lna load
+fault by the gain row, the bias slip that feeds the baseband tail from the constant mirror by the
+spread row, and the bit vote four samples early by the correlator testbench. `signoff run
+signoff/core.toml` holds all six drawn cells to zero DRC errors, an LVS match and one row on
+each block alone, and catches a replica drawn with a finger fewer. The crossing runs in
+`doc/crossings.rst` and the robustness runs in `doc/robustness.rst` were made on the chain with
+only the lna and detector drawn. The design failures met so far are in `doc/design_notes.rst`
+and the review of the plan in `doc/design_review.rst`. Parts not built yet and figures not met
+are listed in `signoff/pending`.
 
 ## Set-up and tests
 
