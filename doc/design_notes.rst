@@ -677,3 +677,12 @@ Transfer plot expected the old chain levels
   after the chain run was cut to 9 levels it would have stopped ``make plots``. Cause: the
   script held its own count of the chain's levels. Fix: it takes the levels from
   ``model/agreement.py``.
+
+Crossing configuration named its offset bench twice
+  Seen: ``make crossings`` on the drawn chain stopped every run with ``SIGNOFF ERROR: bench
+  'offset' needs a name of its own``, and ``make threshold-corners`` would have stopped the same
+  way at its two crossings. Cause: when ``make threshold-corners`` was added, a second
+  ``offset`` bench was written into ``corners/crossings.toml`` for the threshold row, beside the
+  one that ``make crossings`` already ran, and neither target was run before it landed. Fix: one
+  ``offset`` bench, which ``make crossings`` runs with no samples and ``make threshold-corners``
+  with 30.
