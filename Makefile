@@ -62,7 +62,8 @@ model: layout
 crossings: cosim layout
 	corners/run_crossings
 
-# threshold with 30 mismatch samples at slow, fast, two crossings and iref +/-10 %, outside CI
+# threshold with 30 mismatch samples at slow, fast, two crossings, iref +/-10 % at tt and
+# iref -10 % at fast and +10 % at slow, outside CI
 threshold-corners: cosim layout
 	corners/run_threshold
 

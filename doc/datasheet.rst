@@ -35,6 +35,16 @@ start bit, so a burst shorter than a bit does not start a frame. It then votes e
 three samples around its centre, compares the eight bits with ``address`` and sets ``wake`` on a
 match. It looks for the next start bit once three 0 samples have followed the last vote.
 
+No block needs a start-up or stability proof. Every current in the macro is a copy of ``iref``
+through mirrors, and the Widlar source that makes the PTAT current is fed from one of those
+copies, so no branch biases itself and there is no state with no current to escape from. Every
+amplifier is open loop (the cascode lna, the source follower, the detectors, the two baseband
+stages) and the comparator is clocked, so there is no loop to compensate. A power-up
+transient of the ``bias_alone`` deck of ``signoff/core.toml`` (extracted cells, commit 8ff0791),
+with vdd, ``iref`` and the clock ramped from 0 over 10 us, no node sets and no operating point
+first, ended at 100 us on the operating point, to the seven printed digits, on 18 bias nodes and
+the five block currents at each of the four corners (a check deck that is not kept).
+
 Pins
 ----
 
@@ -59,14 +69,23 @@ Driving the macro
 Clock
   Drive ``clk`` at 8 MHz with a 50 % duty cycle. The comparator decides on the falling edge and
   the correlator samples on the rising edge. The benches drive it through 1 kohm with 2 ns
-  edges.
+  edges. Keep the clock within 2 % of 8 MHz: the transistor frame bench at tt woke with a period
+  of 127.5 ns, 2 % slow (``signoff sim signoff/lithe_wake.toml frame --corner tt --at
+  clock_period=127.5n`` on commit 7170b0c, every cell extracted), and the model woke with the
+  clock 5 % fast and 5 % slow at every corner (``model`` bench in the run named under Results),
+  which leaves room for the model's own error.
 
 Reference current
   Sink 10 uA from ``iref`` into vss. The pin sits at 0.66 V at tt, 0.68 V at slow, 0.78 V at
   slow_cold and 0.62 V at fast (the reference diode under its cascode), so your source needs
   that compliance below vdd. Every constant bias current in the macro is a copy of it, so its
   accuracy sets the supply current and the lna gain; the baseband's PTAT part comes from the
-  macro's own Widlar source.
+  macro's own Widlar source. Keep ``iref`` within 10 % of 10 uA. The threshold row needs that:
+  with ``iref`` 10 % low at fast process the threshold's mean minus three sigma is 2.38 mV, and
+  10 % high at slow process its mean plus three sigma is 9.19 mV, against 2 and 10 mV
+  (``make threshold-corners``, ``doc/crossings.rst``). The supply current grows with ``iref``;
+  at 10 % high it would come to about 0.87 mA against the 0.9 mA limit if it grew in
+  proportion, which was estimated and not run.
 
 Reset
   Hold ``rst_n`` low for at least one ``clk`` period with the clock running or stopped. It
@@ -278,22 +297,28 @@ Corner crossings and robustness
 
 Each block's shortest bench was run once at the crossings of the ranges (slow and cold, fast and
 hot at low supply, and transistors against passives the other way), with ``make crossings`` on
-commit b0292ae (lna and detector extracted, other cells schematic, no mismatch). Every row held at every
-crossing. The closest were the gain, 11.82 dB with fast transistors hot at 1.08 V, and the first
-pair's drain-source voltage, 212 mV at the same crossing. ``doc/crossings.rst`` has the table.
+commit 5753e26 (every cell extracted, no mismatch). Every row held at every crossing. The
+closest were the gain, 11.83 dB with fast transistors hot at 1.08 V, and the first pair's
+drain-source voltage, 194 mV at the same crossing. ``make threshold-corners`` ran the threshold
+with mismatch at slow, fast, the two crossings of process and passives and ``iref`` +/-10 %;
+every case held, the closest 2.38 mV (fast, ``iref`` 10 % low). ``doc/crossings.rst`` has both
+tables.
 
-Two make targets outside CI run the whole front end on transistors at tt (lna and detector
-extracted, gear at reltol=1e-4, each run once to its end):
+Two make targets outside CI run the whole front end on transistors at tt, each run once to its
+end:
 
-- ``make ripple`` puts a 30 mV peak tone at 30, 100 and 500 MHz in series with the bench supply,
-  which reaches vdd through 1 ohm and 1 nH with no decoupling capacitor. With no carrier ``rx`` made 0 of its 76
+- ``make ripple`` (lna and detector extracted, other cells schematic, gear at reltol=1e-4) puts
+  a 30 mV peak tone at 30, 100 and 500 MHz in series with the bench supply, which reaches vdd
+  through 1 ohm and 1 nH with no decoupling capacitor. With no carrier ``rx`` made 0 of its 76
   decisions 1 at each frequency, and ``rep - sig`` rose by at most 1.29 mV (at 30 MHz). With
-  frame 0xF5 at -40 dBm, ``wake`` rose at each frequency.
-- ``make wrong-all`` sends each of the eight one-bit-wrong frames of 0xF5 at -20 dBm to a
-  receiver set to 0xF5. None woke it.
+  frame 0xF5 at -40 dBm, ``wake`` rose at each frequency. It has not been run on the chain with
+  every cell drawn.
+- ``make wrong-all`` (every cell extracted, clock phased on the start bit as in the wrong bench)
+  sends each of the eight one-bit-wrong frames of 0xF5 at -20 dBm to a receiver set to 0xF5.
+  None woke it.
 
 ``doc/robustness.rst`` has the figures of each run and the commit that made it (``make ripple``
-on f81546e and 11a611b, ``make wrong-all`` on 79df47f, its bit 3 again on f81546e).
+on f81546e and 11a611b, ``make wrong-all`` on 7170b0c).
 
 Current ratings
 ---------------

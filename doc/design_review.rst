@@ -254,3 +254,67 @@ These cases come from a review that ran the clean-clone CI on commit 2733847 wit
      - moderate
      - ``inp`` and ``inn`` both leave the left edge, which faces the baseband's outputs, on Metal3 lanes of one span side by side at the bottom of the cell, between a vss shield and the vss lane and below the clock trunks. ``spice/frontend.spice`` estimates the two routes apart for that placement: 0.3 fF to ``inp`` (level with the baseband's ``outp``) and 3.7 fF to ``inn`` (36 um of Metal4 down from ``outn``).
      - Extracted comparator (commit 3750772 merged): ``inp`` 8.29 fF and ``inn`` 8.26 fF of wiring, 0.059 fF each to the clock nets (``tests/net_balance.py``); trip without mismatch +0.03 mV up and -0.28 mV down, sigma 1.16 mV over 30 seeds at tt (``make comparator-offset``); ``comparator_alone`` at tt 0 wrong decisions; threshold at tt 3.69 to 7.92 mV (``offset`` bench). DRC and LVS of all six cells pass.
+
+Review of the signed-off receiver
+---------------------------------
+
+These cases come from a review of the receiver as it first signed off, with lna and detector
+drawn, that read its netlists, benches, model scripts and layout scripts and reran some of its
+benches. Rows 49 to 57 are that review's findings 21 to 28 and 33, in that order; the fixes
+landed with every cell drawn, and the runs named are the clean-clone CI on commit 8ff0791 unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - 49
+     - The baseband's tail mirror (16 um), threshold mirror (40 um) and PTAT threshold stack (16 um) had channels longer than the kit's model range of 0.13 to 10 um, and longer than its PCells draw. They set the threshold, its temperature shape and the pair's gm, so the threshold row rested on an extrapolated model and could not be drawn as simulated; ngspice warned of nothing.
+     - serious
+     - Every such device is written as series devices of 10 um or less, as drawn, and the threshold copy was resized from simulation to bring the threshold back near 6 mV (design notes, "Threshold rose to 6.9 mV after the long devices were split").
+     - No MOS channel in ``spice/`` is longer than 10 um (longest 10 um, 16 devices). Threshold 3.69 to 7.92 mV over the four supply and temperature points (``offset`` bench, 30 samples each), spread 4.88 dB (``spread`` bench).
+   * - 50
+     - The wrong bench delayed its clock a fixed 82 ns, set at tt and fast. At slow and slow_cold the start bit's first crossing came after the falling edge that delay gave, so its first 1 was decided one clock late and every vote was tested 125 ns later than the worst case.
+     - moderate
+     - The clock is held high until the start bit crosses at the comparator input and then runs with its first falling edge 3 ns after the crossing (``benches/start_clock.inc``). The bench checks that the first 1 came at that edge and prints the time from ``rx`` falling after the last carrier bit to bit 4's first vote.
+     - ``wrong`` bench at every corner: first edge 3.35 to 3.62 ns after the crossing, 181.3, 176.4, 179.4 and 183.9 ns from ``rx`` falling to the vote (tt, slow, slow_cold, fast), no wake.
+   * - 51
+     - The model's agreement row compared the transistors at levels that were also points of the fitted staircase, so it read mostly the fit's own residual, and no dynamic figure of the model was compared with transistors.
+     - moderate
+     - The whole-chain transistor run is at -55, -50, -45, -42.5, -37.5, -32.5, -27.5, -22.5 and -20 dBm, six of the row's seven levels off the characterisation's grid, with -55 and -50 dBm printed as figures; the model bench also compares the release of ``rep - sig`` after a -20 dBm bit.
+     - ``model`` bench: worst error 0.097, 0.167, 0.200 and 0.082 dB over -45 to -20 dBm (tt, slow, slow_cold, fast), at most 0.091 dB at -55 and -50 dBm; release 145, 125, 105 and 125 ns in the model against 158, 166, 117 and 142 ns on transistors.
+   * - 52
+     - The lna's 80 um common-source device had one substrate tap within reach and no guard ring, so the comparator's and correlator's edges could reach its back gate and input through the substrate, which no check models.
+     - moderate
+     - A ptap ring around the CS and CG devices and the bias diode, tied to the CS source (design notes, "Contacts of the lna's ground ring too close at its corners").
+     - DRC and LVS of the lna in ``signoff run signoff/core.toml``; ``doc/lna_layout.png``.
+   * - 53
+     - Each lna gate was fed through one poly contact at one end of a long strap, about 35 to 70 ohm by hand, which no netlist held since extraction is capacitance only.
+     - moderate
+     - The strap is contacted along its length, and the remaining gate resistance is counted from the drawing in ``spice/frontend.spice``: 8.3 ohm after the recount of row 46.
+     - ``gain`` row with the resistance in series: 13.57, 12.63, 14.63 and 14.05 dB.
+   * - 54
+     - The detector's source row had no end dummies and only signal sources at its edges, so edge stress would move the signal current against the replica; a 5 % width change of one signal half moved ``rep - sig`` at rest by 0.83 mV.
+     - moderate
+     - Dummy, signal, replica, replica, signal, dummy in the source row as in the follower row, with the mirror diode past the right dummy.
+     - LVS of the detector (``signoff run signoff/core.toml``); threshold row as in row 49.
+   * - 55
+     - Ports sat up to 11.5 um inside the drawn cells, no cell had a boundary, and the route from the lna output to the buffer input was neither drawn nor estimated, so no cell could be abutted or placed in a macro.
+     - moderate
+     - Every cell's ports sit on its edge on stated layers, every cell draws a ``prBoundary`` box, and ``spice/frontend.spice`` holds an estimate for each route between cells, the lna-to-buffer route first.
+     - DRC and LVS of all six cells; the six layout pictures in ``doc/``; the route estimates in ``spice/frontend.spice``.
+   * - 56
+     - The threshold is judged at typical process, but its nominal value moved from 5.2 mV at fast to 6.7 mV at slow and by 0.36 mV for 10 % more ``iref``, so at fast with ``iref`` 10 % low the margin was about 0.5 mV rather than the 1.27 mV the row showed, and the datasheet gave no ``iref`` accuracy.
+     - moderate
+     - ``make threshold-corners`` runs the 30-sample threshold at slow and fast at the four supply and temperature points, at the two crossings that mix process and passives, with ``iref`` 10 % low and high at tt, and with ``iref`` 10 % low at fast and 10 % high at slow, and ``doc/crossings.rst`` records every case. The datasheet asks for ``iref`` within 10 %. The threshold current was left a copy of ``iref``, since every case holds.
+     - ``make threshold-corners`` on commit 5753e26, every cell extracted: every case inside 2 to 10 mV, the closest 2.38 mV (fast, ``iref`` 9 uA, 105 C, 1.32 V) and 9.19 mV (slow, ``iref`` 11 uA, 105 C, 1.08 V). No sample failed to run.
+   * - 57
+     - Extraction writes one device per finger. The schematics held about 415 fingers (bias 208, baseband 93), more once the long channels became series devices, against 139 MOS instances in the signed-off run, so the carrier benches would have taken about four times as long and CI about 450 CPU minutes, past what a 2-core machine finishes in CI's 120 minutes.
+     - serious
+     - Every cell is drawn with as few fingers as its matching allows, in wider and longer units within the 10 um limits, and the frame bench was timed at tt as the cells were drawn. The bias cell was redrawn from 54 to 36 MOS (row 43).
+     - MOS instances in the frame bench and its time at tt: 139 with lna and detector drawn; 153 with the buffer drawn, 5.4 minutes of wall time; 220 with all six drawn, 7.4 minutes; 202 after the bias redraw (bias 36, lna 23, buffer 15, detector 37, baseband 42, comparator 49), 4.7 CPU minutes and 4.8 minutes of wall time (``signoff sim`` on the tree of commit 8ff0791). The clean-clone CI took 145.7 CPU minutes (user time) and 27.6 minutes on 8 cores, the slowest single simulation 5.0 CPU minutes.

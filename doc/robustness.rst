@@ -3,8 +3,9 @@ Robustness runs
 
 The receiver must keep ``rx`` quiet and still wake correctly when the supply carries ripple, and it
 must reject every frame that differs from its address in one bit. Two make targets check this
-outside CI, at the tt corner, with the lna and the detector simulated from their extracted
-layout (capacitance only) and the other cells from their schematic:
+outside CI, at the tt corner. ``make ripple`` last ran with the lna and the detector simulated
+from their extracted layout (capacitance only) and the other cells from their schematic, and
+``make wrong-all`` with all six cells extracted:
 
 - ``make ripple`` runs six cases of supply ripple.
 - ``make wrong-all`` runs the eight one-bit-wrong frames.
@@ -57,29 +58,35 @@ One-bit-wrong frames
 
 Each run sends 0xF5 with one address bit flipped, at -20 dBm, to a receiver set to 0xF5, and
 ``wake`` must stay low through 10.5 us. The deck parameter ``bit`` selects the flipped bit (7 is the
-MSB, sent first), and the deck prints the frame it sent as ``sent``. The clock is delayed by
-82 ns as in the wrong bench, so that a falling edge follows the start bit's first crossing at
-once and each vote comes as early after a carrier ends as the correlator allows. Bit 4 (0xE5) puts a
-flipped 0 after the longest carrier, four bits of it.
+MSB, sent first), and the deck prints the frame it sent as ``sent``. The clock is phased on the
+start bit as in the wrong bench (``benches/start_clock.inc``): it is held high until the start
+bit crosses at the comparator input, and its first falling edge follows 3.51 ns later in every
+run, so each vote comes as early after a carrier ends as the correlator allows. The deck
+integrates as the frame benches did before they kept a truncation tolerance of 7: trap at
+reltol=1e-3, a 100 ps step limit and the tolerance of 1 that the co-simulated correlator sets.
+Bit 4 (0xE5) puts a flipped 0 after the longest carrier, four bits of it.
 
 ===  ==========  ======  =====  ===========  ======
 bit  frame sent  limit   wake   wall, min    result
 ===  ==========  ======  =====  ===========  ======
-7    0x75        0       0      33.8         passed
-6    0xB5        0       0      32.4         passed
-5    0xD5        0       0      31.9         passed
-4    0xE5        0       0      31.0         passed
-3    0xFD        0       0      43.9         passed
-2    0xF1        0       0      28.8         passed
-1    0xF7        0       0      37.0         passed
-0    0xF4        0       0      28.2         passed
+7    0x75        0       0      12.1         passed
+6    0xB5        0       0      11.7         passed
+5    0xD5        0       0      11.1         passed
+4    0xE5        0       0      11.0         passed
+3    0xFD        0       0      13.5         passed
+2    0xF1        0       0      11.2         passed
+1    0xF7        0       0      13.4         passed
+0    0xF4        0       0      11.1         passed
 ===  ==========  ======  =====  ===========  ======
 
-Every frame was rejected. The figures come from ``make wrong-all`` on commit 79df47f. Bit 3 stopped
-there at the bench's first time-out of 40 minutes, so it was run again alone with the same deck
-(``signoff sim benches/robustness/robustness.toml wrong_all --corner tt --at bit=3``) on commit
-f81546e, once the time-out had been raised to 90 minutes. The runs shared the machine with other simulations, so
-the wall times are only a guide. Frames that keep the carrier on longer take longer.
+Every frame was rejected. The figures come from ``signoff sim
+benches/robustness/robustness.toml wrong_all --corner tt -j 3``, the command of ``make
+wrong-all``, on commit 7170b0c (2026-12-24), every cell extracted. The eight runs took 94.2 CPU
+minutes (user time) and 36.7 minutes of wall time together, on a machine that ran other
+simulations beside them, so the wall times are only a guide.
+
+An earlier ``make wrong-all`` on commit 79df47f, with lna and detector drawn, the clock delayed
+a fixed 82 ns and gear integration, also rejected every frame, in 28 to 44 minutes a run.
 
 Not covered
 -----------

@@ -119,9 +119,10 @@ The three planted faults of `signoff/lithe_wake.toml` were caught in the same ru
 fault by the gain row, the bias slip that feeds the baseband tail from the constant mirror by the
 spread row, and the bit vote four samples early by the correlator testbench. `signoff run
 signoff/core.toml` holds all six drawn cells to zero DRC errors, an LVS match and one row on
-each block alone, and catches a replica drawn with a finger fewer. The crossing runs in
-`doc/crossings.rst` and the robustness runs in `doc/robustness.rst` were made on the chain with
-only the lna and detector drawn. The design failures met so far are in `doc/design_notes.rst`
+each block alone, and catches a replica drawn with a finger fewer. The crossing runs and the
+threshold over process and `iref` in `doc/crossings.rst`, and the one-bit-wrong frames in
+`doc/robustness.rst`, were run on the drawn chain (every cell extracted) outside CI; the ripple
+runs in `doc/robustness.rst` on the chain with only the lna and detector drawn. The design failures met so far are in `doc/design_notes.rst`
 and the review of the plan in `doc/design_review.rst`. Parts not built yet and figures not met
 are listed in `signoff/pending`.
 
@@ -145,6 +146,8 @@ Run every test and `signoff run` on each configuration in `signoff/`:
 `make model` runs the model bench at `CORNER` and the spread bench at tt (about 7 and 14 CPU
 minutes). `make flow` runs the correlator through the OpenROAD flow. `make ripple` and `make wrong-all` run
 the robustness cases of `doc/robustness.rst` on transistors at tt (each run takes 5 to 45 minutes). `make plots` writes the
-datasheet's curves from the last `signoff run`, and `make pictures` the layout pictures. `make comparator-offset` drives the comparator alone as the baseband drives it, with 30
+datasheet's curves from the last `signoff run`, and `make pictures` the layout pictures. `make crossings` runs each block's shortest bench at the four crossings of the ranges, and
+`make threshold-corners` the 30-sample threshold over process, crossings and `iref` +/-10 %
+(780 simulations, about 3 CPU hours at the 14 CPU seconds a simulation that the `offset` bench takes in CI; `JOBS` sets how many run at once). `make comparator-offset` drives the comparator alone as the baseband drives it, with 30
 mismatch seeds for each group of matched devices at tt, and prints the trip point's mean and
 sigma for each group (about 8 minutes, three simulations at a time).
