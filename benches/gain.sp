@@ -10,8 +10,7 @@ vsense_lna vdd vdd_lna 0
 * chain as in the front end, the comparator loading it with its clock held low
 xchain gate iref rep sig bb_p bb_n vdd vdd_lna 0 chain
 xcmp bb_p bb_n clk rx vdd 0 comparator
-xw_bb_p bb_p 0 cparasitic c=10f
-xw_bb_n bb_n 0 cparasitic c=10f
+xroutes bb_p bb_n 0 cmp_routes
 vclock clk 0 0
 
 * small-signal source behind the match

@@ -16,8 +16,7 @@ venv env 0 0
 xsource env rf_in rfsource pdbm=-40
 xchain rf_in iref rep sig bb_p bb_n vdd vdd 0 chain
 xcmp bb_p bb_n clk rx vdd 0 comparator
-xw_bb_p bb_p 0 cparasitic c=10f
-xw_bb_n bb_n 0 cparasitic c=10f
+xroutes bb_p bb_n 0 cmp_routes
 
 * pull on the signal hold node through 1 Mohm, from 0.625 us
 * The far end follows rep so that no current flows at rest, whatever the corner or sample.

@@ -400,3 +400,9 @@ The correlator's supply current is not in the supply-current figure, because the
 logic draws none. The flow's power report in the run named under Results gives 0.0205 mW at the
 slow corner with OpenSTA's default activity, about 19 uA at 1.08 V. ngspice's devices are silent in transient, so no figure
 here includes noise. The supply-current row is judged at tt only, as the specification sets it.
+
+Every cell is simulated from its extracted layout with capacitance only; wire resistance is
+counted by hand where it matters (the lna gate, 8.3 ohm), and the routes between cells are
+estimates in ``spice/frontend.spice`` until the macro is drawn. The mismatch runs vary the
+devices of the detector, baseband and comparator that set the threshold; no run varies the
+lna's or buffer's devices, so the gain has no mismatch figure.

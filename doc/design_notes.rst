@@ -379,6 +379,17 @@ Comparator inputs on opposite edges
   and the cell trips at +0.03 mV up and -0.28 mV down without mismatch (block deck, tt). The two
   routes are estimated apart in ``spice/frontend.spice``, 0.3 and 3.7 fF.
 
+Comparator input routes reached only the frame benches
+  Seen: after the two route estimates went into the front end, the threshold, gain and model
+  benches, which wire the chain and the comparator themselves, still put 10 fF on each input,
+  and ``baseband_alone`` did the same. Cause: each of them held its own copy of the old
+  estimate. Fix: the estimates are one subcircuit, ``cmp_routes`` in ``spice/frontend.spice``,
+  which the front end, the ``gain`` and ``offset`` benches and the model's characterisation
+  use; ``baseband_alone``, which does not include the front end, holds the same two values.
+  ``gain`` (13.570 dB) and ``baseband_alone`` (gain 15.006, crossing 5.605 mV) at tt did not
+  move. The crossing and threshold-over-process runs of ``doc/crossings.rst`` were made before
+  this fix.
+
 Layout
 ------
 

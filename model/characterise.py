@@ -93,8 +93,7 @@ def point_lines(point):
 def chain_lines(comparator):
     lines = [
         "xchain rf_in iref rep sig bb_p bb_n vdd vdd 0 chain",
-        "xw_bb_p bb_p 0 cparasitic c=10f",
-        "xw_bb_n bb_n 0 cparasitic c=10f",
+        "xroutes bb_p bb_n 0 cmp_routes",
     ]
     if comparator:
         lines.append("xcmp bb_p bb_n clk rx vdd 0 comparator")

@@ -41,12 +41,17 @@ xw_ib_bb ib_bb vss cparasitic c=5f
 xw_ib_th ib_th vss cparasitic c=5f
 .ends chain
 
+* routes from the baseband outputs to the comparator inputs, for every bench that loads the
+* chain with the comparator: the comparator sits 2 um right of the baseband with inp level with
+* outp, so inp takes 2 um and a via and inn 36 um of Metal4 down from outn
+.subckt cmp_routes bb_p bb_n vss
+xw_bb_p bb_p vss cparasitic c=0.3f
+xw_bb_n bb_n vss cparasitic c=3.7f
+.ends cmp_routes
+
 * whole front end
 .subckt frontend rf_in iref clk rx vdd vss
 xchain rf_in iref rep sig bb_p bb_n vdd vdd vss chain
 xcmp bb_p bb_n clk rx vdd vss comparator
-
-* comparator 2 um right of the baseband, inp level with outp: 2 um and a via to inp, 36 um of Metal4 down to inn
-xw_bb_p bb_p vss cparasitic c=0.3f
-xw_bb_n bb_n vss cparasitic c=3.7f
+xroutes bb_p bb_n vss cmp_routes
 .ends frontend
