@@ -57,8 +57,8 @@ temperature), with ``iref`` 10 % low and high at tt, and with ``iref`` 10 % low 
 high at slow, where each moves the threshold furthest. The figures come from
 ``corners/run_threshold`` on commit 5753e26 (2026-12-24), every cell extracted, three
 simulations at a time; the last two cases ran by hand with the same ``signoff sim`` command
-before they were added to the script. No sample failed to run. These runs, and the crossing
-runs above, put 10 fF on each comparator input, before the benches took the two route estimates
+before they were added to the script. No sample failed to run. These runs, and the ``offset``
+and ``gain`` crossing runs above, put 10 fF on each comparator input, before the benches took the two route estimates
 of ``spice/frontend.spice`` (0.3 and 3.7 fF; design notes, "Comparator input routes reached only
 the frame benches"). All values are in mV, against
 the specification's 2 to 10 mV.

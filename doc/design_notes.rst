@@ -387,8 +387,8 @@ Comparator input routes reached only the frame benches
   which the front end, the ``gain`` and ``offset`` benches and the model's characterisation
   use; ``baseband_alone``, which does not include the front end, holds the same two values.
   ``gain`` (13.570 dB) and ``baseband_alone`` (gain 15.006, crossing 5.605 mV) at tt did not
-  move. The crossing and threshold-over-process runs of ``doc/crossings.rst`` were made before
-  this fix.
+  move. The threshold-over-process runs and the ``offset`` and ``gain`` crossing runs of
+  ``doc/crossings.rst`` were made before this fix.
 
 Layout
 ------
