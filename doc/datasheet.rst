@@ -307,18 +307,16 @@ tables.
 Two make targets outside CI run the whole front end on transistors at tt, each run once to its
 end:
 
-- ``make ripple`` (lna and detector extracted, other cells schematic, gear at reltol=1e-4) puts
-  a 30 mV peak tone at 30, 100 and 500 MHz in series with the bench supply, which reaches vdd
+- ``make ripple`` (every cell extracted) puts a 30 mV peak tone at 30, 100 and 500 MHz in series with the bench supply, which reaches vdd
   through 1 ohm and 1 nH with no decoupling capacitor. With no carrier ``rx`` made 0 of its 76
-  decisions 1 at each frequency, and ``rep - sig`` rose by at most 1.29 mV (at 30 MHz). With
-  frame 0xF5 at -40 dBm, ``wake`` rose at each frequency. It has not been run on the chain with
-  every cell drawn.
+  decisions 1 at each frequency, and ``rep - sig`` rose by at most 1.28 mV (at 30 MHz). With
+  frame 0xF5 at -40 dBm, ``wake`` rose at each frequency.
 - ``make wrong-all`` (every cell extracted, clock phased on the start bit as in the wrong bench)
   sends each of the eight one-bit-wrong frames of 0xF5 at -20 dBm to a receiver set to 0xF5.
   None woke it.
 
 ``doc/robustness.rst`` has the figures of each run and the commit that made it (``make ripple``
-on f81546e and 11a611b, ``make wrong-all`` on 7170b0c).
+on 4d2a8b4, ``make wrong-all`` on 7170b0c).
 
 Current ratings
 ---------------

@@ -3,9 +3,8 @@ Robustness runs
 
 The receiver must keep ``rx`` quiet and still wake correctly when the supply carries ripple, and it
 must reject every frame that differs from its address in one bit. Two make targets check this
-outside CI, at the tt corner. ``make ripple`` last ran with the lna and the detector simulated
-from their extracted layout (capacitance only) and the other cells from their schematic, and
-``make wrong-all`` with all six cells extracted:
+outside CI, at the tt corner, with all six cells simulated from their extracted layout
+(capacitance only):
 
 - ``make ripple`` runs six cases of supply ripple.
 - ``make wrong-all`` runs the eight one-bit-wrong frames.
@@ -36,22 +35,25 @@ whole peak-to-peak swing, which includes the supply kicks of the clock edges thr
 ======  =======  ==========  ====  ==============  ==========  ==========  =========  ======
 MHz     carrier  1 samples   wake  rep - sig rise  pin tone    pin swing   wall, min  result
 ======  =======  ==========  ====  ==============  ==========  ==========  =========  ======
-30      none     0 of 76     0     1.29 mV         29.95 mV    39.09 mV    5.1        passed
-100     none     0 of 76     0     0.45 mV         29.95 mV    32.24 mV    5.8        passed
-500     none     0 of 76     0     0.12 mV         30.13 mV    35.12 mV    16.1       passed
-30      0xF5                 1                     29.95 mV    39.12 mV    21.9       passed
-100     0xF5                 1                     29.96 mV    39.42 mV    22.7       passed
-500     0xF5                 1                     30.15 mV    35.70 mV    24.9       passed
+30      none     0 of 76     0     1.28 mV         29.96 mV    33.74 mV    5.9        passed
+100     none     0 of 76     0     0.41 mV         29.98 mV    30.08 mV    6.8        passed
+500     none     0 of 76     0     0.10 mV         30.14 mV    32.75 mV    20.5       passed
+30      0xF5                 1                     29.96 mV    33.91 mV    28.4       passed
+100     0xF5                 1                     29.99 mV    30.62 mV    28.4       passed
+500     0xF5                 1                     30.16 mV    35.16 mV    33.6       passed
 ======  =======  ==========  ====  ==============  ==========  ==========  =========  ======
 
 Every case passed. The limits are 0 samples of 1 and a ``wake`` of 0 with no
 carrier, and a ``wake`` of 1 with the frame. The figures come from ``signoff sim
-benches/robustness/robustness.toml ripple --corner tt -j 2`` on commit f81546e, the command of
-``make ripple`` with two simulations at a time. An earlier ``make ripple`` on commit 11a611b gave
-the same counts and flags, in 6.8 to 22 minutes a run. The rise of ``rep - sig`` is largest at
-30 MHz and falls with frequency. Even there it is about a fifth of the 6 mV threshold, and it
-includes any clock kick on the detector outputs, so it is an upper bound of what the comparator
-meets.
+benches/robustness/robustness.toml ripple --corner tt -j 6`` on commit 4d2a8b4 (2026-12-24),
+every cell extracted, six simulations at a time; they took 122.4 CPU minutes (user time) and
+33.7 minutes of wall time together. The rise of ``rep - sig`` is largest at 30 MHz and falls
+with frequency. Even there it is about a fifth of the 6 mV threshold, and it includes any clock
+kick on the detector outputs, so it is an upper bound of what the comparator meets.
+
+Earlier runs of ``make ripple``, on commits f81546e and 11a611b with the lna and detector drawn
+and the other cells schematic, at gear and reltol=1e-4, gave the same counts and flags and a
+rise of at most 1.29 mV.
 
 One-bit-wrong frames
 --------------------

@@ -120,9 +120,9 @@ fault by the gain row, the bias slip that feeds the baseband tail from the const
 spread row, and the bit vote four samples early by the correlator testbench. `signoff run
 signoff/core.toml` holds all six drawn cells to zero DRC errors, an LVS match and one row on
 each block alone, and catches a replica drawn with a finger fewer. The crossing runs and the
-threshold over process and `iref` in `doc/crossings.rst`, and the one-bit-wrong frames in
-`doc/robustness.rst`, were run on the drawn chain (every cell extracted) outside CI; the ripple
-runs in `doc/robustness.rst` on the chain with only the lna and detector drawn. The design failures met so far are in `doc/design_notes.rst`
+threshold over process and `iref` in `doc/crossings.rst`, and the supply-ripple and
+one-bit-wrong runs in `doc/robustness.rst`, were run on the drawn chain (every cell extracted)
+outside CI. The design failures met so far are in `doc/design_notes.rst`
 and the review of the plan in `doc/design_review.rst`. Parts not built yet and figures not met
 are listed in `signoff/pending`.
 
