@@ -160,7 +160,9 @@ Results
 -------
 
 Each row is judged at every corner by ``signoff run signoff/lithe_wake.toml``. The figures come
-from the whole ``signoff run signoff/lithe_wake.toml`` inside ``.ci/run`` on a clean clone of commit 8ff0791 (2026-12-24), which ended SIGNOFF PASS. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
+from the whole ``signoff run signoff/lithe_wake.toml`` inside ``.ci/run`` on a clean clone of commit 8ff0791 (2026-12-24), which ended SIGNOFF PASS. The CI run on commit a101b4a, where the
+threshold, gain and model benches took the comparator input routes from
+``spice/frontend.spice``, ended SIGNOFF PASS with the same figures to the digits shown. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
 105 C), slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C), with the kit's matching
 resistor, capacitor and bipolar corners.
 

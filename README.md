@@ -49,12 +49,14 @@ it, the model's equations and its agreement, the correlator's layout figures and
 ## Results
 
 The figures below come from the CI run (`.ci/run`, which runs `make setup` and `make test`) on a
-clean clone of commit 8ff0791 (2026-12-24, every cell drawn, the bias redrawn) with an empty
-HOME. It ended SIGNOFF PASS on both `signoff/core.toml` and `signoff/lithe_wake.toml`, in 27.6
-minutes of wall time and 145.7 CPU minutes (user time, as `/usr/bin/time` reports them; 1.2
-minutes of system time besides) on this 8-core machine. "Extracted" means that all six analog
-cells were simulated from their extracted layout (capacitance only), with the routes between
-cells estimated in `spice/frontend.spice`.
+clean clone of commit a101b4a (2026-12-24, every cell drawn, the bias redrawn) with an empty
+HOME. It ended SIGNOFF PASS on both `signoff/core.toml` and `signoff/lithe_wake.toml`, in 26.4
+minutes of wall time and 139.5 CPU minutes (user time, as `/usr/bin/time` reports them; 1.1
+minutes of system time besides) on this 8-core machine. The CI run on commit 8ff0791, before the
+threshold, gain and model benches took the comparator input routes from `spice/frontend.spice`,
+gave the same figures to the digits shown. "Extracted" means that all six analog cells were
+simulated from their extracted layout (capacitance only), with the routes between cells
+estimated in `spice/frontend.spice`.
 
 | row | limit | tt | slow | slow_cold | fast | from |
 |---|---|---|---|---|---|---|
@@ -93,27 +95,27 @@ own -20 dBm step), and woke with the clock 5 % fast and 5 % slow at every corner
 
 CPU minutes of the same run by bench, summed over its simulations. They were read from each
 process's user and system time every 0.5 s, so each process can be short by up to 0.5 s; the
-sampled processes add up to 144.9 minutes against the run's 146.9 minutes of user and system
+sampled processes add up to 139.5 minutes against the run's 140.6 minutes of user and system
 time.
 
 | bench | CPU minutes | slowest single simulation, minutes |
 |---|---|---|
-| threshold mismatch (`offset`, 120 runs) | 28.6 | 0.4 |
-| `model`, 4 corners | 27.9 | 4.0 |
-| `frame`, 4 corners | 19.1 | 5.0 |
-| planted faults (`baseband_tail_constant` reruns `spread`, `bit_centre_early` reruns `logic`, `lna_load_short` reruns `gain`) | 18.0 | 2.8 |
-| `wrong`, 4 corners | 17.8 | 4.6 |
-| `spread`, tt | 14.2 | 1.4 |
-| `detector`, 4 corners | 7.2 | 1.9 |
-| block benches of `signoff/core.toml` | 5.2 | 1.1 |
-| `logic` (characterises the model at tt) | 3.1 | 2.7 |
-| tests, layout, DRC, LVS, extraction, flow and make processes outside the run folders | 3.0 | 0.0 |
-| `current`, tt | 0.7 | 0.7 |
+| threshold mismatch (`offset`, 120 runs) | 27.6 | 0.4 |
+| `model`, 4 corners | 25.6 | 3.7 |
+| `frame`, 4 corners | 19.0 | 4.9 |
+| `wrong`, 4 corners | 17.7 | 4.7 |
+| planted faults (`baseband_tail_constant` reruns `spread`, `bit_centre_early` reruns `logic`, `lna_load_short` reruns `gain`) | 17.6 | 2.7 |
+| `spread`, tt | 13.0 | 1.3 |
+| `detector`, 4 corners | 7.3 | 1.9 |
+| block benches of `signoff/core.toml` | 4.6 | 0.9 |
+| tests, layout, DRC, LVS, extraction, flow and make processes outside the run folders | 3.7 | 0.0 |
+| `logic` (characterises the model at tt) | 2.7 | 2.4 |
+| `current`, tt | 0.5 | 0.5 |
 | `gain`, 4 corners | 0.1 | 0.0 |
-| whole run, user time | 145.7 | |
+| whole run, user time | 139.5 | |
 
-The slowest single simulation took 5.0 CPU minutes (frame bench at slow_cold); the longest in
-wall time was the model bench's chain run at fast, 5.6 minutes for 4.0 CPU minutes.
+The slowest single simulation took 4.9 CPU minutes (frame bench at fast); the longest in wall
+time was the model bench's chain run at fast, 5.0 minutes for 3.7 CPU minutes.
 
 The three planted faults of `signoff/lithe_wake.toml` were caught in the same run: the lna load
 fault by the gain row, the bias slip that feeds the baseband tail from the constant mirror by the
