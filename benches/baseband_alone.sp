@@ -1,6 +1,7 @@
 Lithe-Wake baseband gain and nominal threshold
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/comparator.spice
+.include $ROOT/spice/frontend.spice
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -20,9 +21,7 @@ rsrcn srcn inn 21k
 * baseband into the comparator, with the front end's wire estimates
 xbb inp inn outp outn ib_bb ib_th vdd 0 baseband
 xcmp outp outn clk rx vdd 0 comparator
-* the comparator input routes of spice/frontend.spice (cmp_routes), which this deck does not include
-xw_bb_p outp 0 cparasitic c=0.3f
-xw_bb_n outn 0 cparasitic c=3.7f
+xroutes outp outn 0 cmp_routes
 
 * Hold the comparator in reset. With its clock low the decided latch leaves di1, di2, pi1, pi2
 * and the tail set by leakage alone, and Newton wanders on them by millivolts at slow and

@@ -384,8 +384,8 @@ Comparator input routes reached only the frame benches
   benches, which wire the chain and the comparator themselves, still put 10 fF on each input,
   and ``baseband_alone`` did the same. Cause: each of them held its own copy of the old
   estimate. Fix: the estimates are one subcircuit, ``cmp_routes`` in ``spice/frontend.spice``,
-  which the front end, the ``gain`` and ``offset`` benches and the model's characterisation
-  use; ``baseband_alone``, which does not include the front end, holds the same two values.
+  which the front end, the ``gain``, ``offset`` and ``baseband_alone`` benches and the model's
+  characterisation use.
   ``gain`` (13.570 dB) and ``baseband_alone`` (gain 15.006, crossing 5.605 mV) at tt did not
   move. The threshold-over-process runs and the ``offset`` and ``gain`` crossing runs of
   ``doc/crossings.rst`` were made before this fix.
