@@ -54,7 +54,9 @@ HOME. It ended SIGNOFF PASS on both `signoff/core.toml` and `signoff/lithe_wake.
 minutes of wall time and 139.5 CPU minutes (user time, as `/usr/bin/time` reports them; 1.1
 minutes of system time besides) on this 8-core machine. The CI run on commit 8ff0791, before the
 threshold, gain and model benches took the comparator input routes from `spice/frontend.spice`,
-gave the same figures to the digits shown. "Extracted" means that all six analog cells were
+gave the same figures to the digits shown, and so did the CI run on commit 9fa1637 (the
+`baseband_alone` bench taking the same routes), SIGNOFF PASS on both in 25.5 minutes and 135.3
+CPU minutes of user time. "Extracted" means that all six analog cells were
 simulated from their extracted layout (capacitance only), with the routes between cells
 estimated in `spice/frontend.spice`.
 
