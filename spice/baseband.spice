@@ -1,6 +1,12 @@
 * Baseband stage: a matched gain stage that carries the slicing threshold, then a limiting
 * stage that hides the comparator's offset and kickback from the detector
-.subckt baseband inp inn outp outn ib ith vdd vss
+.subckt baseband inp inn outp outn ib ith en vdd vss
+
+* Enable: with en low a series switch inside each copy's stack opens it, and both mirror gates
+* are cut from their diodes' drains, so that they keep their levels and the two threshold sinks
+* come back together (finding 32 of the design review).
+xhold_ib ib en ibg vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; hold switches carry only the gates' charging current
+xhold_th ith en ithg vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * first stage: amplify the envelope
 * The drains are crossed so that o1p rises with inp - inn. At 200 um2 a 2 um channel gives
@@ -24,36 +30,40 @@ xloadn_b loadn o1n vss rppd w=1u l=8.43u b=9
 * mirror the PTAT tail into both stages
 * A 16 um channel keeps the copies off the tail node's voltage; each is two 8 um devices in
 * series, inside the model's 10 um range.
-xtaild_a ib ib taild vss sg13_lv_nmos w=4u l=8u ng=1 ; 64 um2 for 0.4 % copy sigma
-xtaild_b taild ib vss vss sg13_lv_nmos w=4u l=8u ng=1
-xtail_a tail ib tailm vss sg13_lv_nmos w=4u l=8u ng=1 ; 1:1, 5 uA at 27 C
-xtail_b tailm ib vss vss sg13_lv_nmos w=4u l=8u ng=1
-xtail2_a tail2 ib tail2m vss sg13_lv_nmos w=4u l=8u ng=1 ; 1:1, 5 uA for the second stage
-xtail2_b tail2m ib vss vss sg13_lv_nmos w=4u l=8u ng=1
+xtaild_a ib ibg taild vss sg13_lv_nmos w=4u l=8u ng=1 ; 64 um2 for 0.4 % copy sigma
+xtaild_b taild ibg vss vss sg13_lv_nmos w=4u l=8u ng=1
+xtail_a tail ibg tailm vss sg13_lv_nmos w=4u l=8u ng=1 ; 1:1, 5 uA at 27 C
+xsw_tail tailm en tails vss sg13_lv_nmos w=2u l=0.13u ng=1 ; switch in the stack's middle, where it sits low; about 2 mV at 5 uA
+xtail_b tails ibg vss vss sg13_lv_nmos w=4u l=8u ng=1
+xtail2_a tail2 ibg tail2m vss sg13_lv_nmos w=4u l=8u ng=1 ; 1:1, 5 uA for the second stage
+xsw_tail2 tail2m en tail2s vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as xsw_tail
+xtail2_b tail2s ibg vss vss sg13_lv_nmos w=4u l=8u ng=1
 
 * sink the threshold current from o1p: one column of two 10 um units against four in the diode
 * The mismatch of a strong-inversion copy falls with channel length alone; a hand estimate puts
 * the share of a 20 um copy in the threshold sigma near 0.1 mV.
-xthd1_a ith ith thd1 vss sg13_lv_nmos w=4u l=10u ng=1 ; 20 um channels, 320 um2 of diode
-xthd1_b thd1 ith vss vss sg13_lv_nmos w=4u l=10u ng=1
-xthd2_a ith ith thd2 vss sg13_lv_nmos w=4u l=10u ng=1
-xthd2_b thd2 ith vss vss sg13_lv_nmos w=4u l=10u ng=1
-xthd3_a ith ith thd3 vss sg13_lv_nmos w=4u l=10u ng=1
-xthd3_b thd3 ith vss vss sg13_lv_nmos w=4u l=10u ng=1
-xthd4_a ith ith thd4 vss sg13_lv_nmos w=4u l=10u ng=1
-xthd4_b thd4 ith vss vss sg13_lv_nmos w=4u l=10u ng=1
-xth_a o1p ith thm vss sg13_lv_nmos w=3.45u l=10u ng=1 ; 3.45/16 of the diode, 0.69 uA at 27 C, set from simulation with the PTAT part for a flat 6 mV
-xth_b thm ith vss vss sg13_lv_nmos w=3.45u l=10u ng=1
+xthd1_a ith ithg thd1 vss sg13_lv_nmos w=4u l=10u ng=1 ; 20 um channels, 320 um2 of diode
+xthd1_b thd1 ithg vss vss sg13_lv_nmos w=4u l=10u ng=1
+xthd2_a ith ithg thd2 vss sg13_lv_nmos w=4u l=10u ng=1
+xthd2_b thd2 ithg vss vss sg13_lv_nmos w=4u l=10u ng=1
+xthd3_a ith ithg thd3 vss sg13_lv_nmos w=4u l=10u ng=1
+xthd3_b thd3 ithg vss vss sg13_lv_nmos w=4u l=10u ng=1
+xthd4_a ith ithg thd4 vss sg13_lv_nmos w=4u l=10u ng=1
+xthd4_b thd4 ithg vss vss sg13_lv_nmos w=4u l=10u ng=1
+xth_a o1p ithg thm vss sg13_lv_nmos w=3.45u l=10u ng=1 ; 3.45/16 of the diode, 0.69 uA at 27 C, set from simulation with the PTAT part for a flat 6 mV
+xsw_th thm en ths vss sg13_lv_nmos w=1u l=0.13u ng=1 ; switch in the stack's middle, under 1 mV at 0.7 uA
+xth_b ths ithg vss vss sg13_lv_nmos w=3.45u l=10u ng=1
 
 * sink a PTAT part from o1n, so the threshold current falls as the pair's gm/I falls
 * The tail rises 1.33 times from -40 to 105 C, less than absolute temperature, so a constant
 * threshold current alone gives a threshold that rises 1.2 times over that range.
-xthn1 o1n ib thn1 vss sg13_lv_nmos w=0.82u l=10u ng=1 ; six in series, 0.25 uA at 27 C, width set from simulation
-xthn2 thn1 ib thn2 vss sg13_lv_nmos w=0.82u l=10u ng=1
-xthn3 thn2 ib thn3 vss sg13_lv_nmos w=0.82u l=10u ng=1
-xthn4 thn3 ib thn4 vss sg13_lv_nmos w=0.82u l=10u ng=1
-xthn5 thn4 ib thn5 vss sg13_lv_nmos w=0.82u l=10u ng=1
-xthn6 thn5 ib vss vss sg13_lv_nmos w=0.82u l=10u ng=1
+xthn1 o1n ibg thn1 vss sg13_lv_nmos w=0.82u l=10u ng=1 ; six in series, 0.25 uA at 27 C, width set from simulation
+xthn2 thn1 ibg thn2 vss sg13_lv_nmos w=0.82u l=10u ng=1
+xthn3 thn2 ibg thn3 vss sg13_lv_nmos w=0.82u l=10u ng=1
+xsw_thn thn3 en thn3s vss sg13_lv_nmos w=1u l=0.13u ng=1 ; switch in the stack's middle
+xthn4 thn3s ibg thn4 vss sg13_lv_nmos w=0.82u l=10u ng=1
+xthn5 thn4 ibg thn5 vss sg13_lv_nmos w=0.82u l=10u ng=1
+xthn6 thn5 ibg vss vss sg13_lv_nmos w=0.82u l=10u ng=1
 
 * second stage: limiting gain of about 5, so the comparator's offset counts about 18 times less
 * at the detector output; the drains are crossed as in the first stage, units drawn AB over BA

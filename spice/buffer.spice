@@ -1,5 +1,11 @@
 * Lithe-Wake source-follower buffer
-.subckt buffer in out ib vdd vss
+.subckt buffer in out ib en vdd vss
+
+* Enable: with en low the sink's gate is pulled to vss. Its 0.1 pF comes back from the 10 uA
+* feed within a few nanoseconds, so it needs no hold.
+xinv_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; local inverter for the pull-down
+xinv_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xoff ib enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; the feed is off in sleep, so it sinks nothing
 
 * coupling and gate bias
 xc_couple in gate cap_cmim w=20u l=20u                    ; about 0.6 pF, small loss against the follower gate

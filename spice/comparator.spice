@@ -1,12 +1,15 @@
 * Clocked comparator: integrating NMOS preamplifier, PMOS-input StrongARM latch, NAND SR latch
-* rx is 1 when inp was above inn at the last falling edge of clk.
-.subckt comparator inp inn clk rx vdd vss
+* rx is 1 when inp was above inn at the last falling edge of clk. With en low the comparator
+* is held in its reset phase and rx is 0.
+.subckt comparator inp inn clk rx en vdd vss
 
-* clock inverters: ck2 is high and ev low while clk is high (reset)
+* clock inverters: ck2 is high and ev low while clk is high (reset) or en is low
 xckn1 ck1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ; small first stage, light load on the clk pin
 xckp1 ck1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ; twice the NMOS for a centred trip point
-xckn2 ck2 ck1 vss vss sg13_lv_nmos w=1u l=0.13u ; drives the latch tail, four resets and the ev stage
-xckp2 ck2 ck1 vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice the NMOS
+xckn2 ck2 ck1 ckm vss sg13_lv_nmos w=2u l=0.13u ; NAND of ck1 and en, drives the latch tail, four resets and the ev stage; twice the inverter's NMOS, since two are in series
+xcke2 ckm en vss vss sg13_lv_nmos w=2u l=0.13u ; series NMOS of the NAND
+xckp2 ck2 ck1 vdd vdd sg13_lv_pmos w=2u l=0.13u ; NAND pull-up, as the inverter's PMOS
+xckq2 ck2 en vdd vdd sg13_lv_pmos w=1u l=0.13u ; en low forces ck2 high, the reset phase
 xckn3 ev ck2 vss vss sg13_lv_nmos w=1u l=0.13u ; drives the preamplifier tail and two resets
 xckp3 ev ck2 vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice the NMOS
 
@@ -44,13 +47,16 @@ xbpp1 opb op vdd vdd sg13_lv_pmos w=1u l=0.13u ; strong, so opb falls only once 
 xbon1 onb on vss vss sg13_lv_nmos w=0.22u l=1u ; same as xbpn1, on on
 xbop1 onb on vdd vdd sg13_lv_pmos w=1u l=0.13u ; same as xbpp1
 
-* NAND SR latch: opb or onb falls to set or reset, both high in reset hold the state
+* NAND SR latch: opb or onb falls to set or reset, both high in reset hold the state; en low
+* holds qb high, which resets q and rx to 0
 xna1 q opb nab1 vss sg13_lv_nmos w=1u l=0.13u ; opb low sets q, inputs are active low
 xna2 nab1 qb vss vss sg13_lv_nmos w=1u l=0.13u ; series pair of the NAND
 xpa1 q opb vdd vdd sg13_lv_pmos w=1u l=0.13u ; NAND pull-up
 xpa2 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ; NAND pull-up
 xnb1 qb onb nab2 vss sg13_lv_nmos w=1u l=0.13u ; onb low resets q
-xnb2 nab2 q vss vss sg13_lv_nmos w=1u l=0.13u ; series pair of the NAND
+xnb2 nab2 q nab3 vss sg13_lv_nmos w=1u l=0.13u ; series pair of the NAND
+xnb3 nab3 en vss vss sg13_lv_nmos w=1u l=0.13u ; third input of the NAND, en
+xpb3 qb en vdd vdd sg13_lv_pmos w=1u l=0.13u ; en low pulls qb high
 xpb1 qb onb vdd vdd sg13_lv_pmos w=1u l=0.13u ; NAND pull-up
 xpb2 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ; NAND pull-up
 

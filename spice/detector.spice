@@ -1,12 +1,20 @@
 * Lithe-Wake signal and replica peak detectors
-.subckt detector in sig rep ib vdd vss
+.subckt detector in sig rep ib en vdd vss
+
+* Enable: with en low the sources are cut from the hold nodes and the mirror gate from the
+* diode's drain, so that the gate keeps its level through sleep.
+xinv_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; local inverter for the PMOS switches
+xinv_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xhold ib enb ibg vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; PMOS, since the gate sits 0.56 to 0.89 V
+xsw_sig src_sig enb hold_sig vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; 1.65 uA at about 0.96 V, a few mV
+xsw_rep src_rep enb hold_rep vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; same as xsw_sig
 
 * source mirror, each source split in two for the s r r s row
-xp_diode ib ib vdd vdd sg13_lv_pmos w=10u l=4u ng=1            ; 40 um2, one unit for each of the four halves below
-xp_src_sig_a hold_sig ib vdd vdd sg13_lv_pmos w=5u l=4u ng=1   ; about 0.8 uA each half, 1.65 uA a side, for the release
-xp_src_rep_a hold_rep ib vdd vdd sg13_lv_pmos w=5u l=4u ng=1
-xp_src_rep_b hold_rep ib vdd vdd sg13_lv_pmos w=5u l=4u ng=1
-xp_src_sig_b hold_sig ib vdd vdd sg13_lv_pmos w=5u l=4u ng=1
+xp_diode ib ibg vdd vdd sg13_lv_pmos w=10u l=4u ng=1            ; 40 um2, one unit for each of the four halves below
+xp_src_sig_a src_sig ibg vdd vdd sg13_lv_pmos w=5u l=4u ng=1   ; about 0.8 uA each half, 1.65 uA a side, for the release
+xp_src_rep_a src_rep ibg vdd vdd sg13_lv_pmos w=5u l=4u ng=1
+xp_src_rep_b src_rep ibg vdd vdd sg13_lv_pmos w=5u l=4u ng=1
+xp_src_sig_b src_sig ibg vdd vdd sg13_lv_pmos w=5u l=4u ng=1
 
 * followers, each half in its own n-well tied to its source
 xp_sig_a vss in hold_sig hold_sig sg13_lv_pmos w=25u l=1u ng=5    ; 50 um2 a side for matching, weak inversion at 2 uA

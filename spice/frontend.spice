@@ -5,16 +5,17 @@
 * route is taken as 50 um of Metal3 at 0.2 um, about 0.1 fF/um to the substrate with fringe.
 
 * chain up to the baseband outputs; vdd_lna lets a bench measure the lna's own current
-.subckt chain rf_in iref rep sig bb_p bb_n vdd vdd_lna vss
+* en high turns the chain on; with en low no branch carries current
+.subckt chain rf_in iref rep sig bb_p bb_n en vdd vdd_lna vss
 
 * bias
-xbias iref ib_lna ib_buf ib_det ib_bb ib_th vdd vss bias
+xbias iref ib_lna ib_buf ib_det ib_bb ib_th en vdd vss bias
 
 * signal chain
-xlna lna_in lna_out ib_lna vdd_lna vss lna
-xbuf lna_out buf_out ib_buf vdd vss buffer
-xdet buf_out sig rep ib_det vdd vss detector
-xbb rep sig bb_p bb_n ib_bb ib_th vdd vss baseband
+xlna lna_in lna_out ib_lna en vdd_lna vss lna
+xbuf lna_out buf_out ib_buf en vdd vss buffer
+xdet buf_out sig rep ib_det en vdd vss detector
+xbb rep sig bb_p bb_n ib_bb ib_th en vdd vss baseband
 
 * lna gate, 8.3 ohm: fingers 5.6, strap 0.8, 18 contacts 0.8, 18 Via1 cuts 0.5, Metal2 feed 0.6
 xr_strap rf_in lna_in Rparasitic r=8.3
@@ -50,8 +51,10 @@ xw_bb_n bb_n vss cparasitic c=3.7f
 .ends cmp_routes
 
 * whole front end
-.subckt frontend rf_in iref clk rx vdd vss
-xchain rf_in iref rep sig bb_p bb_n vdd vdd vss chain
-xcmp bb_p bb_n clk rx vdd vss comparator
+* ready is en after the correlator's two flops, so the comparator's first decision falls on a
+* clock edge after the chain has settled from the step of en
+.subckt frontend rf_in iref clk en ready rx vdd vss
+xchain rf_in iref rep sig bb_p bb_n en vdd vdd vss chain
+xcmp bb_p bb_n clk rx ready vdd vss comparator
 xroutes bb_p bb_n vss cmp_routes
 .ends frontend
