@@ -6,7 +6,7 @@ Lithe-Wake baseband gain and nominal threshold
 * supply and reference
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref ib_lna ib_buf ib_det ib_bb ib_th vdd 0 bias
+xbias iref ib_lna ib_buf ib_det ib_bb ib_th vdd vdd 0 bias
 
 * detector outputs at rest, behind the detector's 21 kohm output resistors
 * The rest level sits 0.242 V below vdd, as in a tt operating point of the chain (0.958 V at
@@ -19,8 +19,8 @@ rsrcp srcp inp 21k
 rsrcn srcn inn 21k
 
 * baseband into the comparator, with the front end's wire estimates
-xbb inp inn outp outn ib_bb ib_th vdd 0 baseband
-xcmp outp outn clk rx vdd 0 comparator
+xbb inp inn outp outn ib_bb ib_th vdd vdd 0 baseband
+xcmp outp outn clk rx vdd vdd 0 comparator
 xroutes outp outn 0 cmp_routes
 
 * Hold the comparator in reset. With its clock low the decided latch leaves di1, di2, pi1, pi2

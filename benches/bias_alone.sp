@@ -10,7 +10,7 @@ Lithe-Wake bias copies into their real loads
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 vsense_vdd vdd vdd_bias 0
-xbias iref ib_lna ib_buf ib_det ib_bb ib_th vdd_bias 0 bias
+xbias iref ib_lna ib_buf ib_det ib_bb ib_th vdd vdd_bias 0 bias
 
 * sense each copy in series with its load, positive in the direction it flows
 vsense_lna ib_lna lna_ib 0
@@ -22,11 +22,11 @@ vsense_th ib_th th_ib 0
 * chain wired as in the front end, inputs at rest
 venv env 0 0
 xsource env gate rfsource pdbm=-40
-xlna gate lna_out lna_ib vdd 0 lna
-xbuf lna_out buf_out buf_ib vdd 0 buffer
-xdet buf_out sig rep det_ib vdd 0 detector
-xbb rep sig bb_p bb_n bb_ib th_ib vdd 0 baseband
-xcmp bb_p bb_n clk rx vdd 0 comparator
+xlna gate lna_out lna_ib vdd vdd 0 lna
+xbuf lna_out buf_out buf_ib vdd vdd 0 buffer
+xdet buf_out sig rep det_ib vdd vdd 0 detector
+xbb rep sig bb_p bb_n bb_ib th_ib vdd vdd 0 baseband
+xcmp bb_p bb_n clk rx vdd vdd 0 comparator
 
 * Hold the comparator in reset. With its clock low the decided latch leaves di1, di2, pi1, pi2
 * and the tail set by leakage alone, and Newton wanders on them by millivolts at slow and

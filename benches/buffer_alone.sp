@@ -8,17 +8,17 @@ Lithe-Wake buffer loss into the detector's input load
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 vsense_buf vdd vdd_buf 0
-xbias iref ib_lna ib_buf ib_det ib_bb ib_th vdd 0 bias
+xbias iref ib_lna ib_buf ib_det ib_bb ib_th vdd vdd 0 bias
 
 * small signal behind the lna's load, at its level and output resistance
 rlna vdd lna_out 1.6k
 vsmall lna_out buf_in dc 0 ac 1
 
 * buffer into the detector, the baseband and the comparator
-xbuf buf_in buf_out ib_buf vdd_buf 0 buffer
-xdet buf_out sig rep ib_det vdd 0 detector
-xbb rep sig bb_p bb_n ib_bb ib_th vdd 0 baseband
-xcmp bb_p bb_n clk rx vdd 0 comparator
+xbuf buf_in buf_out ib_buf vdd vdd_buf 0 buffer
+xdet buf_out sig rep ib_det vdd vdd 0 detector
+xbb rep sig bb_p bb_n ib_bb ib_th vdd vdd 0 baseband
+xcmp bb_p bb_n clk rx vdd vdd 0 comparator
 
 * Hold the comparator in reset. With its clock low the decided latch leaves di1, di2, pi1, pi2
 * and the tail set by leakage alone, and Newton wanders on them by millivolts at slow and

@@ -28,7 +28,7 @@ xholdn inn 0 cap_cmim w=12u l=12u
 xwirep inp 0 cparasitic c=15f
 xwiren inn 0 cparasitic c=15f
 
-xdut inp inn clk rx vdd 0 comparator
+xdut inp inn clk rx vdd vdd 0 comparator
 
 * load rx with the input buffer that the flow puts on the correlator's rx port, and its route
 xrxbuffer rx_buffered rx vdd 0 sg13g2_buf_1

@@ -14,10 +14,10 @@ rclock clock_source clk 1k
 * no carrier
 venv env 0 0
 xsource env rf_in rfsource pdbm=-40
-xfe rf_in iref clk rx vdd 0 frontend
+xfe rf_in iref clk vdd ready rx vdd 0 frontend
 vreset rst_n 0 pwl(0 0 0.3u 0 0.302u {vdd})
 vclear clear 0 0
-xcorrelator clk rst_n rx clear vdd vdd vdd vdd 0 vdd 0 vdd wake alive vdd 0 correlator_cosim
+xcorrelator clk rst_n rx clear vdd vdd vdd vdd vdd 0 vdd 0 vdd wake alive ready vdd 0 correlator_cosim
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ rclock clock_source clk 1k
 * the figure cannot be a sample of the ripple at one phase.
 venv env 0 pwl(0 0 1u 0 1.005u 1 2u 1 2.005u 0)
 xsource env rf_in rfsource pdbm=-40 freq=868.3e6
-xfe rf_in iref clk rx vdd 0 frontend
+xfe rf_in iref clk vdd vdd rx vdd 0 frontend
 
 * Integrate with the trapezoidal rule, because gear damps the carrier in the Q 15 match and
 * lowers the detector output by about 0.8 dB at this step (design notes).

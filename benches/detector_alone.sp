@@ -7,11 +7,11 @@ Lithe-Wake detector output for a fixed carrier at its input
 * supply and reference
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref ib_lna ib_buf ib_det ib_bb ib_th vdd 0 bias
+xbias iref ib_lna ib_buf ib_det ib_bb ib_th vdd vdd 0 bias
 
 * buffer with its input at rest behind the lna load, so the detector sees its level and impedance
 rlna vdd lna_out 1.6k
-xbuf lna_out buf_out ib_buf vdd 0 buffer
+xbuf lna_out buf_out ib_buf vdd vdd 0 buffer
 
 * carrier in series with the buffer output from 1 us: 91.7 mV peak is what -40 dBm gives
 * at the detector input at slow, the weakest corner (schematic chain)
@@ -20,9 +20,9 @@ xbuf lna_out buf_out ib_buf vdd 0 buffer
 vcarrier det_in buf_out dc 0 sin(0 91.7m 868.3e6 1u)
 
 * detector loaded by the baseband stage and the comparator
-xdet det_in sig rep ib_det vdd 0 detector
-xbb rep sig bb_p bb_n ib_bb ib_th vdd 0 baseband
-xcmp bb_p bb_n clk rx vdd 0 comparator
+xdet det_in sig rep ib_det vdd vdd 0 detector
+xbb rep sig bb_p bb_n ib_bb ib_th vdd vdd 0 baseband
+xcmp bb_p bb_n clk rx vdd vdd 0 comparator
 
 * Hold the comparator in reset. With its clock low the decided latch leaves di1, di2, pi1, pi2
 * and the tail set by leakage alone, and Newton wanders on them by millivolts at slow and

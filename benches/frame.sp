@@ -3,24 +3,29 @@ Lithe-Wake frame 0xF5 at -40 dBm
 .include $ROOT/spice/correlator_cosim.spice
 .include $ROOT/benches/rfsource.inc
 
-* supply and reference
+* supply, and en with the reference from the host
+* The receiver sleeps for 5 us with the reference off, and the frame's settle starts at en's rise.
+.param t_sleep=0.2u t_wake=5.22u
 vdd vdd 0 {vdd}
-iref vdd iref 10u
+ven en 0 pwl(0 {vdd} {t_sleep} {vdd} {t_sleep + 2n} 0 {t_wake} 0 {t_wake + 2n} {vdd})
+iref vdd iref pwl(0 10u {t_sleep} 10u {t_sleep + 2n} 0 {t_wake} 0 {t_wake + 2n} 10u)
 
 * clock through a source impedance, falling edges decide
 .param clock_period=125n
 vclock clock_source 0 pulse(0 {vdd} 0 2n 2n {clock_period/2 - 2n} {clock_period})
 rclock clock_source clk 1k
 
-* frame 0xF5: settle, start bit, 1111 0101
-venv env 0 pwl(0 0 1u 0 1.005u 1 6u 1 6.005u 0 7u 0 7.005u 1 8u 1 8.005u 0 9u 0 9.005u 1 10u 1 10.005u 0)
+* frame 0xF5 from en's rise: settle, start bit, 1111 0101
+venv env 0 pwl(0 0 {t_wake + 1u} 0 {t_wake + 1.005u} 1 {t_wake + 6u} 1 {t_wake + 6.005u} 0
++ {t_wake + 7u} 0 {t_wake + 7.005u} 1 {t_wake + 8u} 1 {t_wake + 8.005u} 0 {t_wake + 9u} 0
++ {t_wake + 9.005u} 1 {t_wake + 10u} 1 {t_wake + 10.005u} 0)
 xsource env rf_in rfsource pdbm=-40
 
 * receiver and correlator set to 0xF5
-xfe rf_in iref clk rx vdd 0 frontend
+xfe rf_in iref clk en ready rx vdd 0 frontend
 vreset rst_n 0 pwl(0 0 0.3u 0 0.302u {vdd})
 vclear clear 0 0
-xcorrelator clk rst_n rx clear vdd vdd vdd vdd 0 vdd 0 vdd wake alive vdd 0 correlator_cosim
+xcorrelator clk rst_n rx clear en vdd vdd vdd vdd 0 vdd 0 vdd wake alive ready vdd 0 correlator_cosim
 
 * Integrate with the trapezoidal rule, because gear damps the carrier in the Q 15 match and
 * lowers the detector output. At reltol=1e-3 every decision matched the runs at 1e-4 in a
@@ -36,8 +41,8 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(wake) v(alive) v(rx)
-tran 50p 10.6u 0 250p
-wrdata frame.txt v(wake) v(alive) v(rx)
+save v(wake) v(alive) v(rx) v(en) v(ready) i(vdd)
+tran 50p 15.8u 0 250p
+wrdata frame.txt v(wake) v(alive) v(rx) v(en) v(ready) i(vdd)
 .endc
 .end

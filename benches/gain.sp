@@ -8,8 +8,8 @@ iref vdd iref 10u
 vsense_lna vdd vdd_lna 0
 
 * chain as in the front end, the comparator loading it with its clock held low
-xchain gate iref rep sig bb_p bb_n vdd vdd_lna 0 chain
-xcmp bb_p bb_n clk rx vdd 0 comparator
+xchain gate iref rep sig bb_p bb_n vdd vdd vdd_lna 0 chain
+xcmp bb_p bb_n clk rx vdd vdd 0 comparator
 xroutes bb_p bb_n 0 cmp_routes
 vclock clk 0 0
 

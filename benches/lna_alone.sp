@@ -9,9 +9,9 @@ iref vdd iref 10u
 vsense_lna vdd vdd_lna 0
 
 * lna between the match and the buffer, which is its only load
-xbias iref ib_lna ib_buf ib_det ib_bb ib_th vdd 0 bias
-xlna gate lna_out ib_lna vdd_lna 0 lna
-xbuf lna_out buf_out ib_buf vdd 0 buffer
+xbias iref ib_lna ib_buf ib_det ib_bb ib_th vdd vdd 0 bias
+xlna gate lna_out ib_lna vdd vdd_lna 0 lna
+xbuf lna_out buf_out ib_buf vdd vdd 0 buffer
 
 * small-signal source behind the match
 venv env 0 0

@@ -207,9 +207,166 @@ def release_time(time, difference, carrier_end, rest_window=(0.6e-6, 1.0e-6)):
     return first_crossing(time, difference, rest + THRESHOLD, carrier_end, rising=False) - carrier_end
 
 
+# enable
+SLEEP_LEAST = 5e-6
+QUIET_SPAN = 3e-6
+DIFFERENCE_TOLERANCE = 0.5e-3
+THRESHOLD_TOLERANCE = 0.05
+CLOCK_PERIOD = 125e-9
+LISTEN_WINDOW = 40e-6
+LISTEN_PERIOD = 1e-3
+FALL_SPAN = 1e-6
+
+
+def sleep_window(time, en, vdd):
+    """Times at which en falls and rises again; fails unless it sleeps at least SLEEP_LEAST."""
+    falls = falling_edges(time, en, vdd / 2)
+    if len(falls) == 0:
+        raise MeasureError("en never falls")
+    rises = rising_edges(time, en, vdd / 2)
+    rises = rises[rises > falls[0]]
+    if len(rises) == 0:
+        raise MeasureError("en never rises after it falls")
+    if rises[0] - falls[0] < SLEEP_LEAST:
+        raise MeasureError(f"the sleep lasts {1e6 * (rises[0] - falls[0]):.2f} us, under {1e6 * SLEEP_LEAST:g} us")
+    return float(falls[0]), float(rises[0])
+
+
+def sleep_current(time, supply, wake, margin=50e-9):
+    """Mean supply current over the last microsecond of sleep, ending margin before en rises;
+    fails unless it has settled, that is unless the microsecond before gives the same within
+    20 % and 10 nA."""
+    last = mean_over(time, supply, wake - margin - 1e-6, wake - margin)
+    before = mean_over(time, supply, wake - margin - 2e-6, wake - margin - 1e-6)
+    if abs(before - last) > 0.2 * abs(last) + 10e-9:
+        raise MeasureError(f"the sleep current has not settled: {1e6 * before:.4f} uA, then {1e6 * last:.4f} uA")
+    return last
+
+
+def decisions_high(time, rx, clk, start, stop, vdd):
+    """Number of decisions at 1 between start and stop: rx read at each rising clock edge, while
+    the comparator's latch holds the decision of the falling edge before."""
+    if stop > time[-1]:
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before {stop:g} s")
+    edges = rising_edges(time, clk, vdd / 2)
+    edges = edges[(edges > start) & (edges <= stop)]
+    if len(edges) == 0:
+        raise MeasureError(f"no rising clock edge between {start:g} and {stop:g} s")
+    return int(np.sum(np.interp(edges, time, rx) > vdd / 2))
+
+
+def settle_time(time, values, start, tolerance, final_span=2 * CLOCK_PERIOD):
+    """Time after start at which values last lie outside tolerance of their final value, the
+    mean over the run's last final_span."""
+    final = mean_over(time, values, time[-1] - final_span, time[-1])
+    after = time >= start
+    outside = np.abs(values[after] - final) > tolerance
+    if outside[-1]:
+        raise MeasureError("the run ends outside the tolerance of its own final value")
+    if not np.any(outside):
+        return 0.0
+    return float(time[after][np.nonzero(outside)[0][-1] + 1] - start)
+
+
+def period_means(time, values, start, stop, period=CLOCK_PERIOD):
+    """Mean over each clock period from start, which removes the clock's kicks."""
+    count = int(round((stop - start) / period))
+    if count < 1:
+        raise MeasureError(f"no whole period between {start:g} and {stop:g} s")
+    return np.array([mean_over(time, values, start + k * period, start + (k + 1) * period)
+                     for k in range(count)])
+
+
+def settle_periods(means, fraction, period=CLOCK_PERIOD, final_count=4):
+    """Time from the first period at which every later period mean lies within fraction of the
+    final value, the mean of the last final_count periods."""
+    if len(means) <= final_count:
+        raise MeasureError(f"{len(means)} periods, too few to judge settling")
+    final = float(np.mean(means[-final_count:]))
+    if final == 0:
+        raise MeasureError("the final value is zero")
+    outside = np.abs(means - final) > fraction * abs(final)
+    if not np.any(outside):
+        return 0.0
+    return float((np.nonzero(outside)[0][-1] + 1) * period)
+
+
+def listen_average(rise_charge, rise_span, on_current, fall_charge, fall_span, sleep,
+                   window=LISTEN_WINDOW, period=LISTEN_PERIOD):
+    """Average supply current of a listening window in each period: the charge of en's rise
+    over rise_span, the on current for the rest of the window, the charge of en's fall over
+    fall_span, and the sleep current for the rest of the period."""
+    if not rise_span <= window <= period - fall_span:
+        raise MeasureError(f"a {1e6 * window:g} us window does not fit a {1e6 * period:g} us period")
+    charge = (rise_charge + on_current * (window - rise_span) + fall_charge
+              + sleep * (period - window - fall_span))
+    return charge / period
+
+
+def enable_figures(path, vdd):
+    columns = ["time", "v(rx)", "v(clk)", "v(en)", "v(ready)", "v(alive)", "i(vdd)",
+               "v(xfe.rep)", "v(xfe.sig)", "i(vthd)", "i(vtnd)"]
+    table = read_table(path, columns)
+    time = table["time"]
+    fall, rise = sleep_window(time, table["v(en)"], vdd)
+    check_alive(time, table["v(alive)"], vdd, rise)
+    end = rise + QUIET_SPAN
+    if time[-1] < end:
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before {end:g} s")
+    supply = -table["i(vdd)"]
+    sleep = sleep_current(time, supply, rise)
+
+    # decisions and readiness after en rises
+    ready_delay = first_rise(time, table["v(ready)"], vdd / 2, rise) - rise
+    ones = decisions_high(time, table["v(rx)"], table["v(clk)"], rise, end, vdd)
+    difference = table["v(xfe.rep)"] - table["v(xfe.sig)"]
+    difference_settle = settle_time(time, difference, rise, DIFFERENCE_TOLERANCE)
+    threshold = table["i(vthd)"] - table["i(vtnd)"]
+    means = period_means(time, threshold, rise, end)
+    threshold_settle = settle_periods(means, THRESHOLD_TOLERANCE)
+
+    # supply charge of the two edges and the on current
+    on_current = mean_over(time, supply, end - 1e-6, end)
+    rise_charge = mean_over(time, supply, rise, end) * QUIET_SPAN
+    fall_charge = mean_over(time, supply, fall, fall + FALL_SPAN) * FALL_SPAN
+    listen = listen_average(rise_charge, QUIET_SPAN, on_current, fall_charge, FALL_SPAN, sleep)
+    return {
+        "rx_ones": ones,
+        "ready_us": 1e6 * max(difference_settle, threshold_settle),
+        "difference_settle_us": 1e6 * difference_settle,
+        "threshold_settle_us": 1e6 * threshold_settle,
+        "threshold_ua": 1e6 * float(np.mean(means[-4:])),
+        "ready_delay_ns": 1e9 * ready_delay,
+        "sleep_ua": 1e6 * sleep,
+        "on_ma": 1e3 * on_current,
+        "rise_charge_pc": 1e12 * rise_charge,
+        "fall_charge_pc": 1e12 * fall_charge,
+        "listen_ua": 1e6 * listen,
+    }
+
+
+def frame_figures(path, vdd):
+    """The frame run, whose settle starts at en's rise after a sleep: wake, and the sleep's own
+    figures; enable_wake is the same flag, read once the sleep is shown to have happened."""
+    table = read_table(path, ["time", "v(wake)", "v(alive)", "v(en)", "v(ready)", "i(vdd)"])
+    time = table["time"]
+    fall, rise = sleep_window(time, table["v(en)"], vdd)
+    check_alive(time, table["v(alive)"], vdd, rise + 9.5e-6)
+    ready = table["v(ready)"]
+    if float(np.max(ready[(time > fall + CLOCK_PERIOD * 2.5) & (time < rise)])) > vdd / 2:
+        raise MeasureError("ready stays high while en is low")
+    wake = wake_flag(time, table["v(wake)"], vdd, rise + 9.5e-6, rise + 10.5e-6)
+    return {
+        "wake": wake,
+        "enable_wake": wake,
+        "sleep_ua": 1e6 * sleep_current(time, -table["i(vdd)"], rise),
+        "ready_delay_ns": 1e9 * (first_rise(time, ready, vdd / 2, rise) - rise),
+    }
+
+
 def main(argv):
     if len(argv) != 2:
-        raise MeasureError("usage: measure.py frame|wrong|wrong_all|detector|offset|current")
+        raise MeasureError("usage: measure.py frame|enable|wrong|wrong_all|detector|offset|current")
     bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
@@ -219,9 +376,16 @@ def main(argv):
 
     # frame and wrong address
     if bench == "frame":
-        table = read_table(path, ["time", "v(wake)", "v(alive)"])
-        check_alive(table["time"], table["v(alive)"], vdd, 10.5e-6)
-        print(f"wake = {wake_flag(table['time'], table['v(wake)'], vdd, 9.5e-6, 10.5e-6)}")
+        figures = frame_figures(path, vdd)
+        print(f"wake = {figures.pop('wake')}")
+        print(f"enable_wake = {figures.pop('enable_wake')}")
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}")
+    elif bench == "enable":
+        figures = enable_figures(path, vdd)
+        print(f"rx_ones = {figures.pop('rx_ones')}")
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}")
     elif bench in ("wrong", "wrong_all"):
         columns = ["time", "v(wake)", "v(alive)", "v(rx)", "v(clk)", "v(xfe.bb_p)", "v(xfe.bb_n)"]
         if bench == "wrong":

@@ -14,8 +14,8 @@ rclock clock_source clk 1k
 * chain wired as in the front end, no carrier
 venv env 0 0
 xsource env rf_in rfsource pdbm=-40
-xchain rf_in iref rep sig bb_p bb_n vdd vdd 0 chain
-xcmp bb_p bb_n clk rx vdd 0 comparator
+xchain rf_in iref rep sig bb_p bb_n vdd vdd vdd 0 chain
+xcmp bb_p bb_n clk rx vdd vdd 0 comparator
 xroutes bb_p bb_n 0 cmp_routes
 
 * pull on the signal hold node through 1 Mohm, from 0.625 us

@@ -15,10 +15,10 @@ venv env 0 pwl(0 0 1u 0 1.005u 1 5u 1 5.005u 0)
 xsource env rf_in rfsource pdbm=-20
 
 * receiver and correlator set to 0xF0
-xfe rf_in iref clk rx vdd 0 frontend
+xfe rf_in iref clk vdd ready rx vdd 0 frontend
 vreset rst_n 0 pwl(0 0 0.3u 0 0.302u {vdd})
 vclear clear 0 0
-xcorrelator clk rst_n rx clear vdd vdd vdd vdd 0 0 0 0 wake alive vdd 0 correlator_cosim
+xcorrelator clk rst_n rx clear vdd vdd vdd vdd vdd 0 0 0 0 wake alive ready vdd 0 correlator_cosim
 
 * Integrate with the trapezoidal rule, because gear damps the carrier in the Q 15 match and
 * lowers the detector output. At reltol=1e-3 every decision matched the runs at 1e-4 in a

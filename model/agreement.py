@@ -59,7 +59,7 @@ rclock clock_source clk 1k
 * carrier steps from {levels[0]:g} to {levels[-1]:g} dBm
 venv env 0 pwl({characterise.envelope_pwl(levels, CHAIN_STEP)})
 xsource env rf_in rfsource pdbm={levels[0]:g}
-xfe rf_in iref clk rx vdd 0 frontend
+xfe rf_in iref clk vdd vdd rx vdd 0 frontend
 
 .control
 set num_threads=1

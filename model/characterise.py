@@ -92,11 +92,11 @@ def point_lines(point):
 
 def chain_lines(comparator):
     lines = [
-        "xchain rf_in iref rep sig bb_p bb_n vdd vdd 0 chain",
+        "xchain rf_in iref rep sig bb_p bb_n vdd vdd vdd 0 chain",
         "xroutes bb_p bb_n 0 cmp_routes",
     ]
     if comparator:
-        lines.append("xcmp bb_p bb_n clk rx vdd 0 comparator")
+        lines.append("xcmp bb_p bb_n clk rx vdd vdd 0 comparator")
     return "\n".join(lines) + "\n"
 
 

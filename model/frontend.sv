@@ -6,6 +6,7 @@ module frontend (
     input  real  rf_dbm,   // available power of the 50 ohm source, dBm, while the carrier is on
     input  logic carrier,  // 1 while the carrier is on
     input  logic clk,      // 8 MHz, rx is decided at each falling edge
+    input  logic ready,    // comparator released; rx is 0 while it is low
     output logic rx
 );
 
@@ -184,12 +185,18 @@ module frontend (
         drive_known = carrier === 1'b0 || carrier === 1'b1;
     end
 
+    // Reset the comparator's latch while ready is low
+    always @(negedge ready) rx <= 1'b0;
+
     // Decide at each falling clock edge
+    // The chain is taken as settled once ready is high; the transistor benches show it within
+    // 0.5 us of en, and ready rises at least one clock period after en.
     always @(negedge clk) begin
         wait (loaded);
         advance();
-        if (drive_known) rx <= baseband_v > 0.0;
-        else             rx <= 1'bx;
+        if (ready === 1'b0)                       rx <= 1'b0;
+        else if (ready === 1'b1 && drive_known)  rx <= baseband_v > 0.0;
+        else                                      rx <= 1'bx;
     end
 
 endmodule

@@ -10,7 +10,7 @@ module transfer_tb;
     logic rx;
     real  first, last, step;
 
-    frontend front (.rf_dbm(rf_dbm), .carrier(carrier), .clk(clk), .rx(rx));
+    frontend front (.rf_dbm(rf_dbm), .carrier(carrier), .clk(clk), .ready(1'b1), .rx(rx));
 
     always #62.5 clk = ~clk;
 

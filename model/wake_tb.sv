@@ -13,9 +13,9 @@ module wake_tb;
     logic rx, wake;
     bit   early   = 1'b0;
 
-    frontend front (.rf_dbm(rf_dbm), .carrier(carrier), .clk(clk), .rx(rx));
+    frontend front (.rf_dbm(rf_dbm), .carrier(carrier), .clk(clk), .ready(1'b1), .rx(rx));
     correlator receiver (.clk(clk), .rst_n(rst_n), .rx(rx), .address(ADDRESS), .clear(1'b0),
-                         .wake(wake));
+                         .en(1'b1), .wake(wake), .ready());
 
     // clock as the frame bench drives it: high from 1 ns, falling at 63.5 ns, 125 ns period
     // unless +period=NS sets another

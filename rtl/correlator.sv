@@ -10,7 +10,9 @@ module correlator #(
     input  logic                    rx,
     input  logic [ADDRESS_BITS-1:0] address,
     input  logic                    clear,
-    output logic                    wake
+    input  logic                    en,
+    output logic                    wake,
+    output logic                    ready
 );
 
     localparam int INDEX_BITS = $clog2(ADDRESS_BITS + 1);
@@ -32,6 +34,7 @@ module correlator #(
     logic [1:0]              zero_count;
     logic [1:0]              reset_sync;
     logic [1:0]              clear_sync;
+    logic [1:0]              enable_sync;
     logic                    reset_n;
     logic                    vote;
     logic                    last_bit;
@@ -50,6 +53,16 @@ module correlator #(
         else          clear_sync <= {clear_sync[0], clear};
     end
 
+    // Synchronise en
+    // ready also releases the comparator, so its first decision after en rises falls at least
+    // one clock period after en, once the front end has settled from the step.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) enable_sync <= 2'b00;
+        else          enable_sync <= {enable_sync[0], en};
+    end
+
+    assign ready = enable_sync[1];
+
     // Vote over the current sample and the two before it
     assign vote      = (history[1] & history[0]) | (history[1] & rx) | (history[0] & rx);
     assign candidate = (received << 1) | vote;
@@ -57,8 +70,9 @@ module correlator #(
 
     // Keep the last two samples
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) history <= 2'b00;
-        else          history <= {history[0], rx};
+        if (!reset_n)    history <= 2'b00;
+        else if (!ready) history <= 2'b00;
+        else             history <= {history[0], rx};
     end
 
     // Track the frame
@@ -69,6 +83,8 @@ module correlator #(
             bit_index  <= '0;
             received   <= '0;
             zero_count <= 2'd0;
+        end else if (!ready) begin
+            state <= IDLE;
         end else begin
             phase <= phase + 3'd1;
 

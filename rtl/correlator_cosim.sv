@@ -5,13 +5,14 @@
 // Pack every input into one vector and every output into another, because Verilator's
 // vlnggen reorders separate ports.
 module correlator_cosim (
-    input  wire [11:0] pins,
-    output wire [1:0]  outs
+    input  wire [12:0] pins,
+    output wire [2:0]  outs
 );
 
-    wire clk = pins[11];
-    wire rst_n = pins[10];
+    wire clk = pins[12];
+    wire rst_n = pins[11];
     wire wake;
+    wire ready;
     reg  alive;
 
     correlator #(
@@ -19,10 +20,12 @@ module correlator_cosim (
     ) core (
         .clk    (clk),
         .rst_n  (rst_n),
-        .rx     (pins[9]),
-        .clear  (pins[8]),
+        .rx     (pins[10]),
+        .clear  (pins[9]),
+        .en     (pins[8]),
         .address(pins[7:0]),
-        .wake   (wake)
+        .wake   (wake),
+        .ready  (ready)
     );
 
     // Report that the co-simulation runs: a d_cosim that failed to load leaves alive at 0.
@@ -32,6 +35,6 @@ module correlator_cosim (
         else
             alive <= 1'b1;
 
-    assign outs = {wake, alive};
+    assign outs = {wake, alive, ready};
 
 endmodule

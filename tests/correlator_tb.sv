@@ -27,17 +27,20 @@ module correlator_tb;
     logic       rst_n;
     logic       rx;
     logic       clear;
+    logic       en = 1'b1;
     logic [7:0] address8;
     logic [3:0] address4;
     wire        wake8;
     wire        wake4;
 
     correlator #(.ADDRESS_BITS(8)) dut8 (
-        .clk(clk), .rst_n(rst_n), .rx(rx), .address(address8), .clear(clear), .wake(wake8)
+        .clk(clk), .rst_n(rst_n), .rx(rx), .address(address8), .clear(clear), .en(en), .wake(wake8),
+        .ready()
     );
 
     correlator #(.ADDRESS_BITS(4)) dut4 (
-        .clk(clk), .rst_n(rst_n), .rx(rx), .address(address4), .clear(clear), .wake(wake4)
+        .clk(clk), .rst_n(rst_n), .rx(rx), .address(address4), .clear(clear), .en(en), .wake(wake4),
+        .ready()
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -504,6 +507,82 @@ module correlator_tb;
         report("four_bit_address_B_sent_to_A_no_wake", wrong_ok);
     endtask
 
+    // A frame while en is low is ignored, even with rx toggling
+    task automatic case_enable_low();
+        logic    ok;
+        realtime start;
+        set_detector(30.0, 50.0);
+        address8 = 8'hF5;
+        reset_all();
+        en = 1'b0;
+        start = next_frame_start(phase_offset(1));
+        send_frame(start, 8'hF5, 8);
+        go_to(start + 12.0 * BIT);
+        ok = stayed_asleep(rise8, wake8);
+        en = 1'b1;
+        report("frame_with_en_low_no_wake", ok);
+    endtask
+
+    // ready follows en through two flops
+    task automatic case_ready();
+        logic    ok = 1'b1;
+        string   detail = "";
+        realtime dropped;
+        realtime raised;
+        reset_all();
+        @(negedge clk);
+        en = 1'b0;
+        dropped = $realtime;
+        @(negedge dut8.ready);
+        if ($realtime - dropped < 1.0 * PERIOD || $realtime - dropped > 2.0 * PERIOD) begin
+            ok = 1'b0;
+            detail = $sformatf("%sready fell %.1f ns after en; ", detail, $realtime - dropped);
+        end
+        go_to($realtime + 3.3 * PERIOD);
+        en = 1'b1;
+        raised = $realtime;
+        @(posedge dut8.ready);
+        if ($realtime - raised < 1.0 * PERIOD || $realtime - raised > 2.0 * PERIOD) begin
+            ok = 1'b0;
+            detail = $sformatf("%sready rose %.1f ns after en; ", detail, $realtime - raised);
+        end
+        report("ready_two_flops_after_en", ok, detail);
+    endtask
+
+    // wake holds through sleep until clear, and a frame after en rises wakes again
+    task automatic case_enable_cycle();
+        logic    kept_ok;
+        logic    cleared_ok;
+        logic    again_ok = 1'b1;
+        string   detail = "";
+        realtime start;
+        set_detector(30.0, 50.0);
+        address8 = 8'hF5;
+        reset_all();
+        expect_wake8(next_frame_start(phase_offset(3)), 8'hF5, again_ok, detail, 3);
+        en = 1'b0;
+        go_to($realtime + 20.0 * BIT);
+        kept_ok = wake8 === 1'b1;
+        clear = 1'b1;
+        go_to($realtime + 4.0 * PERIOD);
+        clear = 1'b0;
+        cleared_ok = wake8 === 1'b0;
+        for (int p = 0; p < PHASES; p++) begin
+            en = 1'b0;
+            go_to($realtime + 5.0 * BIT);
+            start = next_frame_start(phase_offset(p));
+            go_to(start);
+            en = 1'b1;
+            expect_wake8(start, 8'hF5, again_ok, detail, p);
+            clear = 1'b1;
+            go_to($realtime + 4.0 * PERIOD);
+            clear = 1'b0;
+        end
+        report("wake_kept_while_en_low", kept_ok);
+        report("clear_while_en_low", cleared_ok);
+        report("frame_from_en_rise_wakes", again_ok, detail);
+    endtask
+
     // Run every case
     initial begin
         $display("Checking the judges");
@@ -533,6 +612,11 @@ module correlator_tb;
         case_clear_held();
         case_reset_mid_frame();
         case_frame_train();
+
+        $display("Checking en");
+        case_enable_low();
+        case_ready();
+        case_enable_cycle();
 
         $display("Checking edge jitter");
         case_jitter("jitter_ones_one_sample_wide", -PERIOD, PERIOD, 1'b0);

@@ -128,12 +128,177 @@ def run_command(tmp_path, bench):
     return subprocess.run([sys.executable, script, bench], env=environment, capture_output=True, text=True)
 
 
-def test_command_prints_frame_figure(tmp_path):
-    time = np.linspace(0, 10.6e-6, 1061)
-    write_table(tmp_path / "frame.txt", {"time": time, "v(wake)": step(time, 9.9e-6), "v(alive)": step(time, 0.4e-6)})
+def frame_columns(time, wake_at, fall=0.2e-6, rise=5.22e-6):
+    en = VDD - step(time, fall) + step(time, rise)
+    ready = VDD - step(time, fall + 0.2e-6) + step(time, rise + 0.15e-6)
+    supply = np.where((time > fall) & (time < rise), -0.1e-6, -0.78e-3)
+    return {"time": time, "v(wake)": step(time, wake_at), "v(alive)": step(time, 0.4e-6),
+            "v(en)": en, "v(ready)": ready, "i(vdd)": supply}
+
+
+def test_command_prints_frame_figures(tmp_path):
+    time = np.linspace(0, 15.8e-6, 15801)
+    write_table(tmp_path / "frame.txt", frame_columns(time, 15.1e-6))
     result = run_command(tmp_path, "frame")
-    assert result.returncode == 0
-    assert result.stdout.strip() == "wake = 1"
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.split("\n")
+    assert "wake = 1" in lines and "enable_wake = 1" in lines
+    assert "sleep_ua = 0.1000" in lines
+    assert "ready_delay_ns = 150.0000" in lines
+
+
+def test_frame_wake_before_window_is_zero(tmp_path):
+    time = np.linspace(0, 15.8e-6, 15801)
+    write_table(tmp_path / "frame.txt", frame_columns(time, 14.5e-6))
+    result = run_command(tmp_path, "frame")
+    assert result.returncode == 0, result.stderr
+    assert "enable_wake = 0" in result.stdout.split("\n")
+
+
+def test_frame_short_sleep_fails(tmp_path):
+    time = np.linspace(0, 15.8e-6, 15801)
+    write_table(tmp_path / "frame.txt", frame_columns(time, 15.1e-6, fall=1.0e-6))
+    result = run_command(tmp_path, "frame")
+    assert result.returncode != 0
+    assert "sleep lasts" in result.stderr
+
+
+# enable
+def test_sleep_window_known_answer():
+    time = np.linspace(0, 10e-6, 10001)
+    en = VDD - step(time, 0.2e-6) + step(time, 5.5e-6)
+    assert measure.sleep_window(time, en, VDD) == pytest.approx((0.2e-6, 5.5e-6), abs=2e-9)
+
+
+def test_sleep_current_must_settle():
+    time = np.linspace(0, 6e-6, 6001)
+    settled = np.full_like(time, 0.2e-6)
+    assert measure.sleep_current(time, settled, 5e-6) == pytest.approx(0.2e-6)
+    assert measure.sleep_current(time, -settled, 5e-6) == pytest.approx(-0.2e-6)
+    falling = 1e-6 * np.exp(-time / 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.sleep_current(time, falling, 4e-6)
+
+
+def clock_wave(time, period=125e-9):
+    return np.where((time % period) < period / 2, VDD, 0.0)
+
+
+def test_decisions_high_counts_each_held_decision():
+    time = np.linspace(0, 2e-6, 200001)
+    rx = np.where((time > 0.5e-6) & (time < 0.8e-6), VDD, 0.0)
+    # rising edges at 0.625 and 0.75 us fall inside the 0.5 to 0.8 us pulse
+    assert measure.decisions_high(time, rx, clock_wave(time), 0.1e-6, 1.9e-6, VDD) == 2
+    assert measure.decisions_high(time, rx, clock_wave(time), 0.9e-6, 1.9e-6, VDD) == 0
+
+
+def test_decisions_high_needs_the_whole_span():
+    time = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.decisions_high(time, time * 0, clock_wave(time), 0.1e-6, 2.5e-6, VDD)
+
+
+def test_settle_time_known_answer_both_signs():
+    time = np.linspace(0, 3e-6, 30001)
+    for sign in (1.0, -1.0):
+        values = sign * 10e-3 * np.exp(-time / 0.1e-6)
+        # 10 mV decays to 0.5 mV after 0.1 us * ln(20)
+        assert measure.settle_time(time, values, 0.0, 0.5e-3) == pytest.approx(0.1e-6 * np.log(20), abs=2e-9)
+
+
+def test_settle_time_fails_if_the_end_is_outside():
+    time = np.linspace(0, 3e-6, 3001)
+    ramp = time * 1e4
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, ramp, 0.0, 0.5e-3)
+
+
+def test_settle_periods_takes_the_last_period_outside():
+    means = np.array([0.5, 0.8, 0.97, 1.1, 1.0, 1.0, 1.0, 1.0, 1.0])
+    assert measure.settle_periods(means, 0.05, period=1.0) == 4.0
+    assert measure.settle_periods(-means, 0.05, period=1.0) == 4.0
+    assert measure.settle_periods(means[::-1], 0.05, period=1.0) == 9.0
+
+
+def test_period_means_remove_a_kick():
+    time = np.linspace(0, 1e-6, 100001)
+    values = np.full_like(time, 1e-6) + np.where(np.abs(time - 0.2e-6) < 1e-9, 1e-5, 0.0)
+    means = measure.period_means(time, values, 0.0, 1e-6)
+    assert len(means) == 8
+    assert means[1] == pytest.approx(1e-6 + 1e-5 * 2e-9 / 125e-9, rel=0.02)
+    assert means[3] == pytest.approx(1e-6, rel=1e-6)
+
+
+def test_listen_average_known_answer():
+    # 40 us of 0.8 mA in each 1 ms, and 0.1 uA asleep
+    average = measure.listen_average(0.8e-3 * 3e-6, 3e-6, 0.8e-3, 0.1e-6 * 1e-6, 1e-6, 0.1e-6)
+    assert average == pytest.approx(0.8e-3 * 0.04 + 0.1e-6 * 0.96, rel=1e-9)
+
+
+def test_listen_window_must_fit():
+    with pytest.raises(measure.MeasureError):
+        measure.listen_average(0.0, 3e-6, 1e-3, 0.0, 1e-6, 0.0, window=2e-6)
+
+
+def enable_columns(time, rx_pulse=None, sleep=-0.1e-6, threshold_tau=0.1e-6):
+    rise = 5.22e-6
+    en = VDD - step(time, 0.2e-6) + step(time, rise)
+    ready = VDD - step(time, 0.4e-6) + step(time, rise + 0.15e-6)
+    supply = np.where((time > 0.2e-6) & (time < rise), sleep, -0.8e-3)
+    rx = np.zeros_like(time) if rx_pulse is None else np.where((time > rx_pulse[0]) & (time < rx_pulse[1]), VDD, 0.0)
+    settle = np.where(time > rise, np.exp(-(time - rise) / 0.1e-6), 0.0)
+    return {"time": time, "v(rx)": rx, "v(clk)": clock_wave(time), "v(en)": en, "v(ready)": ready,
+            "v(alive)": step(time, 0.4e-6), "i(vdd)": supply,
+            "v(xfe.rep)": 1.0 + 10e-3 * settle, "v(xfe.sig)": np.full_like(time, 1.0),
+            "i(vthd)": np.full_like(time, 0.68e-6) - 0.2e-6 * settle ** (0.1e-6 / threshold_tau),
+            "i(vtnd)": np.full_like(time, 0.25e-6)}
+
+
+def test_command_prints_enable_figures(tmp_path):
+    time = np.linspace(0, 8.3e-6, 83001)
+    write_table(tmp_path / "enable.txt", enable_columns(time))
+    result = run_command(tmp_path, "enable")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.strip().split("\n"))
+    assert figures["rx_ones"] == "0"
+    # rep - sig: 10 mV decaying with 0.1 us reaches 0.5 mV after 0.3 us
+    assert float(figures["difference_settle_us"]) == pytest.approx(0.3, abs=0.005)
+    # the net threshold current of 0.43 uA starts 0.2 uA low with 0.1 us, and its mean over the
+    # second period (1.25 to 2.5 time constants) is still 0.033 uA low, over 5 %
+    assert float(figures["threshold_settle_us"]) == pytest.approx(0.25, abs=1e-6)
+    assert float(figures["threshold_ua"]) == pytest.approx(0.43, abs=1e-3)
+    assert float(figures["ready_us"]) == pytest.approx(0.3, abs=0.005)
+    assert float(figures["sleep_ua"]) == pytest.approx(0.1, abs=1e-4)
+    assert float(figures["listen_ua"]) == pytest.approx(0.8e3 * 0.04 + 0.1 * 0.959, rel=2e-3)
+
+
+def test_ready_takes_the_later_of_the_two(tmp_path):
+    time = np.linspace(0, 8.3e-6, 83001)
+    write_table(tmp_path / "enable.txt", enable_columns(time, threshold_tau=0.3e-6))
+    result = run_command(tmp_path, "enable")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.strip().split("\n"))
+    assert float(figures["difference_settle_us"]) == pytest.approx(0.3, abs=0.005)
+    assert float(figures["threshold_settle_us"]) > 0.5
+    assert figures["ready_us"] == figures["threshold_settle_us"]
+
+
+def test_enable_counts_a_false_decision(tmp_path):
+    time = np.linspace(0, 8.3e-6, 83001)
+    write_table(tmp_path / "enable.txt", enable_columns(time, rx_pulse=(6.0e-6, 6.3e-6)))
+    result = run_command(tmp_path, "enable")
+    assert result.returncode == 0, result.stderr
+    assert "rx_ones = 2" in result.stdout.split("\n")
+
+
+def test_enable_fails_on_unsettled_sleep(tmp_path):
+    time = np.linspace(0, 8.3e-6, 83001)
+    columns = enable_columns(time)
+    columns["i(vdd)"] = np.where((time > 0.2e-6) & (time < 5.22e-6), -1e-6 * time / 5e-6, -0.8e-3)
+    write_table(tmp_path / "enable.txt", columns)
+    result = run_command(tmp_path, "enable")
+    assert result.returncode != 0
+    assert "not settled" in result.stderr
 
 
 def test_command_fails_when_logic_is_dead(tmp_path):

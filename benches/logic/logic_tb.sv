@@ -18,11 +18,14 @@ module logic_tb;
     logic [7:0] address = ADDRESS;
     wire        rx;
     wire        wake;
+    logic       en = 1'b1;
+    wire        ready;
 
-    frontend receiver (.rf_dbm(rf_dbm), .carrier(carrier), .clk(clk), .rx(rx));
+    frontend receiver (.rf_dbm(rf_dbm), .carrier(carrier), .clk(clk), .ready(ready), .rx(rx));
 
     correlator #(.ADDRESS_BITS(8)) dut (
-        .clk(clk), .rst_n(rst_n), .rx(rx), .address(address), .clear(clear), .wake(wake)
+        .clk(clk), .rst_n(rst_n), .rx(rx), .address(address), .clear(clear), .en(en), .wake(wake),
+        .ready(ready)
     );
 
     always #(PERIOD / 2.0) clk = ~clk;
@@ -263,6 +266,34 @@ module logic_tb;
         report("clear_from_unrelated_clock", ok, detail);
     endtask
 
+    // Frames whose settle starts at en's rise after a sleep, and one sent while en is low
+    task automatic case_enable();
+        logic    wake_ok = 1'b1;
+        logic    quiet_ok = 1'b1;
+        string   detail = "";
+        realtime start;
+        for (int p = 0; p < PHASES; p++) begin
+            reset_all();
+            en = 1'b0;
+            start = next_frame_start(p);
+            send_frame(start, ADDRESS, -40.0);
+            go_to(start + 12.0 * BIT);
+            quiet_ok &= stayed_asleep(rise, wake);
+            start = next_frame_start(p) + 5.0 * BIT;
+            go_to(start);
+            en = 1'b1;
+            send_frame(start, ADDRESS, -40.0);
+            go_to(start + 10.5 * BIT);
+            if (!woke_in_window(start, rise, wake)) begin
+                wake_ok = 1'b0;
+                detail = $sformatf("%sphase %0d rise %.0f ns; ", detail, p,
+                                   rise < 0.0 ? -1.0 : rise - start);
+            end
+        end
+        report("frame_with_en_low_no_wake", quiet_ok);
+        report("frame_from_en_rise_at_-40_dBm_wakes", wake_ok, detail);
+    endtask
+
     // No carrier, no decision
     task automatic case_silence();
         int ones = 0;
@@ -292,6 +323,9 @@ module logic_tb;
         case_two_frames();
         case_reset_mid_frame();
         case_clear_from_host();
+
+        $display("Checking en");
+        case_enable();
 
         $display("%0d passed, %0d failed", passed, failed);
         $display("failures = %0d", failed);

@@ -13,9 +13,11 @@ module reset_tb;
     logic       clear;
     logic [7:0] address;
     wire        wake;
+    wire        ready;
 
     correlator #(.ADDRESS_BITS(8)) dut (
-        .clk(clk), .rst_n(rst_n), .rx(rx), .address(address), .clear(clear), .wake(wake)
+        .clk(clk), .rst_n(rst_n), .rx(rx), .address(address), .clear(clear), .en(1'b1), .wake(wake),
+        .ready(ready)
     );
 
     // Count unknown outputs at every change and every clock edge
@@ -25,13 +27,14 @@ module reset_tb;
 
     task automatic look(string where);
         looks++;
-        if ($isunknown(wake)) begin
+        if ($isunknown({wake, ready})) begin
             unknown++;
-            if (unknown <= 5) $display("  wake is %b at %.1f ns (%s)", wake, $realtime, where);
+            if (unknown <= 5)
+                $display("  wake is %b and ready %b at %.1f ns (%s)", wake, ready, $realtime, where);
         end
     endtask
 
-    always @(wake) if ($realtime > 0.0) look("change");
+    always @(wake, ready) if ($realtime > 0.0) look("change");
 
     initial begin
         #0.001;

@@ -26,10 +26,10 @@ venv env 0 pwl(0 0 1u 0 1.005u {carrier} 6u {carrier} 6.005u 0 7u 0 7.005u {carr
 xsource env rf_in rfsource pdbm=-40
 
 * receiver and correlator set to 0xF5
-xfe rf_in iref clk rx vdd 0 frontend
+xfe rf_in iref clk vdd ready rx vdd 0 frontend
 vreset rst_n 0 pwl(0 0 0.3u 0 0.302u {vdd})
 vclear clear 0 0
-xcorrelator clk rst_n rx clear vdd vdd vdd vdd 0 vdd 0 vdd wake alive vdd 0 correlator_cosim
+xcorrelator clk rst_n rx clear vdd vdd vdd vdd vdd 0 vdd 0 vdd wake alive ready vdd 0 correlator_cosim
 
 .control
 set num_threads=1

@@ -29,10 +29,10 @@ venv env 0 pwl(0 0 1u 0 1.005u 1 2u 1 2.005u {b7} 3u {b7} 3.005u {b6} 4u {b6} 4.
 xsource env rf_in rfsource pdbm=-20
 
 * receiver and correlator set to 0xF5
-xfe rf_in iref clk rx vdd 0 frontend
+xfe rf_in iref clk vdd ready rx vdd 0 frontend
 vreset rst_n 0 pwl(0 0 0.3u 0 0.302u {vdd})
 vclear clear 0 0
-xcorrelator clk rst_n rx clear vdd vdd vdd vdd 0 vdd 0 vdd wake alive vdd 0 correlator_cosim
+xcorrelator clk rst_n rx clear vdd vdd vdd vdd vdd 0 vdd 0 vdd wake alive ready vdd 0 correlator_cosim
 
 * frame value for the record
 vframe sent 0 {frame}

@@ -23,7 +23,7 @@ va2 a2 0 1.2
 va1 a1 0 0
 va0 a0 0 1.2
 
-xdut clk rst_n rx clear a7 a6 a5 a4 a3 a2 a1 a0 wake alive vdd 0 correlator_cosim
+xdut clk rst_n rx clear vdd a7 a6 a5 a4 a3 a2 a1 a0 wake alive ready vdd 0 correlator_cosim
 
 .control
 set num_threads=1

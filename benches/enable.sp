@@ -1,0 +1,56 @@
+Lithe-Wake enable: sleep, then en rises with no carrier
+.include $ROOT/spice/frontend.spice
+.include $ROOT/spice/correlator_cosim.spice
+.include $ROOT/benches/rfsource.inc
+
+* supply, and en with the reference from the host
+* The receiver starts on, sleeps for 5 us with the reference off, and runs 3.05 us after en rises.
+.param t_sleep=0.2u t_wake=5.22u
+vdd vdd 0 {vdd}
+ven en 0 pwl(0 {vdd} {t_sleep} {vdd} {t_sleep + 2n} 0 {t_wake} 0 {t_wake + 2n} {vdd})
+iref vdd iref pwl(0 10u {t_sleep} 10u {t_sleep + 2n} 0 {t_wake} 0 {t_wake + 2n} 10u)
+
+* clock through a source impedance, running through sleep
+vclock clock_source 0 pulse(0 {vdd} 0 2n 2n 60.5n 125n)
+rclock clock_source clk 1k
+
+* no carrier
+venv env 0 0
+xsource env rf_in rfsource pdbm=-40
+
+* receiver, and the correlator that makes ready
+xfe rf_in iref clk en ready rx vdd 0 frontend
+vreset rst_n 0 pwl(0 0 0.3u 0 0.302u {vdd})
+vclear clear 0 0
+xcorrelator clk rst_n rx clear en vdd vdd vdd vdd 0 vdd 0 vdd wake alive ready vdd 0 correlator_cosim
+
+* threshold sinks, read by replicas
+* Each replica is drawn as its sink in the baseband cell, switch included, and sees that sink's
+* gate and drain through voltage sources, so it loads no net.
+ethg th_g 0 xfe.xchain.xbb.ithg 0 1
+ethd th_d 0 xfe.xchain.xbb.o1p 0 1
+vthd th_d th_dm 0
+xth_a th_dm th_g th_m 0 sg13_lv_nmos w=3.45u l=10u ng=1
+xth_sw th_m en th_ms 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xth_b th_ms th_g 0 0 sg13_lv_nmos w=3.45u l=10u ng=1
+etng tn_g 0 xfe.xchain.xbb.ibg 0 1
+etnd tn_d 0 xfe.xchain.xbb.o1n 0 1
+vtnd tn_d tn_dm 0
+xtn1 tn_dm tn_g tn1 0 sg13_lv_nmos w=0.82u l=10u ng=1
+xtn2 tn1 tn_g tn2 0 sg13_lv_nmos w=0.82u l=10u ng=1
+xtn3 tn2 tn_g tn3 0 sg13_lv_nmos w=0.82u l=10u ng=1
+xtn_sw tn3 en tn3s 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xtn4 tn3s tn_g tn4 0 sg13_lv_nmos w=0.82u l=10u ng=1
+xtn5 tn4 tn_g tn5 0 sg13_lv_nmos w=0.82u l=10u ng=1
+xtn6 tn5 tn_g 0 0 sg13_lv_nmos w=0.82u l=10u ng=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(rx) v(clk) v(en) v(ready) v(alive) i(vdd) v(xfe.rep) v(xfe.sig) i(vthd) i(vtnd)
+tran 1n 8.3u 0 250p
+wrdata enable.txt v(rx) v(clk) v(en) v(ready) v(alive) i(vdd) v(xfe.rep) v(xfe.sig) i(vthd) i(vtnd)
+.endc
+.end
