@@ -11,6 +11,14 @@ MIRROR_A, MIRROR_B = 0.0, 12.2
 SPINE = (23.6, 24.2)
 ITH_SPINE, IB_SPINE = -1.5, -2.7
 
+# enable switches: holds under the mirror rows, branch switches in the mirror gap on one en spine
+HOLD_Y = 0.6
+HOLD_VIAS = (0.35, 1.9)
+EN_X = 11.445
+SWITCH_X = EN_X - 0.405
+ITH_DRAIN_X, IB_DRAIN_X = 0.9, 1.6
+IB_JOIN_Y = -2.0
+
 # pair blocks
 PAIR1_X, PAIR2_X = 32.0, 64.18
 PAIR_Y = 5.0
@@ -104,8 +112,36 @@ def quad(sheet, x0, rows, roles, joins, gate_joins):
     return buses, tracks
 
 
-def mirror_row(sheet, y, left_name, right_name, gate, diode=False, to_ground=True):
-    """A series pair side by side, gates strapped on top and joined, sources meeting in the middle."""
+def branch_switch(sheet, name, low, high, bottom, top):
+    """An en switch in the mirror gap, joining strip low to strip high, gate contact below on en.
+
+    The switch is centred on the row, or, where it is wider than the row's devices, set as high
+    as the gate strap above allows; the joining bars run where its strips overlap the row's.
+    """
+    width = width_of(sheet, name)
+    switch_bottom = min(bottom + (top - bottom - width) / 2, top - 0.3 - width)
+    switch = sheet.place(name, SWITCH_X, switch_bottom)
+    left, right = switch.strips
+    bar_y = (max(bottom, switch_bottom) + min(top, switch_bottom + width)) / 2
+    sheet.box("Metal1", low.left, bar_y - 0.15, left.right, bar_y + 0.15)
+    sheet.box("Metal1", right.left, bar_y - 0.15, high.right, bar_y + 0.15)
+
+    # contact the gate below the channel and take it up to the en spine
+    finger = switch.fingers[0]
+    contact_y = switch_bottom - 0.45
+    sheet.box("GatPoly", finger.left, contact_y, finger.right, finger.bottom)
+    sheet.via("GatPoly", "Metal1", EN_X, contact_y)
+    sheet.box("Metal1", EN_X - 0.15, contact_y - 0.2, EN_X + 0.15, contact_y + 0.2)
+    sheet.via("Metal1", "Metal2", EN_X, contact_y)
+    return contact_y
+
+
+def mirror_row(sheet, y, left_name, right_name, gate, switch=None, to_ground=True):
+    """A series pair side by side, gates strapped on top and joined, sources meeting in the middle.
+
+    With a switch named, the sources meet through it in the gap; returns the devices, the row's
+    middle and the switch's gate contact height.
+    """
     first = sheet.place(left_name, MIRROR_A, y)
     second = sheet.place(right_name, MIRROR_B, y)
     height = first.activ.height()
@@ -113,7 +149,11 @@ def mirror_row(sheet, y, left_name, right_name, gate, diode=False, to_ground=Tru
     sheet.strap(second, "top")
     sheet.box("GatPoly", first.fingers[0].right - 0.1, y + height + 0.1, MIRROR_B - 0.3, y + height + 0.5)
     middle = y + height / 2
-    sheet.box("Metal1", first.strips[1].left, middle - 0.15, second.strips[0].right, middle + 0.15)
+    contact_y = None
+    if switch:
+        contact_y = branch_switch(sheet, switch, first.strips[1], second.strips[0], y, y + height)
+    else:
+        sheet.box("Metal1", first.strips[1].left, middle - 0.15, second.strips[0].right, middle + 0.15)
 
     # gate out to its spine
     if gate == "ith":
@@ -122,15 +162,37 @@ def mirror_row(sheet, y, left_name, right_name, gate, diode=False, to_ground=Tru
     else:
         hbar(sheet, "Metal1", IB_SPINE - 0.15, gate_x, gate_y, 0.26)
         sheet.via("Metal1", "Metal3", IB_SPINE, gate_y)
-
-    # tie a diode's drain to its gate
-    if diode:
-        drain = first.strips[0]
-        stretch(sheet, drain, y + height + 0.5)
-        sheet.box("Metal1", gate_x - 0.13, y + height + 0.1, drain.right, y + height + 0.5)
     if to_ground:
         sheet.box("Metal1", second.strips[1].left, middle - 0.15, SPINE[0], middle + 0.15)
-    return first, second, middle
+    return first, second, middle, contact_y
+
+
+def drain_in(sheet, device, y, x_bus):
+    """Take a diode's drain from its strip to a Metal3 bus at x_bus."""
+    x = device.strips[0].center().x
+    sheet.via("Metal1", "Metal3", x, y)
+    hbar(sheet, "Metal3", x - 0.15, x_bus + 0.15, y)
+
+
+def holds(sheet):
+    """Both hold switches under the mirror rows, each across the break of its gate spine.
+
+    Each is turned so that its strips lie across the spine: the lower one on the port, the upper
+    one on the gate spine. Their gates are one poly bar, contacted on the right for en.
+    """
+    for name, x, spine_layer in (("xhold_ib", IB_SPINE, "Metal3"), ("xhold_th", ITH_SPINE, "Metal2")):
+        hold = sheet.place(name, x + 0.25, HOLD_Y, rotation=1)
+        lower, upper = sorted(hold.strips, key=lambda box: box.bottom)
+        for strip, via_y, layer in ((lower, HOLD_VIAS[0], "Metal3"), (upper, HOLD_VIAS[1], spine_layer)):
+            sheet.box("Metal1", x - 0.15, min(strip.bottom, via_y), x + 0.15, max(strip.top, via_y))
+            sheet.via("Metal1", layer, x, via_y)
+    gate_y = HOLD_Y + 0.405
+    contact_x = ITH_SPINE + 0.9
+    sheet.box("GatPoly", IB_SPINE, gate_y - 0.065, contact_x, gate_y + 0.065)
+    sheet.via("GatPoly", "Metal1", contact_x, gate_y)
+    sheet.box("Metal1", contact_x - 0.13, gate_y - 0.2, contact_x + 0.13, gate_y + 0.2)
+    hbar(sheet, "Metal1", contact_x, EN_X, gate_y)
+    sheet.via("Metal1", "Metal2", EN_X, gate_y)
 
 
 def drain_out(sheet, device, y, x_end):
@@ -196,20 +258,28 @@ def draw():
     pair2_right = PAIR2_X + PITCH * 3 + 2.68
     tail2_x, outn_x, outp_x = pair2_right + 1.0, pair2_right + 2.0, pair2_right + 3.0
     y = 2.0
-    gate_tops, routes, tap_rows = {}, {}, []
-    for left_name, right_name, gate, role in (
-            ("xthd1_a", "xthd1_b", "ith", "diode"), ("xthd2_a", "xthd2_b", "ith", "diode"),
-            ("xth_a", "xth_b", "ith", "o1p"),
-            ("xthd3_a", "xthd3_b", "ith", "diode"), ("xthd4_a", "xthd4_b", "ith", "diode"),
-            ("xtail2_a", "xtail2_b", "ib", "tail2"), ("xtaild_a", "xtaild_b", "ib", "diode"),
-            ("xtail_a", "xtail_b", "ib", "tail")):
-        first, _, middle = mirror_row(sheet, y, left_name, right_name, gate, diode=role == "diode")
+    gate_tops, routes, tap_rows, en_contacts, ith_drains = {}, {}, [], [], []
+    for left_name, right_name, gate, role, switch in (
+            ("xthd1_a", "xthd1_b", "ith", "diode", None), ("xthd2_a", "xthd2_b", "ith", "diode", None),
+            ("xth_a", "xth_b", "ith", "o1p", "xsw_th"),
+            ("xthd3_a", "xthd3_b", "ith", "diode", None), ("xthd4_a", "xthd4_b", "ith", "diode", None),
+            ("xtail2_a", "xtail2_b", "ib", "tail2", "xsw_tail2"), ("xtaild_a", "xtaild_b", "ib", "diode", None),
+            ("xtail_a", "xtail_b", "ib", "tail", "xsw_tail")):
+        first, _, middle, contact_y = mirror_row(sheet, y, left_name, right_name, gate, switch)
         if role == "o1p":
             drain_out(sheet, first, middle, o1p_x)
         elif role == "tail2":
             drain_out(sheet, first, middle, tail2_x)
         elif role == "tail":
             drain_out(sheet, first, middle, tail_x)
+        elif gate == "ith":
+            drain_in(sheet, first, middle, ITH_DRAIN_X)
+            ith_drains.append(middle)
+        else:
+            drain_in(sheet, first, middle, IB_DRAIN_X)
+            routes["ib"] = middle
+        if contact_y is not None:
+            en_contacts.append(contact_y)
         gate_tops[gate] = y + first.activ.height() + 0.3
         routes[role] = middle
         tap_rows.append(middle)
@@ -225,21 +295,36 @@ def draw():
     vbar(sheet, "Metal4", -0.8, -0.5, tap_rows[-1])
 
     # fold the PTAT stack into three rows, links alternating right and left
-    first, second, middle = mirror_row(sheet, y, "xthn1", "xthn2", "ib", to_ground=False)
+    first, second, middle, _ = mirror_row(sheet, y, "xthn1", "xthn2", "ib", to_ground=False)
     drain_out(sheet, first, middle, o1n_x)
     right_link = second.strips[1]
     y += first.activ.height() + 2.2
-    first, second, _ = mirror_row(sheet, y, "xthn4", "xthn3", "ib", to_ground=False)
+    first, second, _, contact_y = mirror_row(sheet, y, "xthn4", "xthn3", "ib", "xsw_thn", to_ground=False)
     stretch(sheet, second.strips[1], right_link.top)
     left_link = first.strips[0]
+    en_contacts.append(contact_y)
     y += first.activ.height() + 2.2
-    first, second, _ = mirror_row(sheet, y, "xthn5", "xthn6", "ib")
+    first, second, _, _ = mirror_row(sheet, y, "xthn5", "xthn6", "ib")
     stretch(sheet, first.strips[0], left_link.top)
     gate_tops["ib"] = y + first.activ.height() + 0.3
 
-    # run the gate spines down to their ports
-    vbar(sheet, "Metal2", ITH_SPINE, BOTTOM, gate_tops["ith"])
-    vbar(sheet, "Metal3", IB_SPINE, BOTTOM, gate_tops["ib"])
+    # run the gate spines down to the hold switches and the ports on below them
+    holds(sheet)
+    vbar(sheet, "Metal2", ITH_SPINE, HOLD_VIAS[1], gate_tops["ith"])
+    vbar(sheet, "Metal3", IB_SPINE, HOLD_VIAS[1], gate_tops["ib"])
+    vbar(sheet, "Metal2", ITH_SPINE, BOTTOM, HOLD_VIAS[0])
+    vbar(sheet, "Metal3", IB_SPINE, BOTTOM, HOLD_VIAS[0])
+
+    # join the threshold diodes' drains and bring them to the ith hold
+    vbar(sheet, "Metal3", ITH_DRAIN_X, HOLD_VIAS[0], max(ith_drains))
+    hbar(sheet, "Metal3", ITH_SPINE - 0.15, ITH_DRAIN_X + 0.15, HOLD_VIAS[0])
+
+    # bring the tail diode's drain down beside them to the ib port
+    vbar(sheet, "Metal3", IB_DRAIN_X, IB_JOIN_Y, routes["ib"])
+    hbar(sheet, "Metal3", IB_SPINE - 0.15, IB_DRAIN_X + 0.15, IB_JOIN_Y)
+
+    # run en up the mirror gap through every branch switch's gate
+    vbar(sheet, "Metal2", EN_X, BOTTOM, max(en_contacts))
 
     # first pair ABBA over BAAB between dummies; a is xpairp (inp, o1n), b is xpairn (inn, o1p)
     inp_x, inn_x = PAIR1_X - 1.5, PAIR1_X - 2.5
@@ -290,11 +375,12 @@ def draw():
     hbar(sheet, "Metal4", outp_x - 0.15, RIGHT, 5.5)
     hbar(sheet, "Metal4", outn_x - 0.15, RIGHT, 40.5)
 
-    # label the ports on the cell's edge: inputs and bias pins at the bottom, outputs on the right
+    # label the ports on the cell's edge: inputs, bias pins and en at the bottom, outputs on the right
     sheet.label("inp", "Metal3", inp_x - 0.15, BOTTOM, inp_x + 0.15, BOTTOM + 0.5)
     sheet.label("inn", "Metal3", inn_x - 0.15, BOTTOM, inn_x + 0.15, BOTTOM + 0.5)
     sheet.label("ib", "Metal3", IB_SPINE - 0.15, BOTTOM, IB_SPINE + 0.15, BOTTOM + 0.5)
     sheet.label("ith", "Metal2", ITH_SPINE - 0.15, BOTTOM, ITH_SPINE + 0.15, BOTTOM + 0.5)
+    sheet.label("en", "Metal2", EN_X - 0.15, BOTTOM, EN_X + 0.15, BOTTOM + 0.5)
     sheet.label("outp", "Metal4", RIGHT - 0.5, 5.35, RIGHT, 5.65)
     sheet.label("outn", "Metal4", RIGHT - 0.5, 40.35, RIGHT, 40.65)
     sheet.label("vdd", "Metal1", LEFT, VDD_RAIL[0], LEFT + 1.0, VDD_RAIL[1])
