@@ -170,18 +170,23 @@ def rows(sheet):
           pair("xbpn1", "xbon1", "op", "vss", "opb", True),
           taps("tap", "vss", False)], []),
 
-        # SR latch PMOS, rx stages and the clock inverters
-        ("pmos", [part("xckp2", "ck1", "vdd", "ck2", False), part("xckp1", "clk", "vdd", "ck1", False),
-                  part("xckp3", "ck2", "vdd", "ev", False)],
+        # SR latch PMOS, rx stages and the clock stages between the two en pull-ups
+        ("pmos", [part("xckq2", "en", "vdd", "ck2", False),
+                  part("xckp2", "ck1", "vdd", "ck2", False), part("xckp1", "clk", "vdd", "ck1", False),
+                  part("xckp3", "ck2", "vdd", "ev", False),
+                  part("xpb3", "en", "vdd", "qb", False)],
          [pair("xpa1", "xpb1", "opb", "vdd", "q", False),
           pair("xpa2", "xpb2", "qb", "vdd", "q", False),
           (part("xrxp1", "q", "vdd", "rxb", False), part("xdmp", "qb", "vdd", "qdm", False)),
           taps("well_tap", "vdd", True)], [part("xrxp2", "rxb", "vdd", "rx", False)]),
 
-        ("nmos", [part("xckn2", "ck1", "vss", "ck2", True), part("xckn1", "clk", "vss", "ck1", True),
-                  part("xckn3", "ck2", "vss", "ev", True)],
+        # SR latch NMOS, rx stages and the clock stages between the two en series devices
+        ("nmos", [part("xcke2", "en", "ckm", "vss", True),
+                  part("xckn2", "ck1", "ckm", "ck2", True), part("xckn1", "clk", "vss", "ck1", True),
+                  part("xckn3", "ck2", "vss", "ev", True),
+                  part("xnb3", "en", "vss", "nab3", True)],
          [pair("xna1", "xnb1", "opb", "nab1", "q", True),
-          pair("xna2", "xnb2", "qb", "nab1", "vss", True),
+          (part("xna2", "qb", "nab1", "vss", True), part("xnb2", "q", "nab2", "nab3", True)),
           (part("xrxn1", "q", "vss", "rxb", True), part("xdmn", "qb", "vss", "qdm", True)),
           taps("tap", "vss", True)], [part("xrxn2", "rxb", "vss", "rx", True)]),
     ]
@@ -321,6 +326,12 @@ def draw():
             trunks[net], spans[net] = [x], span
             taken.append((x, *span))
 
+    # run en to the top edge as clk, after the other trunks so that it moves none of them
+    enable = [px for net, px, _, _ in pins if net == "en"]
+    spans["en"] = (min(channels["en"]), count)
+    trunks["en"] = [trunk_place(sum(enable) / len(enable), taken, spans["en"])]
+    taken.append((trunks["en"][0], *spans["en"]))
+
     # span each net's lane in each channel over its stubs, trunks and port edge
     left_edge, right_edge = -edge - TRUNK - 0.1, edge + TRUNK + 0.1
     ports = {"inp": left_edge, "inn": left_edge, "rx": left_edge}
@@ -432,13 +443,14 @@ def draw():
         for x in xs:
             sheet.box("Metal4", x - 0.1, bottom, x + 0.1, upper)
 
-    # label the ports: inp, inn and rx on Metal3 lanes at the left edge, clk, vdd and vss on Metal4 trunks
+    # label the ports: inp, inn and rx on Metal3 lanes at the left edge, clk, en and supplies on Metal4 trunks
     for net, x in ports.items():
         channel = min(channels[net])
         ly = lane_y[channel][net]
         start = x if x < 0 else x - 0.5
         sheet.label(net, "Metal3", start, ly - 0.1, start + 0.5, ly + 0.1)
     sheet.label("clk", "Metal4", trunks["clk"][0] - 0.1, top - 0.5, trunks["clk"][0] + 0.1, top)
+    sheet.label("en", "Metal4", trunks["en"][0] - 0.1, top - 0.5, trunks["en"][0] + 0.1, top)
     sheet.label("vdd", "Metal4", -edge - 0.1, top - 0.5, -edge + 0.1, top)
     sheet.label("vss", "Metal4", -edge - TRUNK - 0.1, 0.0, -edge - TRUNK + 0.1, 0.5)
     return sheet
