@@ -8,29 +8,37 @@ PITCH = 1.0
 GROUND = -2.0
 
 # Metal2 channel tracks, bottom to top: NMOS nets first, PMOS nets last, so that no NMOS
-# strip reaching up passes a PMOS strip reaching down in the same column. Nets in one slot
-# share its height side by side, the leftmost first.
+# strip reaching up passes a PMOS strip reaching down in the same column, and the enable net
+# on top, just under the well. Nets in one slot share its height side by side, the leftmost
+# first; the port tracks end at the switches under the PMOS drains, which leaves room behind
+# them for the long drain nets.
 TRACKS = [("ref_g",), ("const_c",), ("det_m1", "ptat_c"), ("det_c", "det_m2", "wid_m"), ("iref",),
-          ("ptat_d",), ("const_d",), ("wid_g",), ("ib_buf",), ("ib_bb",), ("ib_lna",),
-          ("ib_det", "th_m"), ("ib_th",)]
+          ("ptat_d",), ("const_d",), ("wid_d",), ("ib_buf", "const_dd"), ("ib_bb", "ptat_dd"),
+          ("ib_lna",), ("ib_det", "ref_d"), ("ib_th",), ("en",)]
 
 # Strong-inversion row, left to right: the reference, constant and detector units
-# common-centroid between dummies, with the short cascodes at the ends. Each entry gives
-# the instance, its gate net, the side its gate is strapped on and the net of each strip
-# (None goes to vss). xn_det_cas is taller than the units and reaches into the channel, so
-# its gate is strapped below, clear of the first tracks.
+# common-centroid between dummies, with the short cascodes and their branch switches at the
+# ends, then the reference hold and the two matched branch switches beside the Widlar
+# cascodes they serve. Each entry gives the instance, its gate net, the side its gate is
+# strapped on and the net of each strip (None goes to vss). xn_det_cas is taller than the
+# units and reaches into the channel, so its gate is strapped below, clear of the first tracks.
 STRONG = [
-    ("xn_det_cas", "iref", "bottom", ["det_c", "ib_det"]),
+    ("xsw_det", "en", "top", ["det_c", "det_s"]),
+    ("xn_det_cas", "iref", "bottom", ["det_s", "ib_det"]),
     ("dummy", None, "bottom", [None, None]),
     ("xn_det_hi", "ref_g", "top", ["det_m1", "det_c"]),
     ("xn_const_a", "ref_g", "top", [None, "const_c"]),
-    ("xn_ref_a", "ref_g", "top", [None, "ref_g"]),
+    ("xn_ref_a", "ref_g", "top", [None, "ref_d"]),
     ("xn_det_mid", "ref_g", "top", ["det_m2", "det_m1"]),
-    ("xn_ref_b", "ref_g", "top", [None, "ref_g"]),
+    ("xn_ref_b", "ref_g", "top", [None, "ref_d"]),
     ("xn_const_b", "ref_g", "top", [None, "const_c"]),
     ("xn_det_lo", "ref_g", "top", [None, "det_m2"]),
     ("dummy", None, "bottom", [None, None]),
-    ("xn_ptat_cas", "iref", "top", ["ptat_c", "ptat_d"]),
+    ("xsw_ptat", "en", "top", ["ptat_c", "ptat_s2"]),
+    ("xn_ptat_cas", "iref", "top", ["ptat_s2", "ptat_dd"]),
+    ("xhold_ref", "en", "top", ["ref_g", "ref_d"]),
+    ("xsw_ref", "en", "top", ["ref_d", "ref_s"]),
+    ("xsw_const", "en", "top", ["const_c", "const_s"]),
 ]
 
 # The strong-row dummies keep the unit's width and spacing with a short channel, because
@@ -41,11 +49,11 @@ STRONG_DUMMY = "nmos w=4u l=2u ng=1"
 # units between dummies. Gates are joined by a Metal1 bar over the row, and the Metal2
 # tracks cross the full-height strips, which take their vias in place.
 WIDLAR = [
-    ("xn_ref_cas", "iref", ["ref_g", "iref"]),
-    ("xn_const_cas", "iref", ["const_c", "const_d"]),
+    ("xn_ref_cas", "iref", ["ref_s", "iref"]),
+    ("xn_const_cas", "iref", ["const_s", "const_dd"]),
     ("dummy", None, [None, None]),
     ("xn_ptat1", "wid_g", ["ptat_s", "ptat_c"]),
-    ("xn_wid_hi", "wid_g", ["wid_m", "wid_g"]),
+    ("xn_wid_hi", "wid_g", ["wid_m", "wid_d"]),
     ("xn_ptat2", "wid_g", ["ptat_s", "ptat_c"]),
     ("xn_ptat3", "wid_g", ["ptat_s", "ptat_c"]),
     ("xn_wid_lo", "wid_g", [None, "wid_m"]),
@@ -54,25 +62,39 @@ WIDLAR = [
 ]
 WIDLAR_DUMMY = "nmos w=40u l=1u ng=1"
 
+# Metal2 links across the bottom rows, at these heights, from each cascode's source to its
+# branch switch. xsw_ref and xsw_const are alike, side by side, each linked from its right
+# strip to its own cascode.
+LINKS = {"det_s": 0.5, "ptat_s2": 2.0, "ref_s": 1.25, "const_s": 2.75}
+
 # PMOS row between dummies: PTAT mirror, then constant mirror (None goes to vdd)
 PMOS = [
     ("dummy_ptat", None, [None, None]),
-    ("xp_bb", "ptat_d", [None, "ib_bb"]),
-    ("xp_ptat", "ptat_d", [None, "ptat_d", None]),
-    ("xp_buf", "ptat_d", [None, "ib_buf", None]),
-    ("xp_lna_ptat", "ptat_d", [None, "ib_lna"]),
-    ("xp_lna_const", "const_d", [None, "ib_lna"]),
-    ("xp_const", "const_d", [None, "const_d", None]),
-    ("xp_feed", "const_d", [None, "wid_g", None]),
+    ("xp_bb", "ptat_d", [None, "bb_f"]),
+    ("xp_ptat", "ptat_d", [None, "ptat_dd", None]),
+    ("xp_buf", "ptat_d", [None, "buf_f", None]),
+    ("xp_lna_ptat", "ptat_d", [None, "lna_f"]),
+    ("xp_lna_const", "const_d", [None, "lna_f"]),
+    ("xp_const", "const_d", [None, "const_dd", None]),
+    ("xp_feed", "const_d", [None, "wid_f", None]),
     ("xp_th_hi", "const_d", [None, "th_m"]),
-    ("xp_th", "const_d", ["th_m", "ib_th"]),
+    ("xp_th", "const_d", ["th_m", "th_f"]),
     ("dummy_const", None, [None, None]),
 ]
 PMOS_DUMMIES = {"dummy_ptat": "pmos w=8u l=4u ng=1", "dummy_const": "pmos w=12u l=4u ng=1"}
 
+# Switches in the top of the channel, each under the first PMOS drain on its net, with its
+# gate contacted on the enable track: instance, drain net, net of its far strip. Drains that
+# two PMOS devices share are joined on a Metal1 lane just under the well.
+CHANNEL = [("xsw_bb", "bb_f", "ib_bb"), ("xhold_ptat", "ptat_dd", "ptat_d"), ("xsw_buf", "buf_f", "ib_buf"),
+           ("xsw_lna", "lna_f", "ib_lna"), ("xhold_const", "const_dd", "const_d"),
+           ("xsw_wid", "wid_f", "wid_d"), ("xsw_th", "th_f", "ib_th")]
+LANE_DROP = 1.5
+
 # ports: net, edge, layer
 PORTS = [("iref", "left", "Metal2"), ("ib_det", "left", "Metal2"), ("ib_buf", "left", "Metal2"),
-         ("ib_bb", "left", "Metal2"), ("ib_lna", "left", "Metal2"), ("ib_th", "left", "Metal2")]
+         ("ib_bb", "left", "Metal2"), ("ib_lna", "left", "Metal2"), ("ib_th", "left", "Metal2"),
+         ("en", "left", "Metal2")]
 
 
 class Router:
@@ -148,7 +170,7 @@ def place_row(sheet, entries, x, y, dummy_size):
 
 
 def gate_bar(sheet, devices, diode=None):
-    """Contact each top gate strap and join them in one Metal1 bar above the row."""
+    """Contact each top gate strap and join them in one Metal1 bar above the row; returns the bar."""
     contacts = [sheet.strap(device, "top") for device in devices]
     top = devices[0].activ.top
     left = min(x for x, _ in contacts) - 0.13
@@ -159,6 +181,16 @@ def gate_bar(sheet, devices, diode=None):
     sheet.box("Metal1", left, top + 0.65, right, top + 0.95)
     for x, y in contacts:
         sheet.box("Metal1", x - 0.13, y, x + 0.13, top + 0.95)
+    return kit.db.DBox(left, top + 0.65, right, top + 0.95)
+
+
+def place_switch(sheet, name, x, y, edge="top"):
+    """Place a switch with its right strip centred on x and its diffusion's top or bottom edge at y."""
+    kind, params = kit.parse(sheet.size(name))
+    variant = sheet.layout.create_cell(kind, "SG13_dev", params)
+    shape = kit.Device(sheet.layout, variant, kit.db.DTrans())
+    edge_y = shape.activ.top if edge == "top" else shape.activ.bottom
+    return sheet.place(name, x - shape.strips[-1].center().x, y - edge_y)
 
 
 def draw():
@@ -170,8 +202,8 @@ def draw():
     row_top = max(device.activ.top for (name, *_), device in strong if name != "xn_det_cas")
     router = Router(sheet, row_top + 2.5)
 
-    # place the PMOS row above the channel
-    pmos_y = router.top + 3.0
+    # place the PMOS row above the channel, its well clear of the switches under the enable track
+    pmos_y = router.top + 2.0
     pmos, pmos_right = place_row(sheet, PMOS, 2.0, pmos_y, PMOS_DUMMIES)
     rail_y = max(device.activ.top for _, device in pmos) + 2.0
     nwell_right = pmos_right + 0.6
@@ -193,7 +225,7 @@ def draw():
         for strip, net in zip(device.strips, nets):
             if net is None:
                 sheet.box("Metal1", strip.left, GROUND + 0.9, strip.right, channel.bottom + 0.1)
-            else:
+            elif net not in LINKS:
                 router.strip(net, strip, channel.top - 0.1)
         gate_x, gate_y = sheet.strap(device, side)
         if gate is None:
@@ -207,17 +239,45 @@ def draw():
         for strip, net in zip(device.strips, nets):
             if net is None:
                 sheet.box("Metal1", strip.left, GROUND + 0.9, strip.right, channel.bottom + 0.1)
-            elif net != "ptat_s":
+            elif net != "ptat_s" and net not in LINKS:
                 router.strip(net, strip, channel.bottom)
         if gate is None:
             gate_x, gate_y = sheet.strap(device, "bottom")
             sheet.box("Metal1", gate_x - 0.13, GROUND + 0.9, gate_x + 0.13, gate_y)
 
-    # join the cascode gates on the reference drain, and the Widlar gates on the diode drain
+    # link each cascode's source to its branch switch
+    bottom_rows = [(entry[-1], device) for entry, device in strong + widlar]
+    for net, link_y in LINKS.items():
+        ends = [strip.center().x for nets, device in bottom_rows
+                for strip, strip_net in zip(device.strips, nets) if strip_net == net]
+        for link_x in ends:
+            sheet.via("Metal1", "Metal2", link_x, link_y)
+        sheet.box("Metal2", min(ends) - 0.2, link_y - 0.2, max(ends) + 0.2, link_y + 0.2)
+
+    # join the cascode gates on the reference drain, and the Widlar gates in a bar of their own
     devices = {name: device for (name, *_), device in widlar}
     gate_bar(sheet, [devices["xn_ref_cas"], devices["xn_const_cas"]], devices["xn_ref_cas"].strips[1])
     units = [device for (name, gate, _), device in widlar if gate == "wid_g"]
-    gate_bar(sheet, units, devices["xn_wid_hi"].strips[1])
+    bar = gate_bar(sheet, units)
+
+    # Hold the Widlar gates from above their bar, over the diode's drain. The drain comes up
+    # on Metal2 across the bar, so that wid_g meets no diffusion but the hold's.
+    diode = devices["xn_wid_hi"].strips[1]
+    diode_x = diode.center().x
+    hold = place_switch(sheet, "xhold_wid", diode_x, bar.top + 0.3, edge="bottom")
+    gate_side, drain_side = hold.strips
+    sheet.box("Metal1", gate_side.left, bar.bottom, gate_side.right, gate_side.bottom + 0.1)
+    sheet.via("Metal1", "Metal2", diode_x, diode.top - 0.4)
+    sheet.via("Metal1", "Metal2", diode_x, drain_side.center().y)
+    sheet.box("Metal2", diode_x - 0.2, diode.top - 0.6, diode_x + 0.2, drain_side.center().y + 0.2)
+    router.stub("en", *sheet.strap(hold, "top"))
+
+    # The hold sits over 40 um from the rail's substrate ties, past LU.b's 20 um, so it gets a
+    # tie of its own on the Widlar row's first dummy, grounded through the dummy's source strip.
+    dummy = next(device for (name, *_), device in widlar if name == "dummy")
+    sheet.place("tap", dummy.activ.left, bar.top + 0.3)
+    ground = dummy.strips[0]
+    sheet.box("Metal1", ground.left, ground.top - 0.1, ground.right, bar.top + 0.4)
 
     # draw the supply rail, well and well ties over the PMOS row
     sheet.box("Metal1", LEFT - 0.2, rail_y, pmos_right + 1.0, rail_y + 1.0)
@@ -225,20 +285,43 @@ def draw():
     for tap_x in range(2, int(pmos_right) - 1, 8):
         sheet.place("well_tap", tap_x + 0.5, rail_y)
 
-    # wire the PMOS strips, drains down to the channel
+    # wire the PMOS strips, sources up to the rail
+    drains = {}
     for (name, gate, nets), device in pmos:
         channel = device.activ
         for strip, net in zip(device.strips, nets):
             if net is None:
                 sheet.box("Metal1", strip.left, channel.top - 0.1, strip.right, rail_y + 0.1)
             else:
-                router.strip(net, strip, channel.bottom + 0.1)
+                drains.setdefault(net, []).append(strip)
         if gate is None:
             gate_x, gate_y = sheet.strap(device, "top")
             sheet.box("Metal1", gate_x - 0.13, gate_y, gate_x + 0.13, rail_y + 0.1)
         else:
             gate_x, gate_y = sheet.strap(device, "bottom")
             router.stub(gate, gate_x, gate_y)
+
+    # join shared drains on the lane under the well
+    lane_y = pmos_y - LANE_DROP
+    for net, strips in drains.items():
+        if len(strips) > 1:
+            for strip in strips:
+                router.vertical("Metal1", net, strip.left, strip.right, pmos_y + 0.1, lane_y)
+            sheet.box("Metal1", strips[0].left, lane_y, strips[-1].right, lane_y + 0.3)
+
+    # place each channel switch under its drain, its gate contacted on the enable track
+    enable_y = router.y["en"]
+    for name, net, far_net in CHANNEL:
+        drain = drains[net][0]
+        switch = place_switch(sheet, name, drain.center().x, enable_y - 0.3)
+        far, near = switch.strips
+        router.vertical("Metal1", net, drain.left, drain.right, pmos_y + 0.1, near.top)
+        router.strip(far_net, far, far.top)
+        if net in router.y:
+            router.strip(net, near, near.top)
+        gate_x, gate_y = sheet.strap(switch, "top")
+        sheet.via("Metal1", "Metal2", gate_x, gate_y)
+        router.reach("en", gate_x)
 
     # lay the Widlar resistor along the top, above the supply rail
     resistor_y = rail_y + 2.0
