@@ -7,9 +7,28 @@ CONFIG := signoff/lithe_wake.toml
 CORNER ?= tt
 BENCH ?= frame
 
-.PHONY: all setup tools cosim layout pictures plots frame sim flow model crossings threshold-corners comparator-offset ripple wrong-all unit logic signoff test clean
+.PHONY: all help setup tools cosim layout pictures plots frame sim flow model crossings threshold-corners comparator-offset ripple wrong-all unit logic signoff test clean
 
 all: cosim
+
+# targets and their run times on one core, every cell extracted
+help:
+	@echo "make setup              Python packages and a check of the tools (seconds)"
+	@echo "make frame              frame bench at CORNER (default tt): a 5 us sleep, then frame 0xF5 at -40 dBm (about 7 min)"
+	@echo "make sim BENCH=B        one bench at CORNER (enable about 3 min, gain under 1 min, detector about 2 min)"
+	@echo "make test               every test and signoff run on both configurations (about 30 min on 8 cores, 160 CPU min)"
+	@echo "make layout             the six drawn cells (about 1 min)"
+	@echo "make pictures           layout pictures in doc/ (about 1 min)"
+	@echo "make plots              datasheet curves from the last signoff run (seconds)"
+	@echo "make model              model bench at CORNER and spread bench at tt (about 7 and 14 CPU min)"
+	@echo "make flow               correlator through the OpenROAD flow (about 2 min)"
+	@echo "make logic              correlator testbench in Icarus (seconds)"
+	@echo "make unit               own Python tests (about 1 min)"
+	@echo "make crossings          each block's shortest bench at the crossings of the ranges (about 1 CPU hour)"
+	@echo "make threshold-corners  30-sample threshold over process, crossings and iref (about 3 CPU hours)"
+	@echo "make comparator-offset  comparator trip point by mismatch group (about 8 min)"
+	@echo "make ripple             supply-ripple robustness cases at tt (about 2 CPU hours)"
+	@echo "make wrong-all          all eight one-bit-wrong frames at tt (about 1.5 CPU hours)"
 
 # tools and Python packages
 setup: tools
@@ -44,6 +63,8 @@ plots:
 
 # main job: one frame at one corner
 frame: setup cosim layout
+	@echo "frame: one ngspice run at $(CORNER) of the whole receiver with every cell extracted and the correlator co-simulated:"
+	@echo "frame: 5 us of sleep, then en rises and frame 0xF5 at -40 dBm must wake; about 7 minutes of one core"
 	$(SIGNOFF) sim $(CONFIG) frame --corner $(CORNER)
 
 sim: cosim layout

@@ -13,8 +13,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import agreement  # noqa: E402
 import law  # noqa: E402
+import measure  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SAMPLE = re.compile(r"temp_(-?[0-9.]+)_vdd_([0-9.]+)_sample_([0-9]+)$")
@@ -151,6 +153,55 @@ def plot_spread(spec, out):
     print(f"wrote {out / 'sensitivity.png'}")
 
 
+def plot_enable(spec, out):
+    folder = spec / "enable" / "tt"
+    columns = ["time", "v(en)", "v(ready)", "v(rx)", "v(xfe.rep)", "v(xfe.sig)", "i(vthd)", "i(vtnd)"]
+    table = measure.read_table(str(folder / "enable.txt"), columns)
+    time = table["time"]
+    vdd = 1.2
+    _, rise = measure.sleep_window(time, table["v(en)"], vdd)
+    keep = (time > rise - 0.3e-6) & (time < rise + 1.5e-6)
+    t = 1e6 * (time[keep] - rise)
+    figure, axes = plt.subplots(4, 1, figsize=(5.0, 4.6), dpi=100, sharex=True)
+    for row, (name, label) in enumerate((("v(en)", "en"), ("v(ready)", "ready"), ("v(rx)", "rx"))):
+        axes[row].plot(t, table[name][keep], color="C0")
+        axes[row].set_ylabel(label, rotation=0, labelpad=18)
+        axes[row].set_ylim(-0.15 * vdd, 1.15 * vdd)
+        axes[row].set_yticks([])
+    difference = 1e3 * (table["v(xfe.rep)"] - table["v(xfe.sig)"])[keep]
+    threshold = 1e6 * (table["i(vthd)"] - table["i(vtnd)"])[keep]
+    axes[3].plot(t, np.clip(difference, -10, 10), color="C0", label="rep - sig (mV, clipped)")
+    axes[3].plot(t, np.clip(10 * threshold, -1, 10), color="C1", label="threshold current x 10 (uA)")
+    axes[3].legend(fontsize=7, loc="lower right")
+    axes[3].set_xlabel("time from en rising (us)")
+    axes[0].set_title("Enable at tt, no carrier", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "enable.png")
+    plt.close(figure)
+    print(f"wrote {out / 'enable.png'}")
+
+
+def plot_listen(spec, out):
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    periods = np.logspace(-4, -1, 61)
+    for corner in CORNERS:
+        found = figures(spec / "enable" / corner / "post.log")
+        average = [measure.listen_average(1e-12 * found["rise_charge_pc"], measure.QUIET_SPAN,
+                                          1e-3 * found["on_ma"], 1e-12 * found["fall_charge_pc"],
+                                          measure.FALL_SPAN, 1e-6 * found["sleep_ua"], period=period)
+                   for period in periods]
+        axes.loglog(1e3 * periods, 1e6 * np.array(average), label=corner)
+    axes.axhline(40.0, color="C3", linestyle="--", linewidth=1)
+    axes.set_xlabel("listening period (ms), one 40 us window in each")
+    axes.set_ylabel("average supply current (uA)")
+    axes.legend(fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "listen_current.png")
+    plt.close(figure)
+    print(f"wrote {out / 'listen_current.png'}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path, help="spec folder of a signoff run")
@@ -160,11 +211,13 @@ def main():
     plot_threshold(args.spec, args.out)
     plot_transfer(args.spec, args.out)
     plot_spread(args.spec, args.out)
+    plot_enable(args.spec, args.out)
+    plot_listen(args.spec, args.out)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (PlotError, law.FitError) as error:
+    except (PlotError, law.FitError, measure.MeasureError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         sys.exit(1)
