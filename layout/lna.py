@@ -36,9 +36,22 @@ CAS_RES_Y = 34.6
 
 # decoupling MIMs: cascode gate, then the bias node
 DECOUPLE_X = {"xc_cas": 16.0, "xc_diode": 78.0}
+ISLAND_LAYER = {"xc_cas": "Metal2", "xc_diode": "Metal4"}
 DECOUPLE_Y = 5.0
 ISLAND_Y = 26.9
 IB_TRACK_Y = 28.0
+IBG_TRACK_Y = 29.0
+
+# Enable switches. The gate bias net ibg runs beside the ib line at the right edge, with en
+# outside it; the inverter and the resistor switch share a well under the supply rail.
+EN_LINE_X = 100.3
+IBG_LINE_X = 101.0
+HOLD_ORIGIN = (101.45, 3.2)
+SWITCH_ROW_Y = 29.6
+SWITCH_X = {"xsw_cas": 96.0, "xinv_p": 97.5, "xinv_n": 99.0}
+SWITCH_WELL = (95.69, 29.29, 98.62, 32.44)
+ENB_TRACK_Y = 29.85
+CAS_OFF_ORIGIN = (14.0, 10.4)
 
 TAPS_X = (16.0, 30.0, 50.0, 70.0, 90.0)
 
@@ -133,7 +146,6 @@ def draw():
     # lay the cascode bias resistor above the supply rail, cascode end at the left
     cas_res = sheet.place("xr_cas", 2.0, CAS_RES_Y, 3)
     res_cas, res_vdd = sorted(cas_res.pads, key=lambda box: box.left)
-    sheet.box("Metal1", res_vdd.left, VDD_RAIL[1] - 0.5, res_vdd.right, res_vdd.top)
     cas_line = res_cas.center().x
     sheet.via("Metal1", "Metal2", cas_line, res_cas.center().y)
     sheet.box("Metal2", cas_line - 0.1, cas_y, cas_line + 0.1, res_cas.center().y)
@@ -159,7 +171,7 @@ def draw():
         decouple = sheet.place(name, x, DECOUPLE_Y)
         sheet.box("Metal5", x + 9.5, 1.2, x + 10.5, DECOUPLE_Y)
         sheet.via("Metal1", "Metal5", x + 10.0, 1.5, 2, 2)
-        sheet.cap(decouple, x + 10.0, ISLAND_Y, "Metal2")
+        sheet.cap(decouple, x + 10.0, ISLAND_Y, ISLAND_LAYER[name])
 
     # join the cascode net
     sheet.box("Metal2", cas_line - 0.1, ISLAND_Y - 0.1, DECOUPLE_X["xc_cas"] + 10.0, ISLAND_Y + 0.1)
@@ -167,31 +179,118 @@ def draw():
     sheet.via("Metal1", "Metal2", diode_x, upper_bar.center().y)
     sheet.box("Metal2", diode_x - 0.1, upper_bar.center().y, diode_x + 0.1, ISLAND_Y)
 
-    # place the mirror diode, source to the ring on Metal2
+    # place the mirror diode, gate and drain apart, source to the ring on Metal2
     mirror = sheet.place("xn_diode", *DIODE_ORIGIN)
-    mirror_bar = sheet.diode(mirror)
+    mirror_gate_x, mirror_gate_y = sheet.strap(mirror, "top")
+    drain = mirror.strips[1]
+    mirror_bar = db.DBox(drain.right - 0.44, mirror.activ.top + 0.65, drain.right, mirror.activ.top + 0.95)
+    sheet.box("Metal1", mirror_bar.left, mirror_bar.bottom, mirror_bar.right, mirror_bar.top)
+    sheet.run([drain], mirror_bar.top)
     source = mirror.strips[0]
     source_y = mirror.activ.center().y
     sheet.via("Metal1", "Metal2", source.center().x, source_y)
     sheet.via("Metal1", "Metal2", RING[2] - RING_WIDTH / 2, source_y)
     sheet.box("Metal2", source.center().x, source_y - 0.1, RING[2] - RING_WIDTH / 2, source_y + 0.1)
 
-    # join the bias net on Metal3: mirror diode, MIM and the far end of the gate resistor
+    # take the bias port from the bottom edge to the diode's drain on Metal3
     ib_line = res_ib.center().x
-    sheet.via("Metal1", "Metal2", ib_line, res_ib.center().y)
-    sheet.box("Metal2", ib_line - 0.1, gate_res.variant.dbbox().transformed(gate_res.trans).bottom,
-              ib_line + 0.1, IB_TRACK_Y)
-    sheet.box("Metal2", DECOUPLE_X["xc_diode"] + 10.0, ISLAND_Y - 0.1, ib_line + 0.1, ISLAND_Y + 0.1)
+    bottom = gate_res.variant.dbbox().transformed(gate_res.trans).bottom
+    sheet.box("Metal2", ib_line - 0.1, bottom, ib_line + 0.1, IB_TRACK_Y)
     bar_x = mirror_bar.right - 0.2
     sheet.via("Metal1", "Metal3", bar_x, mirror_bar.center().y)
     sheet.box("Metal3", bar_x - 0.1, mirror_bar.center().y, bar_x + 0.1, IB_TRACK_Y)
     sheet.via("Metal2", "Metal3", ib_line, IB_TRACK_Y)
     sheet.box("Metal3", bar_x - 0.1, IB_TRACK_Y - 0.1, ib_line, IB_TRACK_Y + 0.1)
 
+    # Contact the resistor's far end beside the ib line, which passes over its pad, and join
+    # it to the diode's gate on Metal3. The MIM rises to that track on Metal4, over the ib track.
+    res_y = res_ib.center().y
+    sheet.box("Metal1", IBG_LINE_X - 0.15, res_y - 0.15, res_ib.right, res_y + 0.15)
+    sheet.via("Metal1", "Metal2", IBG_LINE_X, res_y)
+    sheet.box("Metal2", IBG_LINE_X - 0.1, res_y, IBG_LINE_X + 0.1, IBG_TRACK_Y)
+    sheet.via("Metal2", "Metal3", IBG_LINE_X, IBG_TRACK_Y)
+    island_x = DECOUPLE_X["xc_diode"] + 10.0
+    sheet.via("Metal3", "Metal4", island_x, IBG_TRACK_Y)
+    sheet.box("Metal4", island_x - 0.1, ISLAND_Y, island_x + 0.1, IBG_TRACK_Y)
+
+    # bring the diode's gate up to the ibg track
+    gate_via_y = mirror_gate_y + 1.1
+    sheet.box("Metal1", mirror_gate_x - 0.13, mirror_gate_y, mirror_gate_x + 0.13, gate_via_y + 0.2)
+    sheet.via("Metal1", "Metal3", mirror_gate_x, gate_via_y)
+    sheet.box("Metal3", mirror_gate_x - 0.1, gate_via_y, mirror_gate_x + 0.1, IBG_TRACK_Y + 0.1)
+    sheet.box("Metal3", mirror_gate_x - 0.1, IBG_TRACK_Y - 0.1, IBG_LINE_X + 0.1, IBG_TRACK_Y + 0.1)
+
+    # place the hold switch across the ib and ibg lines, gate out to the en line
+    hold = sheet.place("xhold", *HOLD_ORIGIN, 1)
+    lower, upper = sorted(hold.strips, key=lambda box: box.bottom)
+    sheet.box("Metal1", lower.left, lower.bottom, ib_line + 0.15, lower.top)
+    sheet.via("Metal1", "Metal2", ib_line, lower.center().y)
+    hold_via_y = upper.top + 0.16
+    sheet.box("Metal1", IBG_LINE_X - 0.15, upper.bottom, IBG_LINE_X + 0.15, hold_via_y + 0.15)
+    sheet.via("Metal1", "Metal2", IBG_LINE_X, hold_via_y)
+    finger = hold.fingers[0]
+    hold_gate_y = finger.center().y
+    sheet.box("GatPoly", EN_LINE_X - 0.2, hold_gate_y - 0.2, finger.left + 0.05, hold_gate_y + 0.2)
+    sheet.via("GatPoly", "Metal1", EN_LINE_X, hold_gate_y)
+    sheet.box("Metal1", EN_LINE_X - 0.13, hold_gate_y - 0.2, EN_LINE_X + 0.13, hold_gate_y + 0.2)
+    sheet.via("Metal1", "Metal2", EN_LINE_X, hold_gate_y)
+
+    # place the inverter and the cascode resistor's switch in a row under the supply rail
+    switch = {name: sheet.place(name, x, SWITCH_ROW_Y) for name, x in SWITCH_X.items()}
+    sheet.box("NWell", *SWITCH_WELL)
+    sheet.place("well_tap", SWITCH_X["xinv_p"] - 0.5, VDD_RAIL[0] + 0.2)
+    sheet.run([switch["xsw_cas"].strips[1], switch["xinv_p"].strips[0]], VDD_RAIL[0])
+
+    # join the inverter gates on poly and bring en up to them
+    row_gate_y = SWITCH_ROW_Y - 0.3
+    sheet.box("GatPoly", switch["xinv_p"].fingers[0].left, row_gate_y - 0.2, EN_LINE_X + 0.15, row_gate_y + 0.2)
+    sheet.via("GatPoly", "Metal1", EN_LINE_X, row_gate_y)
+    sheet.box("Metal1", EN_LINE_X - 0.13, row_gate_y - 0.2, EN_LINE_X + 0.13, row_gate_y + 0.2)
+    sheet.via("Metal1", "Metal2", EN_LINE_X, row_gate_y)
+    sheet.box("Metal2", EN_LINE_X - 0.1, bottom, EN_LINE_X + 0.1, row_gate_y)
+
+    # join the inverter drains to the switch gate under the row
+    enb_x, _ = sheet.strap(switch["xsw_cas"], "bottom")
+    drains = [switch["xinv_p"].strips[1], switch["xinv_n"].strips[0]]
+    link_y = (SWITCH_ROW_Y - 0.6, SWITCH_ROW_Y - 0.3)
+    sheet.run(drains, link_y[0])
+    sheet.box("Metal1", enb_x - 0.13, link_y[0], drains[-1].right, link_y[1])
+
+    # Strap the inverter's source down to the ground rail beside the MIM, with a substrate tap
+    # by the device, since the rail's taps lie beyond the latch-up distance.
+    sink = switch["xinv_n"].strips[1]
+    sheet.box("Metal1", sink.left, VSS_RAIL[1], sink.left + 0.3, sink.top)
+    sheet.place("tap", sink.left - 0.38, SWITCH_ROW_Y - 2.6)
+
+    # switch the top end of the cascode resistor over the supply rail on Metal2
+    cas_drain = switch["xsw_cas"].strips[0]
+    cas_drain_x = cas_drain.center().x
+    top_x, top_y = res_vdd.center().x, res_vdd.center().y
+    jog_y = VDD_RAIL[1] + 0.9
+    sheet.via("Metal1", "Metal2", cas_drain_x, cas_drain.center().y)
+    sheet.box("Metal2", cas_drain_x - 0.1, cas_drain.center().y, cas_drain_x + 0.1, jog_y + 0.1)
+    sheet.box("Metal2", cas_drain_x - 0.1, jog_y - 0.1, top_x + 0.1, jog_y + 0.1)
+    sheet.box("Metal2", top_x - 0.1, jog_y - 0.1, top_x + 0.1, top_y)
+    sheet.via("Metal1", "Metal2", top_x, top_y)
+
+    # place the cascode pull-down above the gate diodes, source to the ring
+    cas_off = sheet.place("xoff_cas", *CAS_OFF_ORIGIN)
+    off_x, off_y = sheet.strap(cas_off, "top")
+    off_source, off_drain = cas_off.strips
+    sheet.run([off_drain], upper_bar.top)
+    sheet.box("Metal1", RING[2] - RING_WIDTH / 2, off_source.bottom, off_source.right, off_source.bottom + 0.3)
+
+    # take enb to the pull-down on Metal4, clear of the tracks and the RF nets
+    enb_via_x = drains[-1].center().x
+    sheet.via("Metal1", "Metal4", enb_via_x, ENB_TRACK_Y)
+    sheet.via("Metal1", "Metal4", off_x, off_y)
+    sheet.box("Metal4", off_x - 0.1, ENB_TRACK_Y - 0.1, enb_via_x, ENB_TRACK_Y + 0.1)
+    sheet.box("Metal4", off_x - 0.1, off_y, off_x + 0.1, ENB_TRACK_Y)
+
     # label the ports on the edges: in on Metal2 at the left, out on Metal3 at the top,
-    # ib on Metal2 at the bottom, vss and vdd on Metal1 at the left
-    bottom = gate_res.variant.dbbox().transformed(gate_res.trans).bottom
+    # ib and en on Metal2 at the bottom, vss and vdd on Metal1 at the left
     sheet.label("ib", "Metal2", ib_line - 0.1, bottom, ib_line + 0.1, bottom + 0.4)
+    sheet.label("en", "Metal2", EN_LINE_X - 0.1, bottom, EN_LINE_X + 0.1, bottom + 0.4)
     sheet.label("vss", "Metal1", 0.0, VSS_RAIL[0], 0.5, VSS_RAIL[1])
     sheet.label("vdd", "Metal1", 0.0, VDD_RAIL[0], 0.5, VDD_RAIL[1])
     return sheet
