@@ -21,6 +21,15 @@ TAPS_X = (22.3, 28.4)
 DIODE_ORIGIN = (28.0, 4.0)
 RESISTOR_ORIGIN = (30.0, 1.2)
 
+# enable row under the ground rail, clear of the follower's gate and output
+SWITCH_X = {"well_tap": 22.8, "xinv_p": 24.2, "xinv_n": 25.7, "xoff": 27.0}
+PMOS_Y = -1.0
+NMOS_Y = -0.4
+SWITCH_WELL = (22.56, -1.31, 25.32, 0.31)
+EN_GATE_Y = (-1.6, -1.16)
+ENB_LINK_Y = (-0.9, -0.65)
+VDD_TRACK_Y = -0.5
+
 
 def draw():
     sheet = kit.Sheet("buffer")
@@ -79,11 +88,51 @@ def draw():
     sheet.via("Metal1", "Metal2", *sink_gate)
     sheet.box("Metal2", sink_gate[0], sink_gate[1] - 0.1, ib_x + 0.1, sink_gate[1] + 0.1)
 
+    # place the inverter and the ib pull-down under the ground rail
+    tap = sheet.place("well_tap", SWITCH_X["well_tap"], PMOS_Y)
+    inv_p = sheet.place("xinv_p", SWITCH_X["xinv_p"], PMOS_Y)
+    inv_n = sheet.place("xinv_n", SWITCH_X["xinv_n"], NMOS_Y)
+    off = sheet.place("xoff", SWITCH_X["xoff"], NMOS_Y)
+    sheet.box("NWell", *SWITCH_WELL)
+    sheet.run([inv_n.strips[1], off.strips[0]], VSS_RAIL[0])
+
+    # join the inverter gates below the row and bring en down to the bottom edge
+    p_finger, n_finger = inv_p.fingers[0], inv_n.fingers[0]
+    sheet.box("GatPoly", p_finger.left, EN_GATE_Y[0], n_finger.right, EN_GATE_Y[1])
+    sheet.box("GatPoly", n_finger.left, EN_GATE_Y[1], n_finger.right, n_finger.bottom)
+    en_x, en_y = (p_finger.right + n_finger.left) / 2, sum(EN_GATE_Y) / 2
+    sheet.via("GatPoly", "Metal1", en_x, en_y)
+    sheet.box("Metal1", en_x - 0.13, en_y - 0.2, en_x + 0.13, en_y + 0.2)
+    sheet.via("Metal1", "Metal2", en_x, en_y)
+
+    # join the drains to the pull-down's gate, contacted under its finger
+    off_finger = off.fingers[0]
+    off_x, off_y = off_finger.center().x, ENB_LINK_Y[0] + 0.1
+    sheet.box("GatPoly", off_x - 0.2, off_y - 0.2, off_x + 0.2, off_finger.bottom)
+    sheet.via("GatPoly", "Metal1", off_x, off_y)
+    sheet.box("Metal1", off_x - 0.13, off_y - 0.2, off_x + 0.13, off_y + 0.2)
+    drains = [inv_p.strips[1], inv_n.strips[0]]
+    sheet.run(drains, ENB_LINK_Y[0])
+    sheet.box("Metal1", drains[0].left, ENB_LINK_Y[0], off_x, ENB_LINK_Y[1])
+
+    # tie the pull-down's drain to the ib line
+    off_drain = off.strips[1]
+    sheet.box("Metal1", off_drain.left, NMOS_Y + 0.1, ib_x + 0.15, NMOS_Y + 0.4)
+    sheet.via("Metal1", "Metal2", ib_x, NMOS_Y + 0.25)
+
+    # feed the inverter and its well from the resistor's vdd end on Metal3
+    well_source = inv_p.strips[0]
+    tap_x = tap.activ.center().x
+    sheet.box("Metal1", tap_x, VDD_TRACK_Y - 0.15, well_source.right, VDD_TRACK_Y + 0.15)
+    sheet.via("Metal1", "Metal3", tap_x, VDD_TRACK_Y)
+    sheet.box("Metal3", tap_x, VDD_TRACK_Y - 0.1, vdd_x + 0.1, VDD_TRACK_Y + 0.1)
+    sheet.box("Metal3", vdd_x - 0.1, VDD_TRACK_Y - 0.1, vdd_x + 0.1, vdd_end.center().y)
+
     # bring the input plate out on Metal3
     sheet.cap(mim, *IN_ISLAND, "Metal3")
 
     # label the ports on the edges: in on Metal3 at the left, out on Metal4 at the right,
-    # ib on Metal2 at the bottom, vdd and vss on Metal1 at the left end of their rails
+    # ib and en on Metal2 at the bottom, vdd and vss on Metal1 at the left end of their rails
     extent = sheet.cell.dbbox()
     sheet.box("Metal3", extent.left, IN_ISLAND[1] - 0.2, IN_ISLAND[0], IN_ISLAND[1] + 0.2)
     sheet.label("in", "Metal3", extent.left, IN_ISLAND[1] - 0.2, extent.left + 0.5, IN_ISLAND[1] + 0.2)
@@ -94,6 +143,8 @@ def draw():
     sheet.label("out", "Metal4", extent.right - 0.5, out_y - 0.2, extent.right, out_y + 0.2)
     sheet.box("Metal2", ib_x - 0.1, extent.bottom, ib_x + 0.1, bar.center().y)
     sheet.label("ib", "Metal2", ib_x - 0.1, extent.bottom, ib_x + 0.1, extent.bottom + 0.4)
+    sheet.box("Metal2", en_x - 0.1, extent.bottom, en_x + 0.1, en_y)
+    sheet.label("en", "Metal2", en_x - 0.1, extent.bottom, en_x + 0.1, extent.bottom + 0.4)
     sheet.label("vss", "Metal1", RAILS_X[0], VSS_RAIL[0], RAILS_X[0] + 0.5, VSS_RAIL[1])
     sheet.label("vdd", "Metal1", RAILS_X[0], VDD_RAIL[0], RAILS_X[0] + 0.5, VDD_RAIL[1])
     return sheet
