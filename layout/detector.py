@@ -8,6 +8,21 @@ MIRROR_X = 56.5
 # top edge: the Metal5 strap that joins the lowpass capacitors' vdd plates
 TOP = 59.5
 
+# The source switches sit as a mirrored pair in the gap between the replica sources, about the
+# row's centre line, and feed the source tracks that now join each side's drains.
+SWITCH_AXIS = 27.34
+SWITCH_GAP = 0.5
+SWITCH_Y = 15.0
+SOURCE_TRACK = (12.9, 13.1)
+
+# ib hold above the mirror diode, inverter past the right dummy, enb between them on Metal4
+HOLD_ORIGIN = (59.0, 25.0)
+INVERTER_X = 60.0
+INVERTER_Y = {"xinv_n": -1.6, "xinv_p": 0.6}
+INVERTER_WELL = (58.36, 0.29, 61.12, 1.91)
+ENB_TRACK_Y = 21.5
+ENB_DROP_X = 31.0
+
 
 def draw():
     sheet = kit.Sheet("detector")
@@ -71,6 +86,7 @@ def draw():
     sheet.box("NWell", -0.31, 11.06, MIRROR_X + 5.31, 23.81)
     ib_y = (24.2, 24.6)
     sources = [None, "xp_src_sig_a", "xp_src_rep_a", "xp_src_rep_b", "xp_src_sig_b", None]
+    drains = {"sig": [], "rep": []}
     for column, role in enumerate(halves):
         x = pitch * column
         if role == "dummy":
@@ -85,9 +101,9 @@ def draw():
         sheet.run(source.strips[:1], 11.5)
         drain = source.strips[1].center().x
         top = "Metal2" if role == "sig" else "Metal3"
-        track = sig_track if role == "sig" else rep_track
         sheet.via("Metal1", top, drain, row_y + 0.7, 1, 3)
-        sheet.box(top, drain - 0.1, track[0], drain + 0.1, row_y + 0.7)
+        sheet.box(top, drain - 0.1, SOURCE_TRACK[0], drain + 0.1, row_y + 0.7)
+        drains[role].append(drain)
         sheet.place("well_tap", x + 5.7, 11.3)
     mirror = sheet.place("xp_diode", MIRROR_X, row_y)
     gate_x, gate_y = sheet.strap(mirror, "top")
@@ -95,7 +111,49 @@ def draw():
     sheet.run(mirror.strips[:1], 11.5)
     sheet.run(mirror.strips[1:], ib_y[0])
     ib_end = MIRROR_X + 5.5
-    sheet.box("Metal1", 9.6, ib_y[0], ib_end, ib_y[1])
+
+    # join the source tracks, sig on Metal2 and rep on Metal3
+    for role, top in (("sig", "Metal2"), ("rep", "Metal3")):
+        sheet.box(top, min(drains[role]) - 0.1, SOURCE_TRACK[0], max(drains[role]) + 0.1, SOURCE_TRACK[1])
+
+    # Place the ib hold above the diode, its well reaching down into the source well. It splits the
+    # gate bar into ibg, on the left, and the diode's drain, on the right.
+    hold = sheet.place("xhold", *HOLD_ORIGIN)
+    hold_well = hold.boxes("NWell")[0]
+    sheet.box("NWell", hold_well.left, 23.5, hold_well.right, hold_well.top)
+    hold_gate = sheet.strap(hold, "top")
+    ibg_end, ib_start = hold.strips
+    sheet.run(hold.strips, ib_y[1])
+    sheet.box("Metal1", 9.6, ib_y[0], ibg_end.right, ib_y[1])
+    sheet.box("Metal1", ib_start.left, ib_y[0], ib_end, ib_y[1])
+
+    # place the switches as mirror images, hold ends outside and source ends inside
+    sw_rep = sheet.place("xsw_rep", SWITCH_AXIS + SWITCH_GAP, SWITCH_Y)
+    sw_sig = sheet.place("xsw_sig", SWITCH_AXIS - SWITCH_GAP - sw_rep.activ.width(), SWITCH_Y)
+    channel = sw_sig.activ
+    strap_y = channel.top + 0.3
+    sheet.box("GatPoly", sw_sig.fingers[0].left, strap_y - 0.2, sw_rep.fingers[0].right, strap_y + 0.2)
+    sheet.via("GatPoly", "Metal1", SWITCH_AXIS, strap_y)
+    sheet.box("Metal1", SWITCH_AXIS - 0.13, strap_y - 0.2, SWITCH_AXIS + 0.13, strap_y + 0.2)
+    sheet.via("Metal1", "Metal2", SWITCH_AXIS, strap_y)
+
+    # take each hold end over the strap to Metal4 and down onto its hold track
+    hold_via_y = channel.top + 0.9
+    source_via_y = channel.bottom - 0.4
+    for device, hold_end, track, top in ((sw_sig, 0, sig_track, "Metal2"), (sw_rep, 1, rep_track, "Metal3")):
+        strip = device.strips[hold_end]
+        x = strip.center().x
+        sheet.run([strip], hold_via_y + 0.15)
+        sheet.via("Metal1", "Metal4", x, hold_via_y)
+        sheet.via(top, "Metal4", x, track[1] - 0.15)
+        sheet.box("Metal4", x - 0.1, track[1] - 0.15, x + 0.1, hold_via_y)
+
+        # take the source end down to its source track
+        strip = device.strips[1 - hold_end]
+        x = strip.center().x
+        sheet.run([strip], source_via_y - 0.15)
+        sheet.via("Metal1", top, x, source_via_y)
+        sheet.box(top, x - 0.1, SOURCE_TRACK[0], x + 0.1, source_via_y)
 
     # tie the dummies to vdd
     sheet.via("Metal1", "Metal2", 1.0, 6.05)
@@ -184,10 +242,53 @@ def draw():
     # ground stub down to the bottom edge
     sheet.box("Metal1", 56.0, -4.6, 57.0, -2.4)
 
+    # place the inverter past the right dummy, sources to the ground rail and to a well tap
+    inv_n = sheet.place("xinv_n", INVERTER_X, INVERTER_Y["xinv_n"])
+    inv_p = sheet.place("xinv_p", INVERTER_X, INVERTER_Y["xinv_p"])
+    well_tap = sheet.place("well_tap", INVERTER_X - 1.4, INVERTER_Y["xinv_p"])
+    sheet.box("NWell", *INVERTER_WELL)
+    sheet.box("Metal1", 58.0, -3.2, inv_n.strips[0].right, -2.4)
+    sheet.run(inv_n.strips[:1], -2.4)
+    tap_metal = max(well_tap.pads, key=lambda box: box.area())
+    sheet.box("Metal1", tap_metal.right, inv_p.activ.center().y - 0.15, inv_p.strips[0].right,
+              inv_p.activ.center().y + 0.15)
+
+    # strap the inverter's supply up to the source row's vdd bar
+    strap_x = tap_metal.center().x
+    sheet.box("Metal1", strap_x - 0.15, tap_metal.top, strap_x + 0.15, 11.5)
+
+    # join the gates between the devices and bring en out to the right edge on Metal2
+    finger = inv_n.fingers[0]
+    sheet.box("GatPoly", finger.left, finger.top, finger.right, inv_p.fingers[0].bottom)
+    en_x, en_y = INVERTER_X - 0.4, (inv_n.activ.top + inv_p.activ.bottom) / 2
+    sheet.box("GatPoly", en_x - 0.2, en_y - 0.2, finger.right, en_y + 0.2)
+    sheet.via("GatPoly", "Metal1", en_x, en_y)
+    sheet.box("Metal1", en_x - 0.13, en_y - 0.2, en_x + 0.13, en_y + 0.2)
+    sheet.via("Metal1", "Metal2", en_x, en_y)
+
+    # join the drains and take enb up to the hold and across to the switches on Metal4
+    enb_x = inv_n.strips[1].center().x
+    enb_y = inv_p.activ.top + 0.4
+    sheet.run([inv_n.strips[1]], inv_p.strips[1].bottom)
+    sheet.run([inv_p.strips[1]], enb_y + 0.15)
+    sheet.via("Metal1", "Metal4", enb_x, enb_y)
+    sheet.box("Metal4", enb_x - 0.1, enb_y, enb_x + 0.1, ENB_TRACK_Y + 0.1)
+    sheet.box("Metal4", ENB_DROP_X, ENB_TRACK_Y - 0.1, enb_x + 0.1, ENB_TRACK_Y + 0.1)
+    sheet.via("Metal1", "Metal4", *hold_gate)
+    sheet.box("Metal4", hold_gate[0] - 0.1, ENB_TRACK_Y, hold_gate[0] + 0.1, hold_gate[1])
+
+    # Drop to Metal2 short of the replica gate line on Metal4 and come in to the switches' strap
+    # on the centre line.
+    sheet.via("Metal2", "Metal4", ENB_DROP_X, ENB_TRACK_Y)
+    sheet.box("Metal2", SWITCH_AXIS - 0.1, ENB_TRACK_Y - 0.1, ENB_DROP_X, ENB_TRACK_Y + 0.1)
+    sheet.box("Metal2", SWITCH_AXIS - 0.1, strap_y, SWITCH_AXIS + 0.1, ENB_TRACK_Y)
+
     # label the ports on the edges: in on Metal2 at the left, sig and rep on Metal2 at the top,
-    # ib on Metal2 at the right, vdd on Metal5 at the top, vss on Metal1 at the bottom
+    # ib and en on Metal2 at the right, vdd on Metal5 at the top, vss on Metal1 at the bottom
     sheet.label("in", "Metal2", -16.0, -4.6, -15.0, -3.8)
     sheet.label("ib", "Metal2", right - 0.5, ib_mid - 0.1, right, ib_mid + 0.1)
+    sheet.box("Metal2", en_x, en_y - 0.1, right, en_y + 0.1)
+    sheet.label("en", "Metal2", right - 0.5, en_y - 0.1, right, en_y + 0.1)
     sheet.label("vdd", "Metal5", -12.6, 59.0, -11.6, 59.5)
     sheet.label("vss", "Metal1", 56.0, -4.6, 57.0, -4.2)
     return sheet
