@@ -18,8 +18,10 @@ xsource env rf_in rfsource pdbm=-40 freq=868.3e6
 xfe rf_in iref clk vdd vdd rx vdd 0 frontend
 
 * Integrate with the trapezoidal rule, because gear damps the carrier in the Q 15 match and
-* lowers the detector output by about 0.8 dB at this step (design notes).
-.option method=trap
+* lowers the detector output by about 0.8 dB at this step (design notes). ngspice's default
+* tolerance, as in the frame and wrong benches, halves the run and reads the output about 4 %
+* low against 1e-4.
+.option method=trap reltol=1e-3
 
 .control
 set num_threads=1

@@ -50,7 +50,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(rx) v(clk) v(en) v(ready) v(alive) i(vdd) v(xfe.rep) v(xfe.sig) i(vthd) i(vtnd)
-tran 1n 8.3u 0 250p
+* A 1 ns step limit serves here, since the pulse clock sets breakpoints at its edges and there is
+* no carrier; every figure matched a run at 250 ps at tt, in 55 % of the time (design notes).
+tran 1n 8.3u 0 1n
 wrdata enable.txt v(rx) v(clk) v(en) v(ready) v(alive) i(vdd) v(xfe.rep) v(xfe.sig) i(vthd) i(vtnd)
 .endc
 .end

@@ -499,6 +499,58 @@ Flow parser read the wrong path type
   sections, ``flow/figures.py`` still read them and exited 0. Fix: the parser checks that each
   path is a max path for setup and a min path for hold, with a test.
 
+Enable
+------
+
+Held mirror gates rode on their floating rails
+  Seen: the first enable cut every mirror at a switched common source, one PMOS and one NMOS
+  rail in the bias and one NMOS rail in the detector and the baseband, with each mirror gate cut
+  from its diode. After 5 us of sleep the supply still drew 1.23 uA at tt and was not settling,
+  1.2 uA of it through the baseband's tail copies (``benches/enable.sp`` on the schematic, device
+  currents read with ``show``). Cause: a held gate's largest capacitance is its channel to the
+  source, so with the source rail floating the gate followed it and the copies kept their Vgs
+  and their current while the rail slowly charged. Fix: every source stays on its rail, and a
+  series switch opens each branch instead, below each cascode and at each PMOS copy's output in
+  the bias, and inside each copy's stack in the baseband, so every held gate is referred to a
+  fixed rail. The sleep current then settled within 1 us to 0.13 uA at tt (schematic).
+
+The lna's turn-on set rx after en
+  Seen: with the comparator released by ``en`` itself, ``rx`` went to 1 at the first decisions
+  after ``en`` rose with no carrier, and the baseband outputs stayed positive for 110 to 150 ns
+  at every corner (``benches/enable.sp`` on the schematic). Cause: the cascode gate of the lna
+  charges in about 40 ns and its output then falls 0.6 V, which passes the buffer's 3 MHz
+  coupling onto the follower. The signal detector follows at once, the replica only through its
+  lowpass and the 0.75 pF of its follower gates, so ``rep - sig`` reached +200 mV for about
+  80 ns. A comparator released while ``clk`` was low also decided at once, off the clock. Fix:
+  the comparator takes ``ready``, which is ``en`` after the correlator's two flops, so it leaves
+  reset on a rising clock edge 1 to 2 periods after ``en`` and makes its first decision half a
+  period later, once the step has passed. No decision was 1 at any corner afterwards
+  (schematic).
+
+Enable bench raised en on a clock edge
+  Seen: the first enable bench raised ``en`` at 5.25 us, exactly on a rising clock edge, so the
+  first flop took ``en`` at that edge or the next according to where the two 2 ns ramps crossed
+  the bridge's threshold. Cause: the bench's ``en`` was placed on the clock grid. Fix: ``en``
+  rises 30 ns before the edge, in the enable and frame benches alike, which moves the frame's
+  bits 95 ns into the clock period from 0; the logic bench covers every phase.
+
+Enable bench stepped finer than it needs
+  Seen: the enable bench took 175 CPU seconds at tt with the 250 ps step limit of the carrier
+  benches. Cause: that limit serves benches whose clock is a behavioural source, which sets no
+  breakpoints (see "Comparator flips in silence with a loose step"). Fix: the enable bench's
+  pulse clock sets breakpoints and there is no carrier, so it limits the step to 1 ns. At tt
+  (every cell extracted) every figure matched the 250 ps run to the printed digits but the sleep
+  current (0.1361 against 0.1367 uA), and the run took 97 CPU seconds.
+
+Detector switches add a side-dependent load
+  Seen: in the drawn detector, the signal side's source net carries 4.45 fF and the replica's
+  2.73 fF, because the signal source halves sit 30 um apart at the row's ends and the replica
+  halves 10 um apart in its middle, so one switch a side needs a longer signal track. Counted
+  with the hold nodes, the sides differ by 3.5 fF of about 630 fF, against 2.5 fF before the
+  switches (``signoff extract`` and ``tests/net_balance.py``). Cause: one switch a side, placed on
+  the row's centre line. It was kept, since the difference sits behind each switch's resistance,
+  is 0.6 % of the hold node, and the threshold and wrong rows are run on the drawn cell.
+
 Benches
 -------
 

@@ -26,12 +26,12 @@ set_input_delay -clock clk -clock_fall -max 20.0 [get_ports rx]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports rx]
 
 # static and synchronised inputs
-# clear and rst_n are asynchronous and pass through two flops, so this budget only
+# clear, en and rst_n are asynchronous and pass through two flops, so this budget only
 # bounds the wire to the first one.
-set quiet [get_ports {address[*] clear rst_n}]
+set quiet [get_ports {address[*] clear en rst_n}]
 set_input_delay -clock clk -max [expr {0.2 * $period}] $quiet
 set_input_delay -clock clk -min 0.0 $quiet
 
-# wake
-set_output_delay -clock clk -max [expr {0.2 * $period}] [get_ports wake]
-set_output_delay -clock clk -min 0.0 [get_ports wake]
+# wake, and ready into the comparator
+set_output_delay -clock clk -max [expr {0.2 * $period}] [get_ports {wake ready}]
+set_output_delay -clock clk -min 0.0 [get_ports {wake ready}]

@@ -138,7 +138,11 @@ Icarus Verilog 13, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`, and OpenROAD-
 project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means every failure stands in `signoff/pending`.
 
-Run the main job, the frame bench at the typical corner:
+Both commands below start with `make setup`, which installs the Python packages the project
+imports (numpy and pytest) and stops with the name of any tool that is missing. `make help`
+lists every target with its run time.
+
+Run the main job, the frame bench at the typical corner (about 8 minutes of one core):
 
     make frame
 
