@@ -304,12 +304,11 @@ def listen_average(rise_charge, rise_span, on_current, fall_charge, fall_span, s
 
 
 def enable_figures(path, vdd):
-    columns = ["time", "v(rx)", "v(clk)", "v(en)", "v(ready)", "v(alive)", "i(vdd)",
+    columns = ["time", "v(rx)", "v(clk)", "v(en)", "v(ready)", "i(vdd)",
                "v(xfe.rep)", "v(xfe.sig)", "i(vthd)", "i(vtnd)"]
     table = read_table(path, columns)
     time = table["time"]
     fall, rise = sleep_window(time, table["v(en)"], vdd)
-    check_alive(time, table["v(alive)"], vdd, rise)
     end = rise + QUIET_SPAN
     if time[-1] < end:
         raise MeasureError(f"the run ends at {time[-1]:g} s, before {end:g} s")

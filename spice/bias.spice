@@ -6,6 +6,8 @@
 * current within the settle. Sources stay on the rails, so no held gate rides on a floating
 * node. The reference is cut below its cascode, so the cascode gate at the iref pin keeps its
 * charge too while the host's reference is off.
+xinv_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; local inverter for the PMOS branch switches
+xinv_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Every copy of the reference runs in strong inversion, at least 0.2 V over threshold at
 * slow_cold, where a millivolt of threshold difference moves it by under 1 %. Only the
@@ -59,11 +61,11 @@ xsw_ptat ptat_s2 en ptat_c vss sg13_lv_nmos w=4u l=0.13u ng=1    ; branch switch
 xp_ptat ptat_dd ptat_d vdd vdd sg13_lv_pmos w=16u l=4u ng=2        ; diode for the 10 uA PTAT branch
 xhold_ptat ptat_dd en ptat_d vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xp_buf buf_f ptat_d vdd vdd sg13_lv_pmos w=16u l=4u ng=2         ; 10 uA PTAT into the buffer mirror
-xsw_buf buf_f en ib_buf vss sg13_lv_nmos w=4u l=0.13u ng=1    ; branch switch
+xsw_buf ib_buf enb buf_f vdd sg13_lv_pmos w=8u l=0.13u ng=1    ; PMOS, since an NMOS with its gate at 1.08 V starves below ib_buf's 0.51 V at slow_cold
 xp_bb bb_f ptat_d vdd vdd sg13_lv_pmos w=8u l=4u ng=1           ; 5 uA PTAT into the baseband tail mirror
-xsw_bb bb_f en ib_bb vss sg13_lv_nmos w=4u l=0.13u ng=1    ; branch switch, wide since ib_bb sits up to 0.61 V
+xsw_bb ib_bb enb bb_f vdd sg13_lv_pmos w=4u l=0.13u ng=1    ; PMOS, since ib_bb sits up to 0.61 V
 xp_lna_ptat lna_f ptat_d vdd vdd sg13_lv_pmos w=8u l=4u ng=1    ; PTAT part of the lna reference
-xsw_lna lna_f en ib_lna vss sg13_lv_nmos w=4u l=0.13u ng=1    ; branch switch for both lna parts, 11 uA
+xsw_lna ib_lna enb lna_f vdd sg13_lv_pmos w=8u l=0.13u ng=1    ; PMOS for both lna parts, 11 uA, as xsw_buf
 
 * mirror gate decoupling
 xc_ptat ptat_d vdd cap_cmim w=10u l=10u

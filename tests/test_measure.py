@@ -248,7 +248,7 @@ def enable_columns(time, rx_pulse=None, sleep=-0.1e-6, threshold_tau=0.1e-6):
     rx = np.zeros_like(time) if rx_pulse is None else np.where((time > rx_pulse[0]) & (time < rx_pulse[1]), VDD, 0.0)
     settle = np.where(time > rise, np.exp(-(time - rise) / 0.1e-6), 0.0)
     return {"time": time, "v(rx)": rx, "v(clk)": clock_wave(time), "v(en)": en, "v(ready)": ready,
-            "v(alive)": step(time, 0.4e-6), "i(vdd)": supply,
+            "i(vdd)": supply,
             "v(xfe.rep)": 1.0 + 10e-3 * settle, "v(xfe.sig)": np.full_like(time, 1.0),
             "i(vthd)": np.full_like(time, 0.68e-6) - 0.2e-6 * settle ** (0.1e-6 / threshold_tau),
             "i(vtnd)": np.full_like(time, 0.25e-6)}

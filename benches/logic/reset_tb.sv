@@ -27,7 +27,7 @@ module reset_tb;
 
     task automatic look(string where);
         looks++;
-        if ($isunknown({wake, ready})) begin
+        if ($isunknown(wake) || $isunknown(ready)) begin
             unknown++;
             if (unknown <= 5)
                 $display("  wake is %b and ready %b at %.1f ns (%s)", wake, ready, $realtime, where);
@@ -108,7 +108,7 @@ module reset_tb;
         #(12.0 * BIT);
 
         running = 1'b0;
-        $display("%0d looks at wake", looks);
+        $display("%0d looks at wake and ready", looks);
         $display("unknown_outputs = %0d", unknown);
         $finish(0);
     end
