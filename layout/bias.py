@@ -11,10 +11,11 @@ GROUND = -2.0
 # strip reaching up passes a PMOS strip reaching down in the same column, and the enable net
 # on top, just under the well. Nets in one slot share its height side by side, the leftmost
 # first; the port tracks end at the switches under the PMOS drains, which leaves room behind
-# them for the long drain nets.
+# them for the long drain nets. The inverted enable takes the gap between the ib_det pin and
+# ref_d, five tracks above the held mirror gates.
 TRACKS = [("ref_g",), ("const_c",), ("det_m1", "ptat_c"), ("det_c", "det_m2", "wid_m"), ("iref",),
           ("ptat_d",), ("const_d",), ("wid_d",), ("ib_buf", "const_dd"), ("ib_bb", "ptat_dd"),
-          ("ib_lna",), ("ib_det", "ref_d"), ("ib_th",), ("en",)]
+          ("ib_lna",), ("ib_det", "enb", "ref_d"), ("ib_th",), ("en",)]
 
 # Strong-inversion row, left to right: the reference, constant and detector units
 # common-centroid between dummies, with the short cascodes and their branch switches at the
@@ -83,13 +84,19 @@ PMOS = [
 ]
 PMOS_DUMMIES = {"dummy_ptat": "pmos w=8u l=4u ng=1", "dummy_const": "pmos w=12u l=4u ng=1"}
 
-# Switches in the top of the channel, each under the first PMOS drain on its net, with its
-# gate contacted on the enable track: instance, drain net, net of its far strip. Drains that
-# two PMOS devices share are joined on a Metal1 lane just under the well.
-CHANNEL = [("xsw_bb", "bb_f", "ib_bb"), ("xhold_ptat", "ptat_dd", "ptat_d"), ("xsw_buf", "buf_f", "ib_buf"),
-           ("xsw_lna", "lna_f", "ib_lna"), ("xhold_const", "const_dd", "const_d"),
+# NMOS switches in the top of the channel, each under the first PMOS drain on its net, with
+# its gate contacted on the enable track: instance, drain net, net of its far strip. Drains
+# that two PMOS devices share are joined on a Metal1 lane just under the well.
+CHANNEL = [("xhold_ptat", "ptat_dd", "ptat_d"), ("xhold_const", "const_dd", "const_d"),
            ("xsw_wid", "wid_f", "wid_d"), ("xsw_th", "th_f", "ib_th")]
 LANE_DROP = 1.5
+
+# PMOS branch switches laid on their side in the same place, each in a well reaching down
+# from the row's and ending under its drain: instance, drain net, port net. The inverter's
+# drains meet above the enable track, clear of the row's gate straps, and drop to enb's track.
+BRANCH = [("xsw_bb", "bb_f", "ib_bb"), ("xsw_buf", "buf_f", "ib_buf"), ("xsw_lna", "lna_f", "ib_lna")]
+PORT_OFFSET = 0.51
+JOIN_RISE = 0.8
 
 # ports: net, edge, layer
 PORTS = [("iref", "left", "Metal2"), ("ib_det", "left", "Metal2"), ("ib_buf", "left", "Metal2"),
@@ -193,6 +200,24 @@ def place_switch(sheet, name, x, y, edge="top"):
     return sheet.place(name, x - shape.strips[-1].center().x, y - edge_y)
 
 
+def place_turned(sheet, name, right, top):
+    """Place a device turned a quarter, its gate along x, with its diffusion's top right corner at (right, top)."""
+    kind, params = kit.parse(sheet.size(name))
+    variant = sheet.layout.create_cell(kind, "SG13_dev", params)
+    shape = kit.Device(sheet.layout, variant, kit.db.DTrans(1, False, 0, 0))
+    return sheet.place(name, right - shape.activ.right, top - shape.activ.top, rotation=1)
+
+
+def side_gate(sheet, device):
+    """Contact a turned device's gate left of its diffusion; returns the contact."""
+    channel, finger = device.activ, device.fingers[0]
+    x = channel.left - 0.35
+    y = finger.center().y
+    sheet.box("GatPoly", x, finger.bottom, channel.left, finger.top)
+    sheet.via("GatPoly", "Metal1", x, y)
+    return x, y
+
+
 def draw():
     sheet = kit.Sheet("bias")
 
@@ -281,7 +306,8 @@ def draw():
 
     # draw the supply rail, well and well ties over the PMOS row
     sheet.box("Metal1", LEFT - 0.2, rail_y, pmos_right + 1.0, rail_y + 1.0)
-    sheet.box("NWell", 0.8, pmos_y - 1.2, nwell_right, rail_y + 1.3)
+    well_bottom = pmos_y - 1.2
+    sheet.box("NWell", 0.8, well_bottom, nwell_right, rail_y + 1.3)
     for tap_x in range(2, int(pmos_right) - 1, 8):
         sheet.place("well_tap", tap_x + 0.5, rail_y)
 
@@ -323,6 +349,23 @@ def draw():
         sheet.via("Metal1", "Metal2", gate_x, gate_y)
         router.reach("en", gate_x)
 
+    # lay each branch switch under its drain, its far strip down to its port track
+    for name, net, port in BRANCH:
+        drain = drains[net][0]
+        switch = place_turned(sheet, name, drain.right + 0.1, enable_y - 0.3)
+        channel = switch.activ
+        far, near = sorted(switch.strips, key=lambda box: box.bottom)
+        sheet.box("NWell", channel.left - 0.31, channel.bottom - 0.31, channel.right + 0.31, well_bottom)
+        router.vertical("Metal1", net, drain.left, drain.right, pmos_y + 0.1, near.top)
+        port_x = drain.center().x - PORT_OFFSET
+        router.vertical("Metal1", port, port_x - 0.08, port_x + 0.08, far.top, router.y[port] - 0.2)
+        sheet.via("Metal1", "Metal2", port_x, router.y[port])
+        router.reach(port, port_x)
+        gate_x, gate_y = side_gate(sheet, switch)
+        router.vertical("Metal1", "enb", gate_x - 0.13, gate_x + 0.13, gate_y + 0.08, router.y["enb"] - 0.2)
+        sheet.via("Metal1", "Metal2", gate_x, router.y["enb"])
+        router.reach("enb", gate_x)
+
     # lay the Widlar resistor along the top, above the supply rail
     resistor_y = rail_y + 2.0
     resistor = sheet.place("xr_ptat", LEFT + 60.6, resistor_y, rotation=1)
@@ -345,6 +388,39 @@ def draw():
     for strip in sources:
         sheet.via("Metal1", "Metal2", strip.center().x, source_y)
     sheet.box("Metal2", ptat_end.center().x - 0.2, source_y - 0.2, sources[-1].center().x + 0.2, source_y + 0.2)
+
+    # Invert en at the left edge, under the first dummy's vdd strip and beside the resistor's
+    # vss strap, the NMOS just clear of the PMOS's well and both gates on one poly strap.
+    tie = pmos[0][1].strips[0]
+    inverter_p = place_switch(sheet, "xinv_p", tie.center().x, enable_y - 0.3)
+    inverter_n = place_switch(sheet, "xinv_n", inverter_p.activ.left - 0.8, enable_y - 0.3)
+    sheet.box("NWell", inverter_p.activ.left - 0.31, inverter_p.activ.bottom - 0.31,
+              inverter_p.activ.right + 0.31, well_bottom)
+    gate_x, gate_y = sheet.strap(inverter_n, "top")
+    sheet.box("GatPoly", inverter_n.fingers[-1].left, gate_y - 0.2, inverter_p.fingers[-1].right, gate_y + 0.2)
+    sheet.via("Metal1", "Metal2", gate_x, gate_y)
+
+    # tie the sources to the straps and join the drains over the enable track
+    ground, low = inverter_n.strips
+    high, supply = inverter_p.strips
+    join_y = enable_y + JOIN_RISE
+    sheet.box("Metal1", supply.left, supply.top - 0.1, supply.right, tie.bottom + 0.1)
+    sheet.box("Metal1", ground.left, ground.top - 0.1, ground.right, join_y)
+    sheet.box("Metal1", ground_x - 0.15, join_y - 0.3, ground.right, join_y)
+    sheet.via("Metal1", "Metal3", ground_x, join_y - 0.15)
+    for strip in (low, high):
+        sheet.box("Metal1", strip.left, strip.top - 0.1, strip.right, join_y + 0.2)
+    sheet.box("Metal1", low.left, join_y - 0.1, high.right, join_y + 0.2)
+
+    # run the join past the ib_det pin and drop it to enb's track
+    join_x = (low.right + high.left) / 2
+    drop_x = router.span["ib_det"][1] + 1.2
+    sheet.via("Metal1", "Metal2", join_x, join_y)
+    sheet.via("Metal1", "Metal2", drop_x, join_y)
+    sheet.box("Metal2", join_x - 0.2, join_y - 0.2, drop_x + 0.2, join_y + 0.2)
+    router.vertical("Metal1", "enb", drop_x - 0.13, drop_x + 0.13, join_y + 0.2, router.y["enb"] - 0.2)
+    sheet.via("Metal1", "Metal2", drop_x, router.y["enb"])
+    router.reach("enb", drop_x)
 
     # stack the decoupling MIMs right of the Widlar row, top plates to their tracks
     for name, net, cap_y, island_x in (("xc_ptat", "ptat_d", router.y["ptat_d"] - 13.0, cap_x + 2.5),
