@@ -37,8 +37,9 @@ vclock clk 0 {vdd}
 .nodeset v(bb_p)={vdd-0.25} v(bb_n)={vdd-0.17}
 
 * Integrate with the trapezoidal rule, because gear damps the carrier in the Q 15 match and
-* lowers the detector output by about 0.8 dB at this step (design notes).
-.option method=trap
+* lowers the detector output by about 0.8 dB at this step (design notes). ngspice's default
+* tolerance, as in the chain's detector bench, halves the run.
+.option method=trap reltol=1e-3
 
 .control
 set num_threads=1
