@@ -527,6 +527,22 @@ The lna's turn-on set rx after en
   period later, once the step has passed. No decision was 1 at any corner afterwards
   (schematic).
 
+NMOS branch switches starved the lna copy at slow_cold
+  Seen: the first clean-clone CI with the enable switches drawn (commit 2a12aea) gave the lna's
+  bias copy 60 % low and the buffer's 9 % low at slow_cold, and the baseband tail's 6.8 % low at
+  slow (``bias_alone``), so ``bias_copies``, the lna and chain gain rows and the sensitivity
+  spread failed. Cause: those three branch switches were NMOS with their gate on ``en`` at
+  1.08 V, passing the lna, buffer and baseband diodes' 0.51 to 0.61 V, about 0.5 V of gate drive
+  against a threshold near 0.5 V at slow_cold. The schematic study had been run at tt only.
+  Fix: the three are PMOS with their gate on a local ``enb``, their source on the PMOS copy's
+  drain, which can rise to about 0.7 V before the copy leaves saturation. On the schematic the
+  three copies were then within 1.4 % at every corner.
+
+Reset test counted known outputs as unknown
+  Seen: the reset test printed 1172 unknown outputs, every look, while each message showed
+  ``wake`` and ``ready`` at 0. Cause: Icarus returned true for ``$isunknown({wake, ready})`` on
+  two known wires. Fix: each output is tested on its own.
+
 Enable bench raised en on a clock edge
   Seen: the first enable bench raised ``en`` at 5.25 us, exactly on a rising clock edge, so the
   first flop took ``en`` at that edge or the next according to where the two 2 ns ramps crossed
