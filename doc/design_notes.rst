@@ -558,6 +558,32 @@ Enable bench stepped finer than it needs
   (every cell extracted) every figure matched the 250 ps run to the printed digits but the sleep
   current (0.1361 against 0.1367 uA), and the run took 97 CPU seconds.
 
+Model characterisation failed at the default tolerance
+  Seen: to bring CI back under 160 CPU minutes, the characterisation staircase and threshold
+  decks and the whole-chain run were moved to ngspice's default tolerance of 1e-3, as the frame,
+  wrong and offset benches run. The clean-clone CI on commit 991f1a8 then fitted a chain gain of
+  134 to 2296 at the three 105 C points of the spread bench, against 18.6 to 20.0 at the others,
+  and thresholds of 0.56 to 3.3 mV at three points, so the spread read 12.9 dB. Cause: the
+  tolerance is relative to each node, about 1 mV on the 1 V hold nodes, which is more than the
+  detector's 0.2 to 2 mV at the staircase's lowest levels. The frame, wrong and offset benches
+  read decisions and a 6 mV threshold, which that error does not move. Fix: the model decks are
+  back at 1e-4. The detector benches keep 1e-3, since their -40 dBm step is about 45 mV; at tt
+  the chain's detector bench read 44.82 mV against 46.76 mV at 1e-4 (4 % low), and the figure is
+  judged against a lower limit.
+
+CI over its CPU budget with the enable switches
+  Seen: the first clean-clone CI with every switch drawn (commit 2a12aea) took 154.9 CPU minutes
+  of user time with the spread fault not run, against 139.5 before the enable. Standalone runs of
+  the wrong bench at tt under the same load took 325 s before the enable and 374 s after it, the
+  device evaluation 290 s against 331 s, which follows the 238 MOS against 202. Moving the 309
+  new coupling capacitors, or every one under 0.1 fF, to ground changed the detector bench's time
+  by under 3 %, so the cost is the devices. The frame bench's 5 us of sleep took 53 of its 394 s.
+  Fix: the enable bench steps at 1 ns, the detector benches run at the default tolerance (entry
+  above), and the tail-constant fault, whose rerun of the spread bench's nine characterisations
+  took 14.5 CPU minutes, is caught by the baseband block's crossing in ``signoff/core.toml``
+  instead: with the fault that bench read 7.30 mV at tt and 9.18 mV at slow against at most
+  7.2 mV (``signoff sim`` on a patched copy of commit ce12cd3).
+
 Detector switches add a side-dependent load
   Seen: in the drawn detector, the signal side's source net carries 4.45 fF and the replica's
   2.73 fF, because the signal source halves sit 30 um apart at the row's ends and the replica

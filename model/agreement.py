@@ -48,7 +48,7 @@ def chain_deck(levels):
 .include {ROOT}/benches/rfsource.inc
 
 * same integration as the characterisation staircase
-.option method=trap reltol=1e-3
+.option method=trap
 
 * supply, reference and clock
 vdd vdd 0 {{vdd}}

@@ -109,10 +109,10 @@ def staircase_deck(header, netlist, levels, point=None, step=STEP):
 .include {ROOT}/spice/frontend.spice
 
 * Integrate with the trapezoidal rule: at a 100 ps step Gear's damping takes about 0.4 dB off
-* the carrier in the Q 15 match, and 0.9 dB off the detector output. ngspice's default tolerance
-* halves the run time and reads the detector output about 4 % low, as the whole-chain run that
-* the model is judged against reads it (design notes).
-.option method=trap reltol=1e-3
+* the carrier in the Q 15 match, and 0.9 dB off the detector output. Keep the tolerance of
+* 1e-4: at ngspice's default of 1e-3 the error on the 1 V hold nodes is about 1 mV, more than the
+* output at the lowest levels, and the fit failed at 105 C (design notes).
+.option method=trap
 
 * supply and reference
 vdd vdd 0 {{vdd}}
@@ -154,10 +154,9 @@ rclock clock_source clk 1k
 venv env 0 0
 xsource env rf_in rfsource pdbm=-40
 {chain_lines(comparator=True)}
-* slow pull on the signal output through 1 Mohm, as the offset bench pulls, at its tolerance
+* slow pull on the signal output through 1 Mohm, as the offset bench pulls
 bpull pull 0 v=v(rep)-0.06e6*max(time-{RAMP_START:g}, 0)
 rpull sig pull 1meg
-.option reltol=1e-3
 {".option chgtol=1e-16" if careful else ""}
 
 * stop once rx has risen during the ramp
