@@ -16,7 +16,7 @@ help:
 	@echo "make setup              Python packages and a check of the tools (seconds)"
 	@echo "make frame              frame bench at CORNER (default tt): a 5 us sleep, then frame 0xF5 at -40 dBm (about 7 min)"
 	@echo "make sim BENCH=B        one bench at CORNER (enable about 3 min, gain under 1 min, detector about 2 min)"
-	@echo "make test               every test and signoff run on both configurations (about 30 min on 8 cores, 160 CPU min)"
+	@echo "make test               every test and signoff run on both configurations (about 25 min on 8 cores, 150 CPU min)"
 	@echo "make layout             the six drawn cells (about 1 min)"
 	@echo "make pictures           layout pictures in doc/ (about 1 min)"
 	@echo "make plots              datasheet curves from the last signoff run (seconds)"

@@ -27,8 +27,9 @@ eight samples to a bit.
 .. code-block:: text
 
    rf_in -[L-match]-> lna -> buffer -> detector =sig,rep=> baseband => comparator -rx-> correlator -> wake
-                       ^       ^          ^                   ^            ^ clk          ^ clk rst_n address clear
-   iref -> bias -------+-------+----------+-------------------+
+                       ^       ^          ^                   ^            ^ clk  ^ ready ^ clk rst_n address clear en
+   iref -> bias -------+-------+----------+-------------------+                   +-------+
+   en ---> bias, lna, buffer, detector, baseband
 
 The correlator waits for a 1 sample and takes the majority of samples 3, 4 and 5 after it as the
 start bit, so a burst shorter than a bit does not start a frame. It then votes each bit from the
@@ -57,6 +58,7 @@ clk                     in         8 MHz clock
 rst_n                   in         asynchronous reset, active low
 address[7:0]            in         wake-up address, sent MSB first
 clear                   in         clears ``wake``
+en                      in         1 to listen, 0 to sleep
 wake                    out        asserted after a frame with the address, held until
                                    ``clear`` or reset
 rx                      out        sliced bit stream, for test
@@ -104,6 +106,79 @@ Frame
   a train, the correlator can frame the train from a 1 bit of the address and will wake only at
   the first frame after 10 us of silence.
 
+Modes
+-----
+
+Enable
+~~~~~~
+
+The receiver listens while ``en`` is high and sleeps while it is low. In sleep a series switch
+opens every analog branch, the lna's cascode gate is pulled to vss and its bias resistor is cut
+at vdd, and each mirror gate is cut from its diode's drain, so it keeps its charge. The sources
+of every mirror stay on their rails, so a held gate keeps its voltage. You may turn ``iref`` off
+with ``en``, as the benches do. The comparator is held in its reset phase with ``rx`` at 0, and
+the correlator stays idle. ``wake`` is kept through sleep until ``clear``, which works in sleep
+too.
+
+``en`` reaches the correlator through two flops, and their output ``ready`` releases the
+comparator, so the first decision after ``en`` rises falls on a falling clock edge 1.5 to 2.5
+clock periods later, once the front end has settled from the lna's turn-on. A frame's 1 us
+settle may start at ``en``'s rise, and ``en`` may change at any time against ``clk``.
+
+.. code-block:: text
+
+   en      ____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   clk     _/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_
+   ready   _________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   rx      ___________x___x___x___x___x___x___x___x___x___x_  decisions, 0 before
+   carrier ____________________________________/~~~~~~~~~~~~  start bit, 1 us after en
+
+The enable bench of ``signoff/lithe_wake.toml`` gave these figures in the CI run on commit
+70a6352 (every cell extracted). It sleeps for 5 us with ``iref`` off, raises ``en`` 30 ns ahead of
+a rising clock edge and runs 3 us with no carrier. The ready time is the later of the times at
+which ``rep - sig`` last leaves 0.5 mV of its final value and the net threshold current's mean
+over a clock period last leaves 5 % of its own. The sleep current is the mean over the last
+microsecond of sleep, read from the transient once it has settled, with ``iref`` off and the
+clock running. The charges and currents include the ``iref`` source. The 105 C column is
+printed only, against the typical corner's 1 uA.
+
+======================================  ========  ========  =========  ========  ===========
+figure                                  tt        slow      slow_cold  fast      fast, 105 C
+======================================  ========  ========  =========  ========  ===========
+ready time, us                          0.404     0.518     0.500      0.207     0.324
+rep - sig within 0.5 mV, us             0.404     0.518     0.500      0.207     0.324
+net threshold current within 5 %, us    0.000     0.000     0.125      0.000     0.125
+net threshold current, uA               0.429     0.401     0.473      0.455     0.365
+ready after en, ns                      157       157       157        157       157
+decisions at 1, first 3 us              0         0         0          0         0
+sleep current, uA                       0.137     0.135     0.086      0.224     1.430
+on current, mA                          0.784     0.754     0.660      0.807     0.968
+charge of the first 3 us, nC            2.335     2.240     1.947      2.407     2.887
+charge of en falling, pC                1.84      2.31      2.06       1.64      3.16
+40 us in each 1 ms, uA                  31.5      30.3      26.5       32.5      40.1
+======================================  ========  ========  =========  ========  ===========
+
+.. image:: enable.png
+
+The plot shows ``en``, ``ready``, ``rx``, ``rep - sig`` and the net threshold current at tt
+(the enable bench in the run named above). ``rep - sig`` swings by up to 200 mV for about 80 ns
+while the lna's output falls through the buffer's coupling, and no decision is made then.
+
+.. image:: listen_current.png
+
+The average supply current falls with the listening period, one 40 us window in each, from the
+enable bench's figures at each corner: the charge over the first 3 us after ``en`` rises, the
+on current for the rest of the window, the charge of ``en``'s fall and the sleep current. The
+``iref`` source is counted. The correlator's current is not (see Limitations).
+
+The figures hold after the benches' 5 us of sleep. A held gate loses charge only through the
+leakage of its hold switch's diffusion, which no run over a longer sleep has measured, so the
+ready time after a sleep of more than 5 us is not shown here. After power-up the held gates
+start empty: in a check deck that is not kept (the enable bench at tt with vdd ramped from 0
+over 1 us and ``en`` low until 5.22 us, the cells of commit d850dd2 extracted), ``rep - sig``
+settled within 0.5 mV 1.04 us after the first ``en`` and one decision was 1. The correlator
+does not start a frame on a lone 1, but the first window after power-up should be 2 us long.
+
 Levels
 ------
 
@@ -139,13 +214,13 @@ CI run), each against its design ratio to its own reference branch:
 ==================================  ======  ======  =========  ======
 figure                              tt      slow    slow_cold  fast
 ==================================  ======  ======  =========  ======
-lna reference, uA (design 10.8)     10.83   11.11   9.78       10.56
-buffer reference, uA                9.69    10.32   7.73       9.08
-detector sink, uA (1/6 of iref)     1.645   1.650   1.633      1.642
-baseband tail, uA                   4.84    5.14    3.87       4.54
-threshold current, uA (design 3)    3.005   2.999   2.979      3.010
-Widlar PTAT current, uA             9.65    10.32   7.74       8.99
-worst copy error, %                 1.28    0.98    2.05       1.45
+lna reference, uA (design 10.8)     10.81   11.10   9.81       10.54
+buffer reference, uA                9.67    10.34   7.83       9.06
+detector sink, uA (1/6 of iref)     1.646   1.651   1.638      1.643
+baseband tail, uA                   4.83    5.15    3.92       4.53
+threshold current, uA (design 3)    3.004   2.996   2.974      3.010
+Widlar PTAT current, uA             9.65    10.37   7.88       8.99
+worst copy error, %                 1.27    0.91    1.71       1.45
 reference diode Vgs, mV             433     472     466        397
 detector sink drain, mV             744     614     557        892
 constant branch drain, mV           639     491     466        802
@@ -153,16 +228,18 @@ constant branch drain, mV           639     491     466        802
 
 The buffer reference and the baseband tail hold a PTAT part, so they follow the Widlar current;
 their errors are against their own mixes. The worst copy is the detector sink, 1 to 2 % low
-from the body effect of its three-unit stack. The cell is 119.0 by 43.1 um (5,123 um2) with 36
-MOS devices, 6 of them dummies.
+from the body effect of its three-unit stack. Each branch passes an enable switch: NMOS below
+each cascode and at the Widlar and threshold outputs, PMOS at the lna, buffer and baseband
+outputs, whose ports sit up to 0.61 V. The cell is 123.5 by 44.4 um (5,482 um2) with 51 MOS
+devices, 6 of them dummies.
 
 Results
 -------
 
 Each row is judged at every corner by ``signoff run signoff/lithe_wake.toml``. The figures come
-from the whole ``signoff run signoff/lithe_wake.toml`` inside ``.ci/run`` on a clean clone of commit 8ff0791 (2026-12-24), which ended SIGNOFF PASS. The CI run on commit a101b4a, where the
-threshold, gain and model benches took the comparator input routes from
-``spice/frontend.spice``, ended SIGNOFF PASS with the same figures to the digits shown. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
+from the whole ``signoff run signoff/lithe_wake.toml`` inside ``.ci/run`` on a clean clone of
+commit 70a6352 (2026-12-24, every cell with its enable switches drawn), which ended SIGNOFF
+PASS. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
 105 C), slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C), with the kit's matching
 resistor, capacitor and bipolar corners.
 
@@ -171,35 +248,45 @@ row                                               limit        tt            slo
 ================================================  ===========  ============  =====  =========  =====  =========
 wake at -40 dBm, frame 0xF5 (``frame.wake``)      1            1             1      1          1      extracted
 no wake, 0xE0 sent to 0xF0 at -20 dBm             0            0             0      0          0      extracted
-gain, amplifier gate to detector input, dB        at least 10  13.57         12.63  14.63      14.05  extracted
-detector output at -40 dBm, mV                    at least 12  45.57         28.05  53.14      57.95  extracted
-threshold, mean -/+ 3 sigma, typical process, mV  2 to 10      3.69 to 7.92                           extracted
-supply current, mA                                at most 0.9  0.787                                  extracted
-model transfer error, -45 to -20 dBm, dB          at most 1    0.097         0.167  0.200      0.082  model
+gain, amplifier gate to detector input, dB        at least 10  13.54         12.63  14.64      14.02  extracted
+detector output at -40 dBm, mV                    at least 12  43.90         27.70  51.12      54.56  extracted
+threshold, mean -/+ 3 sigma, typical process, mV  2 to 10      3.68 to 8.21                           extracted
+supply current, mA                                at most 0.9  0.784                                  extracted
+model transfer error, -45 to -20 dBm, dB          at most 1    0.088         0.163  0.188      0.085  model
 wake at -45 dBm, model (stretch)                  1            1             1      1          1      model
 sensitivity spread at tt, dB                      at most 6    4.88                                   model
 correlator testbench failures                     0            0                                      model
 unknown outputs after reset                       0            0                                      Icarus
 setup slack at slow and fast, ns                  at least 0   40.98                                  flow
-hold slack at slow and fast, ns                   at least 0   0.142                                  flow
+hold slack at slow and fast, ns                   at least 0   0.129                                  flow
 routing violations                                0            0                                      flow
+wake with the settle from en's rise (project)     1            1             1      1          1      extracted
+decisions at 1 in 3 us from en's rise (project)   0            0             0      0          0      extracted
+ready time, us (project)                          at most 1    0.404         0.518  0.500      0.207  extracted
+sleep current, uA (project)                       at most 1    0.137         0.135  0.086      0.224  extracted
+40 us window in each 1 ms, uA (project)           at most 40   31.5                                   extracted
 ================================================  ===========  ============  =====  =========  =====  =========
 
 "Extracted" means that all six analog cells were simulated from their extracted layout
 (capacitance only), with the routes between cells estimated in ``spice/frontend.spice``. The
-worst margins are the hold slack (0.142 ns at the fast corner), the supply current (0.113 mA),
-the threshold at -40 C and 1.32 V (1.69 mV above its lower limit), the gain at slow (2.63 dB),
-the detector output at slow (16.05 mV) and the model's transfer error at slow_cold (0.80 dB).
+worst margins are the hold slack (0.129 ns at the fast corner), the supply current (0.116 mA),
+the threshold at -40 C and 1.32 V (1.68 mV above its lower limit, and 1.79 mV below the upper
+one at 105 C and 1.08 V), the gain at slow (2.63 dB), the detector output at slow (15.70 mV) and
+the model's transfer error at slow_cold (0.81 dB). The project's own rows are not in the
+specification: the ready time leaves 0.48 us at slow, the sleep current 0.86 uA at tt and the
+listening current 8.5 uA. The sleep current at 105 C with fast transistors, printed only, was
+1.43 uA.
 
 The detector figure is ``rep - sig`` averaged over the last 0.4 us of a 1 us burst at -40 dBm,
-less its level before. The same bench repeats the burst 300 kHz off the carrier, and the two
+less its level before, integrated at ngspice's default tolerance, which read it 4 % low against
+a tolerance of 1e-4 at tt (design notes). The same bench repeats the burst 300 kHz off the carrier, and the two
 agreed within 0.006 dB at every corner. That comparison was made on
 commit 9f436c3 with lna and detector drawn; since commit 3f85c48 the bench runs only the burst
 300 kHz off the carrier. In the run named above the carrier ripple at the baseband input was
-0.60 to 1.30 mV peak to peak (median per carrier period). The release after -20 dBm is read from
-the wrong bench's bits: ``rep - sig`` fell back within 6 mV of its rest level 149.3, 165.0,
-116.7 and 130.1 ns after the last bit (tt, slow, slow_cold, fast), and ``rx`` fell 271.3 to
-294.6 ns after the carrier.
+0.59 to 1.24 mV peak to peak (median per carrier period). The release after -20 dBm is read from
+the wrong bench's bits: ``rep - sig`` fell back within 6 mV of its rest level 146.6, 166.3,
+117.8 and 132.1 ns after the last bit (tt, slow, slow_cold, fast), and ``rx`` fell 271.5 to
+294.0 ns after the carrier.
 
 The slicing threshold is referred to ``rep - sig`` and judged as the mean minus and plus three
 sigma of 30 mismatch samples at typical process (same run, every cell extracted):
@@ -207,10 +294,10 @@ sigma of 30 mismatch samples at typical process (same run, every cell extracted)
 ================  =======  ========  ==================  ==================
 point             mean     sigma     mean - 3 sigma      mean + 3 sigma
 ================  =======  ========  ==================  ==================
--40 C, 1.08 V     5.68     0.65      3.71                7.64
--40 C, 1.32 V     5.65     0.65      3.69                7.61
-105 C, 1.08 V     5.83     0.70      3.74                7.92
-105 C, 1.32 V     5.81     0.70      3.72                7.89
+-40 C, 1.08 V     5.85     0.71      3.72                7.98
+-40 C, 1.32 V     5.84     0.72      3.68                7.99
+105 C, 1.08 V     6.02     0.73      3.82                8.21
+105 C, 1.32 V     6.01     0.72      3.85                8.17
 ================  =======  ========  ==================  ==================
 
 All values are in mV, against the specification's 2 to 10 mV.
@@ -219,7 +306,8 @@ Model
 -----
 
 ``model/frontend.sv`` is a real-number SystemVerilog model of the front end for Icarus Verilog.
-Its ports are ``rf_dbm`` (available source power while the carrier is on), ``carrier``, ``clk``
+Its ports are ``rf_dbm`` (available source power while the carrier is on), ``carrier``, ``clk``,
+``ready`` (rx is held at 0 while it is low, and the chain is taken as settled once it is high)
 and ``rx``. It reads its parameters from a table that ``model/characterise.py`` writes for each
 corner from transistor runs of the chain, a staircase of eight levels from -65 to -15 dBm (10 dB
 apart up to -45 dBm and 5 dB apart above, where the chain compresses) and one threshold run, so
@@ -246,17 +334,17 @@ lie on them. The row judges -45 to -20 dBm; -55 and -50 dBm are given as figures
 ==========  =======  =======  =========  =======
 level       tt       slow     slow_cold  fast
 ==========  =======  =======  =========  =======
--55 dBm     -0.008   -0.052   -0.003     -0.005
--50 dBm     -0.027   -0.077   -0.091     -0.025
--45 dBm     -0.049   -0.120   -0.146     +0.033
--42.5 dBm   -0.073   -0.167   -0.115     +0.077
--37.5 dBm   -0.032   -0.009   +0.124     -0.070
--32.5 dBm   +0.097   +0.130   +0.106     +0.008
--27.5 dBm   -0.073   -0.057   -0.200     +0.082
--22.5 dBm   -0.073   -0.108   -0.083     -0.073
--20 dBm     -0.003   -0.082   +0.011     -0.067
-threshold   5.70     6.36     6.26       5.06
-release     145/158  125/166  105/117    125/142
+-55 dBm     -0.012   -0.050   -0.002     -0.004
+-50 dBm     -0.025   -0.075   -0.090     -0.025
+-45 dBm     -0.039   -0.117   -0.145     +0.030
+-42.5 dBm   -0.060   -0.163   -0.117     +0.075
+-37.5 dBm   -0.036   -0.005   +0.123     -0.064
+-32.5 dBm   +0.087   +0.123   +0.110     +0.009
+-27.5 dBm   -0.064   -0.064   -0.188     +0.085
+-22.5 dBm   -0.059   -0.110   -0.068     -0.060
+-20 dBm     -0.012   -0.056   +0.032     -0.066
+threshold   5.70     6.36     6.25       5.06
+release     150/159  130/168  110/119    125/142
 ==========  =======  =======  =========  =======
 
 The threshold row is in mV. The release row gives, in ns, the time for ``rep - sig`` to fall
@@ -286,13 +374,14 @@ with every cell and net delay derated by 5 %, early and late.
 ====================================  =======  =======
 figure (routed layout, 5 % derate)    slow     fast
 ====================================  =======  =======
-setup slack, ns                       40.98    41.76
-hold slack, ns                        0.423    0.142
+setup slack, ns                       40.95    41.75
+hold slack, ns                        0.383    0.129
 ====================================  =======  =======
 
-Detailed routing left 0 DRC violations and the antenna check 0 nets. The die is 12026 um2, with
-a core of 5343 um2 inside the platform's power-ring margin. The flow's ``report_power`` at the
-slow corner, with OpenSTA's default input activity, gives 0.0205 mW (same run).
+Detailed routing left 0 DRC violations and the antenna check 0 nets. The die is 12727 um2, with
+a core of 5842 um2 inside the platform's power-ring margin, since the correlator gained the two
+flops that synchronise ``en`` and the output ``ready``. The flow's ``report_power`` at the slow
+corner, with OpenSTA's default input activity, gives 0.0176 mW (same run).
 
 Corner crossings and robustness
 -------------------------------
@@ -396,9 +485,12 @@ The plots are written by ``doc/plots.py`` from the run folder of a ``signoff run
 Limitations
 -----------
 
-The correlator's supply current is not in the supply-current figure, because the co-simulated
-logic draws none. The flow's power report in the run named under Results gives 0.0205 mW at the
-slow corner with OpenSTA's default activity, about 19 uA at 1.08 V. ngspice's devices are silent in transient, so no figure
+The correlator's supply current is not in the supply-current, sleep-current or listening
+figures, because the co-simulated logic draws none. The flow's power report in the run named
+under Results gives 0.0176 mW at the slow corner with OpenSTA's default activity, about 16 uA at
+1.08 V; its leakage while ``en`` is low was not reported on its own. The clock keeps running in
+sleep, and the comparator's first clock stage keeps switching, which is inside the sleep
+current. ngspice's devices are silent in transient, so no figure
 here includes noise. The supply-current row is judged at tt only, as the specification sets it.
 
 Every cell is simulated from its extracted layout with capacitance only; wire resistance is

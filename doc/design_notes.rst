@@ -575,9 +575,10 @@ CI over its CPU budget with the enable switches
   Seen: the first clean-clone CI with every switch drawn (commit 2a12aea) took 154.9 CPU minutes
   of user time with the spread fault not run, against 139.5 before the enable. Standalone runs of
   the wrong bench at tt under the same load took 325 s before the enable and 374 s after it, the
-  device evaluation 290 s against 331 s, which follows the 238 MOS against 202. Moving the 309
-  new coupling capacitors, or every one under 0.1 fF, to ground changed the detector bench's time
-  by under 3 %, so the cost is the devices. The frame bench's 5 us of sleep took 53 of its 394 s.
+  device evaluation 290 s against 331 s, which follows the 238 MOS against 202. Moving the 99
+  coupling capacitors of ``en`` and ``enb``, or the 350 under 0.1 fF, to ground did not make the
+  detector bench faster (79.8 and 71.0 s against 72.5 s by hand at tt), so the cost is the
+  devices. The frame bench's 5 us of sleep took 53 of its 394 s.
   Fix: the enable bench steps at 1 ns, the detector benches run at the default tolerance (entry
   above), and the tail-constant fault, whose rerun of the spread bench's nine characterisations
   took 14.5 CPU minutes, is caught by the baseband block's crossing in ``signoff/core.toml``

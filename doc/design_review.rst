@@ -318,3 +318,30 @@ another run is named.
      - serious
      - Every cell is drawn with as few fingers as its matching allows, in wider and longer units within the 10 um limits, and the frame bench was timed at tt as the cells were drawn. The bias cell was redrawn from 54 to 36 MOS (row 43).
      - MOS instances in the frame bench and its time at tt: 139 with lna and detector drawn; 153 with the buffer drawn, 5.4 minutes of wall time; 220 with all six drawn, 7.4 minutes; 202 after the bias redraw (bias 36, lna 23, buffer 15, detector 37, baseband 42, comparator 49), 4.7 CPU minutes and 4.8 minutes of wall time (``signoff sim`` on the tree of commit 8ff0791). The clean-clone CI took 145.7 CPU minutes (user time) and 27.6 minutes on 8 cores, the slowest single simulation 5.0 CPU minutes.
+
+Review of the plan for the modes
+--------------------------------
+
+Rows 58 and 59 are findings 32 and 34 of the review of the plan for the drawn chain and the
+modes, which read the plan's enable against the landed netlists. The runs named are the
+clean-clone CI on commit 70a6352 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - 58
+     - An enable that pulls every mirror gate to a rail in sleep misses the 1 us settle: the reference and threshold gates hold several picofarads, charged again from 10 uA and 3 uA, so the threshold current is within 5 % only 1.5 to 2 us after ``en``. While they charge, the baseband's PTAT sink on ``o1n`` comes up before the threshold sink on ``o1p``, which puts about -4 mV on the threshold and sets ``rx`` with no carrier, and the comparator's SR latch keeps its last decision through sleep.
+     - serious
+     - Each mirror gate is cut from its diode's drain by a hold switch and keeps its charge, and a series switch opens each branch with the sources left on their rails, so both threshold sinks come back at once (design notes, "Held mirror gates rode on their floating rails"). The comparator is held in reset, its SR latch with it, while ``ready`` is low, and ``ready`` is ``en`` after the correlator's two flops (design notes, "The lna's turn-on set rx after en"). The frame bench raises ``en`` at the start of the frame's settle after 5 us of sleep.
+     - ``enable`` bench at every corner: 0 decisions at 1 in the 3 us after ``en``, ready time 0.404, 0.518, 0.500 and 0.207 us (tt, slow, slow_cold, fast), the net threshold current within 5 % after at most one clock period; ``frame`` bench woke at every corner with its settle from ``en``'s rise after 5 us of sleep.
+   * - 59
+     - The lna's cascode stack is fed from vdd through its resistor and draws about 6.7 uA whatever the mirror gates do, and pulling its gate to vss makes that about 23 uA, which a short listening window in each millisecond would more than double on average.
+     - moderate
+     - A PMOS switch cuts the cascode resistor at its vdd end in sleep and an NMOS pulls the cascode gate to vss, which stops the CS-CG pair with its gate bias held.
+     - ``enable`` bench: sleep current 0.137, 0.135, 0.086 and 0.224 uA (tt, slow, slow_cold, fast) and 1.43 uA at 105 C with fast transistors; the planted fault that leaves the first baseband tail's switch out is caught by the sleep-current row.

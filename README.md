@@ -49,81 +49,88 @@ it, the model's equations and its agreement, the correlator's layout figures and
 ## Results
 
 The figures below come from the CI run (`.ci/run`, which runs `make setup` and `make test`) on a
-clean clone of commit a101b4a (2026-12-24, every cell drawn, the bias redrawn) with an empty
-HOME. It ended SIGNOFF PASS on both `signoff/core.toml` and `signoff/lithe_wake.toml`, in 26.4
-minutes of wall time and 139.5 CPU minutes (user time, as `/usr/bin/time` reports them; 1.1
-minutes of system time besides) on this 8-core machine. The CI run on commit 8ff0791, before the
-threshold, gain and model benches took the comparator input routes from `spice/frontend.spice`,
-gave the same figures to the digits shown, and so did the CI run on commit 9fa1637 (the
-`baseband_alone` bench taking the same routes), SIGNOFF PASS on both in 25.5 minutes and 135.3
-CPU minutes of user time. "Extracted" means that all six analog cells were
-simulated from their extracted layout (capacitance only), with the routes between cells
-estimated in `spice/frontend.spice`.
+clean clone of commit 70a6352 (2026-12-24, every cell drawn with its enable switches) with an
+empty HOME. It ended SIGNOFF PASS on both `signoff/core.toml` and `signoff/lithe_wake.toml`, in
+25.2 minutes of wall time and 149.8 CPU minutes (user time, as `/usr/bin/time` reports them; 1.1
+minutes of system time besides) on this 8-core machine. "Extracted" means that all six analog
+cells were simulated from their extracted layout (capacitance only), with the routes between
+cells estimated in `spice/frontend.spice`. The rows marked "project" are the project's own,
+for the duty-cycled enable, and not in the specification.
 
 | row | limit | tt | slow | slow_cold | fast | from |
 |---|---|---|---|---|---|---|
 | wake at -40 dBm, frame 0xF5 | 1 | 1 | 1 | 1 | 1 | extracted |
 | no wake, 0xE0 sent to 0xF0 at -20 dBm | 0 | 0 | 0 | 0 | 0 | extracted |
-| gain, amplifier gate to detector input, dB | at least 10 | 13.57 | 12.63 | 14.63 | 14.05 | extracted |
-| detector output at -40 dBm, 868.3 MHz, mV | at least 12 | 45.57 | 28.05 | 53.14 | 57.95 | extracted |
-| threshold, mean -/+ 3 sigma of 30 samples, mV | 2 to 10 | 3.69 to 7.92 over the four supply and temperature points | | | | extracted |
-| supply current, mA | at most 0.9 | 0.787 | | | | extracted |
-| model transfer error, -45 to -20 dBm, mostly off the fitting grid, dB | at most 1 | 0.097 | 0.167 | 0.200 | 0.082 | model |
+| gain, amplifier gate to detector input, dB | at least 10 | 13.54 | 12.63 | 14.64 | 14.02 | extracted |
+| detector output at -40 dBm, 868.3 MHz, mV | at least 12 | 43.90 | 27.70 | 51.12 | 54.56 | extracted |
+| threshold, mean -/+ 3 sigma of 30 samples, mV | 2 to 10 | 3.68 to 8.21 over the four supply and temperature points | | | | extracted |
+| supply current, mA | at most 0.9 | 0.784 | | | | extracted |
+| model transfer error, -45 to -20 dBm, mostly off the fitting grid, dB | at most 1 | 0.088 | 0.163 | 0.188 | 0.085 | model |
 | wake at -45 dBm (stretch) | 1 | 1 | 1 | 1 | 1 | model |
 | sensitivity spread, dB | at most 6 | 4.88 | | | | model |
 | correlator testbench failures | 0 | 0 | | | | model |
 | unknown outputs after reset | 0 | 0 | | | | Icarus |
-| setup slack, slow and fast, ns | at least 0 | 40.98 | | | | flow |
-| hold slack, slow and fast, ns | at least 0 | 0.142 | | | | flow |
+| setup slack, slow and fast, ns | at least 0 | 40.95 | | | | flow |
+| hold slack, slow and fast, ns | at least 0 | 0.129 | | | | flow |
 | routing violations | 0 | 0 | | | | flow |
+| wake with the settle from `en`'s rise after 5 us of sleep (project) | 1 | 1 | 1 | 1 | 1 | extracted |
+| decisions at 1 in the 3 us after `en` rises, no carrier (project) | 0 | 0 | 0 | 0 | 0 | extracted |
+| ready time after `en`, us (project) | at most 1 | 0.404 | 0.518 | 0.500 | 0.207 | extracted |
+| sleep current, uA (project; 1.43 at 105 C with fast transistors, printed) | at most 1 at tt | 0.137 | 0.135 | 0.086 | 0.224 | extracted |
+| average current, 40 us window in each 1 ms, uA (project) | at most 40 | 31.5 | | | | extracted |
 
-The smallest margins are the hold slack (0.142 ns), the supply current (0.113 mA), the threshold
-at -40 C and 1.32 V (1.69 mV above its lower limit), the gain at slow (2.63 dB), the detector
-output at slow (16.05 mV) and the model's transfer error at slow_cold (0.80 dB).
+The smallest margins are the hold slack (0.129 ns), the supply current (0.116 mA), the threshold
+at -40 C and 1.32 V (1.68 mV above its lower limit; 1.79 mV below the upper one at 105 C and
+1.08 V), the gain at slow (2.63 dB), the detector output at slow (15.70 mV) and the model's
+transfer error at slow_cold (0.81 dB). Of the project's rows, the ready time leaves 0.48 us at
+slow, the sleep current 0.86 uA at tt and the listening current 8.5 uA.
 
-On `signoff/core.toml` in the same run the worst of each block row was: bias copies 2.05 % off
-their design ratios at slow_cold (limit 5 %), lna gain 16.26 dB at slow (at least 13.8), buffer
-loss 3.64 dB at fast (at most 3.8), detector step 24.6 mV at slow (at least 12), baseband gain
-12.06 at slow (at least 9), baseband crossing 4.88 mV at fast (4.2 to 7.2) and 0 wrong
+On `signoff/core.toml` in the same run the worst of each block row was: bias copies 1.71 % off
+their design ratios at slow_cold (limit 5 %), lna gain 16.24 dB at slow (at least 13.8), buffer
+loss 3.65 dB at fast (at most 3.8), detector step 24.6 mV at slow (at least 12), baseband gain
+11.93 at slow (at least 9), baseband crossing 4.90 mV at fast (4.2 to 7.2) and 0 wrong
 comparator decisions at tt. The datasheet gives the bias copies at every corner.
 
 The wrong bench holds its clock until the start bit crosses at the comparator input, so that the
 first 1 is decided at the earliest edge at every corner. From `rx` falling after the last carrier
-bit to bit 4's first vote it measured 181.3, 176.4, 179.4 and 183.9 ns (tt, slow, slow_cold,
-fast), and `rx` fell 271.3 to 294.6 ns after the carrier. `rep - sig` fell back within 6 mV of
-its rest level 149.3, 165.0, 116.7 and 130.1 ns after the last -20 dBm bit. The model released it
-12 to 41 ns sooner than the transistors (105 to 145 ns against 117 to 166 ns in the model bench's
+bit to bit 4's first vote it measured 181.3, 176.6, 179.5 and 183.7 ns (tt, slow, slow_cold,
+fast), and `rx` fell 271.5 to 294.0 ns after the carrier. `rep - sig` fell back within 6 mV of
+its rest level 146.6, 166.3, 117.8 and 132.1 ns after the last -20 dBm bit. The model released it
+9 to 38 ns sooner than the transistors (110 to 150 ns against 119 to 168 ns in the model bench's
 own -20 dBm step), and woke with the clock 5 % fast and 5 % slow at every corner.
 
 CPU minutes of the same run by bench, summed over its simulations. They were read from each
 process's user and system time every 0.5 s, so each process can be short by up to 0.5 s; the
-sampled processes add up to 139.5 minutes against the run's 140.6 minutes of user and system
+sampled processes add up to 151.1 minutes against the run's 150.9 minutes of user and system
 time.
 
 | bench | CPU minutes | slowest single simulation, minutes |
 |---|---|---|
-| threshold mismatch (`offset`, 120 runs) | 27.6 | 0.4 |
-| `model`, 4 corners | 25.6 | 3.7 |
-| `frame`, 4 corners | 19.0 | 4.9 |
-| `wrong`, 4 corners | 17.7 | 4.7 |
-| planted faults (`baseband_tail_constant` reruns `spread`, `bit_centre_early` reruns `logic`, `lna_load_short` reruns `gain`) | 17.6 | 2.7 |
-| `spread`, tt | 13.0 | 1.3 |
-| `detector`, 4 corners | 7.3 | 1.9 |
-| block benches of `signoff/core.toml` | 4.6 | 0.9 |
-| tests, layout, DRC, LVS, extraction, flow and make processes outside the run folders | 3.7 | 0.0 |
-| `logic` (characterises the model at tt) | 2.7 | 2.4 |
+| threshold mismatch (`offset`, 120 runs) | 29.8 | 0.4 |
+| `model`, 4 corners | 29.6 | 4.3 |
+| `frame`, 4 corners (5 us of sleep, then the frame) | 25.8 | 6.7 |
+| `wrong`, 4 corners | 20.4 | 5.3 |
+| `spread`, tt | 15.4 | 1.5 |
+| `enable`, 4 corners and fast at 105 C | 6.7 | 1.4 |
+| planted faults (`bit_centre_early` reruns `logic`, `tail_switch_missing` `enable` at tt, `lna_load_short` `gain`, `baseband_tail_constant` `baseband_alone`) | 4.8 | 2.7 |
+| tests, layout, DRC, LVS, extraction, flow and make processes outside the run folders | 5.0 | 0.0 |
+| block benches of `signoff/core.toml` | 4.8 | 1.0 |
+| `detector`, 4 corners | 4.5 | 1.2 |
+| `logic` (characterises the model at tt) | 3.3 | 3.0 |
 | `current`, tt | 0.5 | 0.5 |
 | `gain`, 4 corners | 0.1 | 0.0 |
-| whole run, user time | 139.5 | |
+| whole run, user time | 149.8 | |
 
-The slowest single simulation took 4.9 CPU minutes (frame bench at fast); the longest in wall
-time was the model bench's chain run at fast, 5.0 minutes for 3.7 CPU minutes.
+The slowest single simulation took 6.7 CPU minutes (frame bench at slow_cold); the frame bench at
+tt took 6.5 with 240 MOS instances (bias 51, lna 28, buffer 18, detector 42, baseband 48,
+comparator 53), against 4.7 with 202 before the enable switches.
 
-The three planted faults of `signoff/lithe_wake.toml` were caught in the same run: the lna load
-fault by the gain row, the bias slip that feeds the baseband tail from the constant mirror by the
-spread row, and the bit vote four samples early by the correlator testbench. `signoff run
-signoff/core.toml` holds all six drawn cells to zero DRC errors, an LVS match and one row on
-each block alone, and catches a replica drawn with a finger fewer. The crossing runs and the
+The planted faults were caught in the same run: the lna load fault by the gain row, the bit vote
+four samples early by the correlator testbench and the first baseband tail's enable switch left
+out by the sleep-current row (`signoff/lithe_wake.toml`), and the bias slip that feeds the
+baseband tail from the constant mirror by the baseband block's crossing and a replica drawn with
+a finger fewer by LVS (`signoff/core.toml`). `signoff run signoff/core.toml` holds all six drawn
+cells to zero DRC errors, an LVS match and one row on each block alone. The crossing runs and the
 threshold over process and `iref` in `doc/crossings.rst`, and the supply-ripple and
 one-bit-wrong runs in `doc/robustness.rst`, were run on the drawn chain (every cell extracted)
 outside CI. The design failures met so far are in `doc/design_notes.rst`
@@ -142,7 +149,7 @@ Both commands below start with `make setup`, which installs the Python packages 
 imports (numpy and pytest) and stops with the name of any tool that is missing. `make help`
 lists every target with its run time.
 
-Run the main job, the frame bench at the typical corner (about 8 minutes of one core):
+Run the main job, the frame bench at the typical corner (about 7 minutes of one core):
 
     make frame
 
