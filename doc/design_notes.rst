@@ -585,6 +585,21 @@ CI over its CPU budget with the enable switches
   instead: with the fault that bench read 7.30 mV at tt and 9.18 mV at slow against at most
   7.2 mV (``signoff sim`` on a patched copy of commit ce12cd3).
 
+Enable bench found no correlator in the fault copy
+  Seen: in the CI run on commit 2a12aea the planted fault aimed at the sleep-current row ended
+  with ngspice unable to open ``cosim/correlator.vvp``, so it caught nothing. Cause: the enable
+  bench took ``ready`` from the co-simulated correlator, whose compiled file is found by a path
+  relative to the run folder; a fault's copy runs from a deeper folder and builds only the
+  layout. Fix: the enable bench makes ``ready`` with two XSPICE flops on the rising clock edge,
+  as the correlator does; the frame bench keeps the co-simulated correlator. The fault was caught
+  in the next run.
+
+Tail-constant fault no longer applied
+  Seen: the same run reported the tail-constant fault as catching nothing. Cause: its patch still
+  named the bias's old drain nets (``ib_bb`` on ``xp_bb``), which the branch switches had renamed,
+  so it did not apply. Fix: the patch follows the new nets (``bb_f``), and a dry run of every patch
+  in ``tests/faults`` on a copy of the tree applies.
+
 Detector switches add a side-dependent load
   Seen: in the drawn detector, the signal side's source net carries 4.45 fF and the replica's
   2.73 fF, because the signal source halves sit 30 um apart at the row's ends and the replica

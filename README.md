@@ -125,6 +125,13 @@ The slowest single simulation took 6.7 CPU minutes (frame bench at slow_cold); t
 tt took 6.5 with 240 MOS instances (bias 51, lna 28, buffer 18, detector 42, baseband 48,
 comparator 53), against 4.7 with 202 before the enable switches.
 
+The CI run on a clean clone of commit d2678e6, which changed only documents, plots and `make
+help` after 70a6352, ended SIGNOFF PASS on both configurations with every row figure the same, in
+24.5 minutes and 143.9 CPU minutes of user time: offset 28.9, model 29.6, frame 23.2, wrong 18.3,
+spread 15.0, enable 6.6, faults 4.7, block benches 5.1, detector 4.2, logic 3.3, current 0.7 and
+other processes 5.3 minutes; the slowest single simulation was the frame bench at slow_cold, 5.9
+CPU minutes.
+
 The planted faults were caught in the same run: the lna load fault by the gain row, the bit vote
 four samples early by the correlator testbench and the first baseband tail's enable switch left
 out by the sleep-current row (`signoff/lithe_wake.toml`), and the bias slip that feeds the
