@@ -31,10 +31,13 @@ eight samples to a bit.
    iref -> bias -------+-------+----------+-------------------+                   +-------+
    en ---> bias, lna, buffer, detector, baseband
 
-The correlator waits for a 1 sample and takes the majority of samples 3, 4 and 5 after it as the
-start bit, so a burst shorter than a bit does not start a frame. It then votes each bit from the
-three samples around its centre, compares the eight bits with ``address`` and sets ``wake`` on a
-match. It looks for the next start bit once three 0 samples have followed the last vote.
+The correlator takes its first 1 sample as sample 0 and accepts the start bit when ``rx`` is 1 at
+two or three of samples 3, 4 and 5, so a burst that holds ``rx`` high for fewer than two of those
+three samples does not start a frame. A longer burst starts one, even if it is shorter than a bit,
+and a frame that begins in the next nine bit periods, while the correlator frames the burst, is
+missed. After the start bit it votes each bit from the three samples around its centre, compares
+the eight bits with ``address`` and sets ``wake`` on a match. It looks for the next start bit once
+three 0 samples have followed the last vote.
 
 No block needs a start-up or stability proof. Every current in the macro is a copy of ``iref``
 through mirrors, and the Widlar source that makes the PTAT current is fed from one of those
