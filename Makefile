@@ -7,7 +7,7 @@ CONFIG := signoff/lithe_wake.toml
 CORNER ?= tt
 BENCH ?= frame
 
-.PHONY: all help setup tools cosim layout pictures plots frame sim flow model crossings threshold-corners comparator-offset ripple wrong-all unit logic signoff test clean
+.PHONY: all help setup tools cosim layout reach pictures plots frame sim flow model crossings threshold-corners comparator-offset ripple wrong-all unit logic signoff test clean
 
 all: cosim
 
@@ -18,6 +18,7 @@ help:
 	@echo "make sim BENCH=B        one bench at CORNER (enable about 3 min, gain under 1 min, detector about 2 min)"
 	@echo "make test               every test and signoff run on both configurations (about 25 min on 8 cores, 150 CPU min)"
 	@echo "make layout             the six drawn cells (about 1 min)"
+	@echo "make reach              substrate-tie reach of every drawn cell, after make layout (seconds)"
 	@echo "make pictures           layout pictures in doc/ (about 1 min)"
 	@echo "make plots              datasheet curves from the last signoff run (seconds)"
 	@echo "make model              model bench at CORNER and spread bench at tt (about 7 and 14 CPU min)"
@@ -52,6 +53,11 @@ DRAWN := bias lna buffer detector baseband comparator
 
 layout:
 	@for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/$$cell.py build/layout || exit 1; done
+
+# Every part of N+ diffusion outside the wells within 20 um of a substrate tie (the kit's LU.b,
+# which its deck judges only shape by shape), on the cells that make layout wrote
+reach:
+	$(PYTHON) layout/tie_reach.py build/layout $(DRAWN)
 
 pictures: layout
 	$(LAYOUT_PYTHON) layout/picture.py build/layout doc $(DRAWN)

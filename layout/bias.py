@@ -63,6 +63,15 @@ WIDLAR = [
 ]
 WIDLAR_DUMMY = "nmos w=40u l=1u ng=1"
 
+# Substrate ties: a 1 um column on each side of the Widlar row, whose 40 um devices are too tall
+# for ties above and below them to reach their middles within LU.b's 20 um, set this far from
+# the diffusion beside them; and a tie above each strong-row unit and dummy, 1 um above the row,
+# whose reach covers the channel switches under the well. Those ties sit on a Metal2 vss bar
+# that the dummies' grounded strips rise to.
+TIE_GAP = 0.5
+TIE_RISE = 1.0
+TIE_COLUMN = "ptap1 w=1u l=40u"
+
 # Metal2 links across the bottom rows, at these heights, from each cascode's source to its
 # branch switch. xsw_ref and xsw_const are alike, side by side, each linked from its right
 # strip to its own cascode.
@@ -233,12 +242,18 @@ def draw():
     rail_y = max(device.activ.top for _, device in pmos) + 2.0
     nwell_right = pmos_right + 0.6
 
-    # place the Widlar row right of both, on the same ground rail
-    widlar_x = max(strong_right, nwell_right + 1.5)
+    # place the Widlar row right of both, on the same ground rail, between its tie columns
+    left_column_x = max(strong_right - GAP - 0.4 + TIE_GAP, nwell_right + 0.5)
+    widlar_x = left_column_x + 1.0 + TIE_GAP
     widlar, widlar_right = place_row(sheet, WIDLAR, widlar_x, 0.0, WIDLAR_DUMMY)
+    right_column_x = widlar_right - GAP - 0.4 + TIE_GAP
+    for column_x in (left_column_x, right_column_x):
+        column = sheet.place(TIE_COLUMN, column_x, 0.0)
+        strap = column.pads[0]
+        sheet.box("Metal1", strap.left, GROUND + 0.9, strap.right, strap.bottom + 0.1)
 
-    # draw the ground rail with substrate ties
-    cap_x = widlar_right + 1.0
+    # draw the ground rail with substrate ties, the capacitors 1 um right of the tie column
+    cap_x = right_column_x + 1.0 + 1.0
     cell_right = cap_x + 11.0
     sheet.box("Metal1", LEFT - 0.2, GROUND, cell_right, GROUND + 1.0)
     for tap_x in range(0, int(cell_right) - 1, 8):
@@ -257,6 +272,23 @@ def draw():
             sheet.box("Metal1", gate_x - 0.13, GROUND + 0.9, gate_x + 0.13, gate_y)
         else:
             router.stub(gate, gate_x, gate_y)
+
+    # Tie the substrate above each strong-row unit and dummy, on a Metal2 bar between the row
+    # and the first track. Each dummy's right strip rises to the bar and grounds it.
+    tie_y = row_top + TIE_RISE
+    bar_y = tie_y + 0.5
+    tied = [(name, device) for (name, gate, side, nets), device in strong
+            if name == "dummy" or (gate == "ref_g" and side == "top")]
+    for name, device in tied:
+        sheet.place("tap", device.activ.center().x - 0.5, tie_y)
+        sheet.via("Metal1", "Metal2", device.activ.center().x, bar_y)
+        if name == "dummy":
+            ground = device.strips[-1]
+            sheet.box("Metal1", ground.left, ground.top - 0.1, ground.right, bar_y + 0.2)
+            sheet.via("Metal1", "Metal2", ground.center().x, bar_y)
+    bar_left = tied[0][1].activ.center().x
+    bar_right = tied[-1][1].strips[-1].center().x
+    sheet.box("Metal2", bar_left - 0.2, bar_y - 0.2, bar_right + 0.2, bar_y + 0.2)
 
     # wire the Widlar row strips in place, ground strips down to the rail
     for (name, gate, nets), device in widlar:

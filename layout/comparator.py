@@ -272,8 +272,11 @@ def draw():
         for part in extra:
             columns.append((part, -inner - part.width, False))
             inner += part.width + GAP
+        # Substrate ties sit right beside the row's outermost NMOS, so that LU.b's 20 um reach
+        # from a tie covers the row's centre; well ties line up with the widest row below.
         left, right = pairs[-1]
-        inner = max(inner, half)
+        if kind == "pmos":
+            inner = max(inner, half)
         columns.append((left, -inner - left.width, False))
         columns.append((right, inner, True))
         inner += left.width + GAP

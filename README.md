@@ -137,7 +137,10 @@ four samples early by the correlator testbench and the first baseband tail's ena
 out by the sleep-current row (`signoff/lithe_wake.toml`), and the bias slip that feeds the
 baseband tail from the constant mirror by the baseband block's crossing and a replica drawn with
 a finger fewer by LVS (`signoff/core.toml`). `signoff run signoff/core.toml` holds all six drawn
-cells to zero DRC errors, an LVS match and one row on each block alone. The crossing runs and the
+cells to zero DRC errors, an LVS match and one row on each block alone. `make reach`
+(`layout/tie_reach.py`, a step of `tests/run`) holds every part of N+ diffusion outside the wells
+within 20 um of a substrate tie, the kit's latch-up rule LU.b, which the kit's deck judges only
+shape by shape. The crossing runs and the
 threshold over process and `iref` in `doc/crossings.rst`, and the supply-ripple and
 one-bit-wrong runs in `doc/robustness.rst`, were run on the drawn chain (every cell extracted)
 outside CI. The design failures met so far are in `doc/design_notes.rst`
@@ -168,7 +171,7 @@ Run every test and `signoff run` on each configuration in `signoff/`:
 `make model` runs the model bench at `CORNER` and the spread bench at tt (about 7 and 14 CPU
 minutes). `make flow` runs the correlator through the OpenROAD flow. `make ripple` and `make wrong-all` run
 the robustness cases of `doc/robustness.rst` on transistors at tt (each run takes 5 to 45 minutes). `make plots` writes the
-datasheet's curves from the last `signoff run`, and `make pictures` the layout pictures. `make crossings` runs each block's shortest bench at the four crossings of the ranges, and
+datasheet's curves from the last `signoff run`, and `make pictures` the layout pictures. `make reach` prints, for each cell that `make layout` wrote, the parts of N+ diffusion farther than 20 um from a substrate tie. `make crossings` runs each block's shortest bench at the four crossings of the ranges, and
 `make threshold-corners` the 30-sample threshold over process, crossings and `iref` +/-10 %
 (780 simulations, about 3 CPU hours at the 14 CPU seconds a simulation that the `offset` bench takes in CI; `JOBS` sets how many run at once). `make comparator-offset` drives the comparator alone as the baseband drives it, with 30
 mismatch seeds for each group of matched devices at tt, and prints the trip point's mean and
