@@ -480,7 +480,8 @@ with the mean and three sigma, from the ``offset`` bench in the same run.
 .. image:: comparator_layout.png
 
 The six drawn cells (bias, lna, buffer, detector, baseband and comparator), from
-``make pictures`` on commit 8ff0791.
+``make pictures`` on commit 8ff0791; the bias and comparator pictures from commit 109a578, with
+their substrate ties.
 
 The plots are written by ``doc/plots.py`` from the run folder of a ``signoff run``
 (``make plots``).
