@@ -233,8 +233,8 @@ The buffer reference and the baseband tail hold a PTAT part, so they follow the 
 their errors are against their own mixes. The worst copy is the detector sink, 1 to 2 % low
 from the body effect of its three-unit stack. Each branch passes an enable switch: NMOS below
 each cascode and at the Widlar and threshold outputs, PMOS at the lna, buffer and baseband
-outputs, whose ports sit up to 0.61 V. The cell is 125.6 by 44.4 um (5,576 um2) with 51 MOS
-devices, 6 of them dummies.
+outputs, whose ports sit up to 0.61 V. The cell is 125.6 by 44.4 um (5,576 um2 in the area
+figure of ``signoff/core.toml`` in the CI run on 109a578) with 51 MOS devices, 6 of them dummies.
 
 Results
 -------

@@ -455,9 +455,10 @@ Layout builds that ran at once failed
   6 of 6 passed.
 
 Substrate ties out of reach in the bias and comparator
-  Seen: 15 parts of N+ diffusion in the bias and 1 in the comparator lay farther than 20 um
-  from a substrate tie (the kit's latch-up rule LU.b, read part by part), and the kit's deck in
-  the DRC of ``signoff/core.toml`` passed both cells. Cause: the deck flags an N+ shape only
+  Seen: on commit e56f575's layouts, 15 parts of N+ diffusion in the bias and 1 in the
+  comparator lay farther than 20 um from a substrate tie (the kit's latch-up rule LU.b, read
+  part by part; ``layout/tie_reach.py`` run on them gives the same parts), and the kit's deck
+  in the DRC of ``signoff/core.toml`` passed both cells. Cause: the deck flags an N+ shape only
   when no part of it is within reach. The bias had ties only along its ground rail and above
   one Widlar dummy, which left the tops of the channel switches under the PMOS well and the
   middles of the 40 um Widlar devices out of reach; the comparator's top NMOS row had its ties
@@ -466,8 +467,9 @@ Substrate ties out of reach in the bias and comparator
   strips ground, and a 1 um tie column on each side of the Widlar row (2.1 um wider); in the
   comparator, each NMOS row's ties beside its outermost device (4.0 um narrower). ``make
   reach`` (``layout/tie_reach.py``, a step of ``tests/run``) now flags any part out of reach;
-  on the new layouts the farthest part lies within 14.3 um of a tie in the bias and 16.2 um in
-  the comparator (the smallest reach that leaves no part out, found by bisection to 0.05 um).
+  on commit 109a578's layouts the farthest part lies within 14.3 um of a tie in the bias and
+  16.2 um in the comparator (the smallest reach that leaves no part out, found by bisecting
+  ``out_of_reach`` to 0.05 um).
 
 Correlator
 ----------

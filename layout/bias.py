@@ -231,8 +231,7 @@ def draw():
     sheet = kit.Sheet("bias")
 
     # place the strong-inversion row on the ground rail
-    strong, x = place_row(sheet, STRONG, 0.6, 0.0, STRONG_DUMMY)
-    strong_right = x
+    strong, _ = place_row(sheet, STRONG, 0.6, 0.0, STRONG_DUMMY)
     row_top = max(device.activ.top for (name, *_), device in strong if name != "xn_det_cas")
     router = Router(sheet, row_top + 2.5)
 
@@ -243,17 +242,18 @@ def draw():
     nwell_right = pmos_right + 0.6
 
     # place the Widlar row right of both, on the same ground rail, between its tie columns
-    left_column_x = max(strong_right - GAP - 0.4 + TIE_GAP, nwell_right + 0.5)
-    widlar_x = left_column_x + 1.0 + TIE_GAP
-    widlar, widlar_right = place_row(sheet, WIDLAR, widlar_x, 0.0, WIDLAR_DUMMY)
-    right_column_x = widlar_right - GAP - 0.4 + TIE_GAP
-    for column_x in (left_column_x, right_column_x):
-        column = sheet.place(TIE_COLUMN, column_x, 0.0)
+    def tie_column(x):
+        column = sheet.place(TIE_COLUMN, x, 0.0)
         strap = column.pads[0]
         sheet.box("Metal1", strap.left, GROUND + 0.9, strap.right, strap.bottom + 0.1)
+        return column.activ.right
+
+    left_column_right = tie_column(max(strong[-1][1].activ.right + TIE_GAP, nwell_right + 0.5))
+    widlar, _ = place_row(sheet, WIDLAR, left_column_right + TIE_GAP, 0.0, WIDLAR_DUMMY)
+    right_column_right = tie_column(widlar[-1][1].activ.right + TIE_GAP)
 
     # draw the ground rail with substrate ties, the capacitors 1 um right of the tie column
-    cap_x = right_column_x + 1.0 + 1.0
+    cap_x = right_column_right + 1.0
     cell_right = cap_x + 11.0
     sheet.box("Metal1", LEFT - 0.2, GROUND, cell_right, GROUND + 1.0)
     for tap_x in range(0, int(cell_right) - 1, 8):
@@ -278,7 +278,7 @@ def draw():
     tie_y = row_top + TIE_RISE
     bar_y = tie_y + 0.5
     tied = [(name, device) for (name, gate, side, nets), device in strong
-            if name == "dummy" or (gate == "ref_g" and side == "top")]
+            if name == "dummy" or gate == "ref_g"]
     for name, device in tied:
         sheet.place("tap", device.activ.center().x - 0.5, tie_y)
         sheet.via("Metal1", "Metal2", device.activ.center().x, bar_y)

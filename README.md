@@ -137,17 +137,19 @@ comparator layouts and so changed both cells' extracted wiring (the same 240 MOS
 ended SIGNOFF PASS on both configurations with the tests at 6 passed and 0 failed, in 33.8
 minutes of wall time and 201.5 CPU minutes of user time (1.0 of system time), over the 160 CPU
 minutes that CI is held to. Every figure of the table above came out the same to the digits
-given except three: the threshold, 3.76 to 8.08 mV over the four supply and temperature points,
-the model's transfer error at fast, 0.080 dB, and the sleep current at tt, 0.136 uA. The worst
-block rows of `signoff/core.toml` and the bias copies in the datasheet were the same. By bench,
+given except three: the threshold, 3.76 to 8.08 mV over the four supply and temperature points
+(extracted), the model's transfer error at fast, 0.080 dB (model against the extracted chain),
+and the sleep current at tt, 0.136 uA (extracted). The worst block rows of `signoff/core.toml`
+and the bias copy errors in the datasheet were the same (extracted). By bench,
 from each simulation's start and end times (under the run's load close to its CPU time; they add
 up to 200.7 minutes): offset 44.6, model 34.7, frame 32.4, wrong 26.2, spread 14.0, enable 12.9,
 faults 12.5, logic 6.7, block benches 6.4, detector 5.8, flow 2.5, current 1.3 and DRC, LVS and
 extraction 0.5 minutes. The slowest single simulation was the model bench at fast, 9.1 minutes,
 and the frame bench took 7.9 minutes at tt. The logic bench, which simulates no analog cell,
 took 6.7 minutes against 3.0 in the run on 70a6352, so the machine ran about twice as slow per
-process as it did then. The frame bench at tt alone, on the idle machine after the run, took 7.4
-CPU minutes.
+process as it did then. The frame bench at tt alone (`signoff sim signoff/lithe_wake.toml frame
+--corner tt` on 109a578, every cell extracted), on the idle machine after the run, took 7.4 CPU
+minutes. The overrun of the 160 CPU minutes stands in `signoff/pending`.
 
 The planted faults were caught in the same run: the lna load fault by the gain row, the bit vote
 four samples early by the correlator testbench and the first baseband tail's enable switch left
